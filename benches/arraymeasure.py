@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Walspar array measurements
+
+Reads the waveforms that the top, ripple and column benches write and prints
+their figures as "name = value". Any missing vector, crossing or undecided
+level stops the script with a non-zero exit, so a broken run never reads as
+a pass.
+"""
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import schedule as plan  # noqa: E402
+
+NS = 1e-9
+HIGH = 0.7
+LOW = 0.3
+PULSE_LIMIT = 0.25
+SAMPLE_AFTER_NS = 9.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Waves:
+    def __init__(self, time, vectors):
+        if len(time) < 2:
+            raise MeasureError("fewer than two time points")
+        if any(later <= earlier for earlier, later in zip(time, time[1:])):
+            raise MeasureError("time is not increasing")
+        for name, values in vectors.items():
+            if len(values) != len(time):
+                raise MeasureError(f"vector {name} has {len(values)} points, time has {len(time)}")
+        self.time = time
+        self.vectors = vectors
+
+    def values(self, name):
+        try:
+            return self.vectors[name]
+        except KeyError:
+            raise MeasureError(f"vector {name} is missing") from None
+
+    def at(self, name, when):
+        values = self.values(name)
+        time = self.time
+        if when < time[0] or when > time[-1]:
+            raise MeasureError(f"{name} has no value at {when:.4g} s")
+        low, high = 0, len(time) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if time[middle] <= when:
+                low = middle
+            else:
+                high = middle
+        span = time[high] - time[low]
+        share = (when - time[low]) / span
+        return values[low] + share * (values[high] - values[low])
+
+    def indices(self, start, stop):
+        return [index for index, when in enumerate(self.time) if start <= when <= stop]
+
+    def crossing(self, name, level, rising, start, stop):
+        """First time in [start, stop] that the vector crosses level in one direction, or None."""
+        values = self.values(name)
+        window = self.indices(start, stop)
+        for first, second in zip(window, window[1:]):
+            before, after = values[first], values[second]
+            if rising and before < level <= after or not rising and before > level >= after:
+                share = (level - before) / (after - before)
+                return self.time[first] + share * (self.time[second] - self.time[first])
+        return None
+
+    def must_cross(self, name, level, rising, start, stop):
+        when = self.crossing(name, level, rising, start, stop)
+        if when is None:
+            edge = "rise" if rising else "fall"
+            raise MeasureError(f"{name} does not {edge} through {level:.3g} between {start:.4g} and {stop:.4g} s")
+        return when
+
+    def extreme(self, name, start, stop, largest):
+        values = [self.values(name)[index] for index in self.indices(start, stop)]
+        if not values:
+            raise MeasureError(f"{name} has no points between {start:.4g} and {stop:.4g} s")
+        return max(values) if largest else min(values)
+
+    def average(self, name, start, stop):
+        values = self.values(name)
+        window = self.indices(start, stop)
+        if len(window) < 2:
+            raise MeasureError(f"{name} has too few points to average")
+        area = 0.0
+        for first, second in zip(window, window[1:]):
+            area += (values[first] + values[second]) / 2 * (self.time[second] - self.time[first])
+        return area / (self.time[window[-1]] - self.time[window[0]])
+
+
+def read_waves(path):
+    """Parse an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "time":
+        raise MeasureError(f"{path} has no header starting with time")
+    header = lines[0]
+    columns = [[] for _ in header]
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, the header {len(header)}")
+        try:
+            for column, field in zip(columns, fields):
+                column.append(float(field))
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric") from None
+    vectors = {}
+    for name, column in zip(header[1:], columns[1:]):
+        if name == "time":
+            if column != columns[0]:
+                raise MeasureError(f"{path} has two time scales that differ")
+            continue
+        vectors[name] = column
+    return Waves(columns[0], vectors)
+
+
+def level(value, supply):
+    """Logic level of a node, or None where it sits between 30% and 70% of the supply."""
+    if value >= HIGH * supply:
+        return 1
+    if value <= LOW * supply:
+        return 0
+    return None
+
+
+def access_windows(accesses, idle_clocks):
+    period = plan.PERIOD_NS * NS
+    length = (plan.STEPS + idle_clocks) * period
+    return [(plan.edge_ns(edge) * NS, length) for edge in plan.access_edges(len(accesses), idle_clocks)]
+
+
+def read_word_errors(waves, name_of_bit, when, expected, supply, bits):
+    errors = 0
+    for index in bits:
+        if level(waves.at(name_of_bit(index), when), supply) != plan.bit(expected, index):
+            errors += 1
+    return errors
+
+
+def ordering_gaps(waves, access, start, supply):
+    """Gaps in seconds that must stay positive: precharge, wordline, drivers and address."""
+    kind, row, _ = access
+    period = plan.PERIOD_NS * NS
+    wordline = f"xmacro.wl{row}"
+    stop = start + plan.STEPS * period
+    precharge_off = waves.must_cross("xmacro.pre_n", 0.9 * supply, True, start, stop)
+    wordline_up = waves.must_cross(wordline, 0.1 * supply, True, start, stop)
+    wordline_down = waves.must_cross(wordline, 0.1 * supply, False, wordline_up, stop)
+    precharge_on = waves.must_cross("xmacro.pre_n", 0.9 * supply, False, precharge_off, stop)
+    gaps = {"precharge_to_wordline": wordline_up - precharge_off,
+            "wordline_to_precharge": precharge_on - wordline_down}
+    if kind == "write":
+        driver = waves.must_cross(f"xmacro.wde{written_reference(waves, start)}", 0.9 * supply, False, wordline_up, stop)
+        gaps["wordline_to_driver"] = driver - wordline_down
+    return gaps
+
+
+def written_reference(waves, when):
+    repair = round(waves.at("repair_code", when))
+    return 1 if repair == 0 else 0
+
+
+def address_gap(waves, previous_row, row, start, supply):
+    """Wordline rise after the 3-to-8 predecoder has settled on the new address, in seconds."""
+    old, new = previous_row // 4, row // 4
+    if old == new:
+        return None
+    stop = start + plan.STEPS * plan.PERIOD_NS * NS
+    wordline_up = waves.must_cross(f"xmacro.wl{row}", 0.1 * supply, True, start, stop)
+    settled = max(waves.must_cross(f"xmacro.xdecoder.pb{new}", 0.9 * supply, True, start - NS, stop),
+                  waves.must_cross(f"xmacro.xdecoder.pb{old}", 0.1 * supply, False, start - NS, stop))
+    return wordline_up - settled
+
+
+def array_figures(waves, accesses, idle_clocks):
+    supply = waves.at("vdd_nominal", waves.time[0])
+    repair = round(waves.at("repair_code", waves.time[0]))
+    history = plan.expected_states(accesses, repair)
+    windows = access_windows(accesses, idle_clocks)
+    figures = {"dout_errors": 0, "cell_errors": 0, "wordline_pulses": 0}
+    gaps, address_gaps, read_supply = [], [], []
+    previous_row = None
+    bits = range(plan.BITS)
+    for number, (access, (start, length)) in enumerate(zip(accesses, windows)):
+        kind, row, value = access
+        if kind == "read":
+            expected = 0
+            for index in bits:
+                column = plan.physical_column(index, repair)
+                expected |= history[number][(column, row)] << index
+            if expected != value:
+                raise MeasureError(f"schedule expects {value:#06x} from read {number + 1}, the array model {expected:#06x}")
+            figures["dout_errors"] += read_word_errors(waves, lambda index: f"dout{index}",
+                                                       start + SAMPLE_AFTER_NS * NS, value, supply, bits)
+            period = plan.PERIOD_NS * NS
+            read_supply.append(waves.extreme("vdd_macro", start, start + period + NS / 2, False))
+        sample = start + length - 0.2 * NS
+        for (column, cell_row), stored in history[number].items():
+            if level(waves.at(plan.cell_node(column, cell_row), sample), supply) != stored:
+                figures["cell_errors"] += 1
+        for other in range(plan.ROWS):
+            if other != row and waves.extreme(f"xmacro.wl{other}", start, start + length, True) > PULSE_LIMIT * supply:
+                figures["wordline_pulses"] += 1
+        gaps.append(min(ordering_gaps(waves, access, start, supply).values()))
+        if previous_row is not None:
+            gap = address_gap(waves, previous_row, row, start, supply)
+            if gap is not None:
+                address_gaps.append(gap)
+        previous_row = row
+    figures["errors"] = figures["dout_errors"] + figures["cell_errors"] + figures["wordline_pulses"]
+    figures["order_gap_ns"] = min(gaps) / NS
+    if address_gaps:
+        figures["address_gap_ns"] = min(address_gaps) / NS
+    first, last = windows[0][0], windows[-1][0] + windows[-1][1]
+    total = 0.0
+    for branch in ("array", "sense", "write", "decode", "logic"):
+        current = waves.average(f"v{branch}#branch", first, last) * 1e6
+        figures[f"current_{branch}_ua"] = current
+        total += current
+    figures["supply_current_ua"] = total
+    figures["repair"] = repair
+    return figures, read_supply
+
+
+def top_figures(waves):
+    figures, _ = array_figures(waves, plan.ACCESSES, 0)
+    return figures
+
+
+def ripple_figures(waves):
+    figures, read_supply = array_figures(waves, plan.ACCESSES, 1)
+    for number, lowest in enumerate(read_supply, start=1):
+        figures[f"read{number}_vdd_min_v"] = lowest
+    figures["vdd_min_v"] = min(read_supply)
+    return figures
+
+
+def column_figures(waves):
+    supply = waves.at("vdd_nominal", waves.time[0])
+    period = plan.PERIOD_NS * NS
+    delays, differentials, sense_delays, errors = [], [], [], 0
+    previous = None
+    for (kind, row, _), (start, length) in zip(plan.COLUMN_ACCESSES, access_windows(plan.COLUMN_ACCESSES, 0)):
+        expected = plan.COLUMN_PRELOAD[row]
+        clock = waves.must_cross("clk", supply / 2, True, start - period / 2, start + period / 2)
+        sense = waves.must_cross("sae", supply / 2, True, start, start + 2 * period + NS)
+        wordline = waves.must_cross(f"wl{row}", supply / 2, True, start, sense)
+        differentials.append(abs(waves.at("bl", sense) - waves.at("blb", sense)))
+        sense_delays.append(sense - wordline)
+        if level(waves.at("dout15", start + SAMPLE_AFTER_NS * NS), supply) != expected:
+            errors += 1
+        if previous is not None and previous != expected:
+            output = waves.must_cross("dout15", supply / 2, expected == 1, start, start + length)
+            delays.append(output - clock)
+        previous = expected
+    if not delays:
+        raise MeasureError("no read moved dout")
+    return {"clk_to_dout_ns": max(delays) / NS,
+            "bitline_differential_mv": min(differentials) * 1e3,
+            "sense_delay_ns": min(sense_delays) / NS,
+            "errors": errors}
+
+
+BENCHES = {"top": top_figures, "ripple": ripple_figures, "column": column_figures}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print("usage: arraymeasure.py top|ripple|column [waves file]", file=sys.stderr)
+        return 2
+    if len(arguments) == 2:
+        path = pathlib.Path(arguments[1])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("arraymeasure: SIGNOFF_DIR is not set and no waves file was given", file=sys.stderr)
+            return 2
+        path = pathlib.Path(folder) / "waves.txt"
+    try:
+        figures = BENCHES[arguments[0]](read_waves(path))
+    except MeasureError as error:
+        print(f"arraymeasure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,123 @@
+"""Walspar bench schedules
+
+The access sequences of the top, ripple and column benches, and the state
+that the array must hold after each access. benches/stimulus.py types the
+sources and initial conditions out of these, and benches/arraymeasure.py
+checks the simulation against them.
+"""
+
+BITS = 16
+COLUMNS = BITS + 1
+ROWS = 32
+SLICE_ROWS = 8
+SPARE = BITS
+
+PERIOD_NS = 2.0
+FIRST_EDGE_NS = 1.0
+RESET_RELEASE_NS = 6.0
+FIRST_ACCESS_EDGE = 6
+STEPS = 5
+
+ROW_A = 2
+ROW_B = 5
+CHECKERBOARD = 0x5555
+MASK = (1 << BITS) - 1
+
+# Each row is written with the inverse of what it holds, and each read
+# follows a write to the other row, so a dead precharge or a dead write
+# cannot pass on data left on the bitlines.
+ACCESSES = [
+    ("write", ROW_A, CHECKERBOARD),
+    ("read", ROW_B, CHECKERBOARD ^ MASK),
+    ("write", ROW_B, CHECKERBOARD),
+    ("read", ROW_A, CHECKERBOARD),
+    ("write", ROW_A, CHECKERBOARD ^ MASK),
+    ("read", ROW_B, CHECKERBOARD),
+    ("write", ROW_B, CHECKERBOARD ^ MASK),
+    ("read", ROW_A, CHECKERBOARD ^ MASK),
+]
+
+# The column bench reads the spare column through slice 15's multiplexer,
+# alternating two rows that hold opposite data so that dout moves every read.
+COLUMN_REPAIR = 5
+COLUMN_ACCESSES = [
+    ("read", ROW_A, None),
+    ("read", ROW_B, None),
+    ("read", ROW_A, None),
+    ("read", ROW_B, None),
+]
+COLUMN_PRELOAD = {ROW_A: 1, ROW_B: 0}
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + PERIOD_NS * index
+
+
+def access_edges(count, idle_clocks):
+    """Index of the E0 edge of each access."""
+    return [FIRST_ACCESS_EDGE + (STEPS + idle_clocks) * number for number in range(count)]
+
+
+def stop_ns(count, idle_clocks):
+    return edge_ns(access_edges(count, idle_clocks)[-1] + STEPS + idle_clocks) + 1.0
+
+
+def bit(word, index):
+    return (word >> index) & 1
+
+
+def retired_column(repair):
+    """Physical column that no write reaches, or None."""
+    return repair if repair <= SPARE else None
+
+
+def physical_column(logical_bit, repair):
+    """Physical column that the read multiplexer selects for a data bit."""
+    if repair <= 15 and logical_bit >= repair:
+        return logical_bit + 1
+    return logical_bit
+
+
+def source_bit(column, repair):
+    """Data bit that a physical column would take if it were written."""
+    source = column if column <= repair else column - 1
+    return min(source, BITS - 1)
+
+
+def written_columns(repair):
+    columns = [column for column in range(BITS) if column != repair]
+    if repair <= 15:
+        columns.append(SPARE)
+    return columns
+
+
+def preload(column, row, repair):
+    """Stored bit of a cell before the first access."""
+    if row in (ROW_A, ROW_B):
+        return 1 - bit(CHECKERBOARD, source_bit(column, repair))
+    return (column + row) % 2
+
+
+def real_cells():
+    """(column, row) of every simulated cell: the slices, and the whole spare."""
+    cells = [(column, row) for column in range(COLUMNS) for row in range(SLICE_ROWS)]
+    cells += [(SPARE, row) for row in range(SLICE_ROWS, ROWS)]
+    return cells
+
+
+def expected_states(accesses, repair):
+    """Stored bit of every real cell after each access."""
+    state = {cell: preload(cell[0], cell[1], repair) for cell in real_cells()}
+    history = []
+    for kind, row, data in accesses:
+        if kind == "write":
+            for column in written_columns(repair):
+                state[(column, row)] = bit(data, source_bit(column, repair))
+        history.append(dict(state))
+    return history
+
+
+def cell_node(column, row):
+    if row < SLICE_ROWS:
+        return f"xmacro.xcol{column}.xslice.xcell{row}.q"
+    return f"xmacro.xcol{column}.xcell{row}.q"

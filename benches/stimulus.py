@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Walspar bench stimulus
+
+Types out the input sources, repair pins, initial cell states and saved
+vectors of the top, ripple and column benches from benches/schedule.py.
+"""
+import pathlib
+import sys
+
+import schedule as plan
+
+HERE = pathlib.Path(__file__).resolve().parent
+EDGE_NS = 0.1
+DRIVER_OHMS = 100
+
+
+def pwl(changes):
+    """PWL text for a list of (time in ns, level 0 or 1), starting at the first level."""
+    level = changes[0][1]
+    points = [f"0 {{vdd*{level}}}"]
+    for time, new in changes[1:]:
+        if new == level:
+            continue
+        points.append(f"{time - EDGE_NS / 2:.3f}n {{vdd*{level}}}")
+        points.append(f"{time + EDGE_NS / 2:.3f}n {{vdd*{new}}}")
+        level = new
+    return "PWL(" + " ".join(points) + ")"
+
+
+def driven(pin, source):
+    """A pin fed by a kit buffer whose input sees a 100 ps edge through 100 ohm."""
+    return [f"vs_{pin} s_{pin} 0 {source}",
+            f"rs_{pin} s_{pin} b_{pin} {DRIVER_OHMS}",
+            f"xbuf_{pin} {pin} b_{pin} vdd_bench 0 sg13g2_buf_1"]
+
+
+def input_sources(accesses, idle_clocks, with_data):
+    edges = plan.access_edges(len(accesses), idle_clocks)
+    setup = plan.PERIOD_NS / 2
+    ce, we = [(0.0, 0)], [(0.0, 0)]
+    address = {index: [(0.0, 0)] for index in range(5)}
+    data = {index: [(0.0, 0)] for index in range(plan.BITS)}
+    for (kind, row, value), edge in zip(accesses, edges):
+        start = plan.edge_ns(edge) - setup
+        ce += [(start, 1), (start + plan.PERIOD_NS, 0)]
+        we.append((start, 1 if kind == "write" else 0))
+        for index in range(5):
+            address[index].append((start, (row >> index) & 1))
+        # A read carries the inverse of the stored word on din, so a read that writes shows
+        word = value if kind == "write" else (value ^ plan.MASK if value is not None else 0)
+        for index in range(plan.BITS):
+            data[index].append((start, plan.bit(word, index)))
+
+    lines = ["* clock, reset and request"]
+    half = plan.PERIOD_NS / 2
+    lines += driven("clk", f"PULSE(0 {{vdd}} {plan.FIRST_EDGE_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
+                           f"{half - EDGE_NS:.3f}n {plan.PERIOD_NS}n)")
+    lines += driven("rst_n", pwl([(0.0, 0), (plan.RESET_RELEASE_NS, 1)]))
+    lines += driven("ce", pwl(ce))
+    lines += driven("we", pwl(we))
+    lines.append("* address")
+    for index in range(5):
+        lines += driven(f"addr{index}", pwl(address[index]))
+    lines.append("* write data")
+    for index in range(plan.BITS):
+        lines += driven(f"din{index}", pwl(data[index]) if with_data else "DC 0")
+    lines.append("* repair pins, static")
+    for index in range(5):
+        bit = f"(floor(repair/{2 ** index})-2*floor(repair/{2 ** (index + 1)}))"
+        lines += driven(f"repair{index}", f"DC {{vdd*{bit}}}")
+    return lines
+
+
+def macro_preload():
+    """Initial conditions of every real cell, as a function of the repair parameter."""
+    lines = ["* initial cell states; rows A and B hold the inverse of their first write"]
+    for column, row in plan.real_cells():
+        node = plan.cell_node(column, row)
+        if row in (plan.ROW_A, plan.ROW_B):
+            own = 1 - plan.bit(plan.CHECKERBOARD, min(column, plan.BITS - 1))
+            shifted = 1 - plan.bit(plan.CHECKERBOARD, min(column - 1, plan.BITS - 1)) if column else own
+            level = f"(repair >= {column}) ? {own} : {shifted}"
+        else:
+            level = str((column + row) % 2)
+        lines.append(f".ic v({node})={{vdd*({level})}} v({node}b)={{vdd*(1-({level}))}}")
+    return lines
+
+
+def macro_saves():
+    vectors = ["v(clk)", "v(vdd_nominal)", "v(vdd_macro)", "v(repair_code)",
+               "v(xmacro.pre_n)", "v(xmacro.sae)", "v(xmacro.wle)"]
+    vectors += [f"v(dout{index})" for index in range(plan.BITS)]
+    vectors += [f"v(xmacro.wl{row})" for row in range(plan.ROWS)]
+    vectors += [f"v(xmacro.wde{column})" for column in range(plan.COLUMNS)]
+    vectors += [f"v(xmacro.xdecoder.pb{line})" for line in range(8)]
+    vectors += [f"v({plan.cell_node(column, row)})" for column, row in plan.real_cells()]
+    vectors += [f"i(v{branch})" for branch in ("array", "sense", "write", "decode", "logic")]
+    return save_lines(vectors)
+
+
+def save_lines(vectors):
+    lines = []
+    for start in range(0, len(vectors), 8):
+        lines.append(".save " + " ".join(vectors[start:start + 8]))
+    return lines
+
+
+def column_preload():
+    lines = ["* initial cell states of the spare column"]
+    for row in range(plan.ROWS):
+        node = f"xspare.xslice.xcell{row}.q" if row < plan.SLICE_ROWS else f"xspare.xcell{row}.q"
+        level = plan.COLUMN_PRELOAD.get(row, (plan.SPARE + row) % 2)
+        lines.append(f".ic v({node})={{vdd*{level}}} v({node}b)={{vdd*{1 - level}}}")
+    return lines
+
+
+def column_saves():
+    vectors = ["v(clk)", "v(vdd_nominal)", "v(sae)", "v(bl)", "v(blb)", "v(dout15)",
+               f"v(wl{plan.ROW_A})", f"v(wl{plan.ROW_B})"]
+    return save_lines(vectors)
+
+
+def write(name, title, lines, stop):
+    text = [f"* {title}", "* Generated by benches/stimulus.py from benches/schedule.py; edit those, not this file.",
+            f"* The deck runs to {stop:.1f} ns.", ""] + lines + [""]
+    (HERE / name).write_text("\n".join(text))
+    print(f"wrote benches/{name}")
+
+
+def main():
+    accesses = plan.ACCESSES
+    write("top_stimulus.sp", "Top bench stimulus",
+          input_sources(accesses, 0, True) + macro_preload() + macro_saves(), plan.stop_ns(len(accesses), 0))
+    write("ripple_stimulus.sp", "Ripple bench stimulus, one idle clock after each access",
+          input_sources(accesses, 1, True) + macro_preload() + macro_saves(), plan.stop_ns(len(accesses), 1))
+    write("column_stimulus.sp", "Column bench stimulus",
+          input_sources(plan.COLUMN_ACCESSES, 0, False) + column_preload() + column_saves(),
+          plan.stop_ns(len(plan.COLUMN_ACCESSES), 0))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+"""Ideal array waveforms for the measurement tests
+
+Builds the vectors that a working macro would give for a bench schedule,
+with every edge at a known time, so a test can move one edge or one level
+and check the figure that follows.
+"""
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import arraymeasure  # noqa: E402
+import schedule as plan  # noqa: E402
+
+NS = 1e-9
+STEP_NS = 0.05
+EDGE_NS = 0.1
+SUPPLY = 1.2
+PERIOD = plan.PERIOD_NS
+
+# Edge times after E0, in ns
+PRECHARGE_OFF = 0.2
+WORDLINE_UP = 0.6
+WORDLINE_DOWN_READ = PERIOD + 0.3
+WORDLINE_DOWN_WRITE = 2 * PERIOD + 0.3
+SENSE_UP = PERIOD + 0.2
+SENSE_DOWN = 3 * PERIOD + 0.2
+PRECHARGE_ON = 3 * PERIOD + 0.2
+DRIVER_UP = 0.2
+DRIVER_DOWN = 3 * PERIOD + 0.2
+ADDRESS_SETTLED = 0.3
+DOUT_SETTLED = PERIOD + 0.8
+CELL_FLIPS = 1.0
+BRANCH_UA = {"array": 200.0, "sense": 60.0, "write": 80.0, "decode": 40.0, "logic": 120.0}
+
+
+class Level:
+    """A logic signal as a list of (time in ns, level) steps with 100 ps edges."""
+
+    def __init__(self, start):
+        self.steps = [(-1.0, start)]
+
+    def set(self, when, value):
+        self.steps.append((when, value))
+
+    def sample(self, grid):
+        points = [(-1.0, self.steps[0][1])]
+        for when, value in sorted(self.steps[1:]):
+            points += [(when - EDGE_NS / 2, points[-1][1]), (when + EDGE_NS / 2, value)]
+        values, index = [], 0
+        for when in grid:
+            while index + 1 < len(points) and points[index + 1][0] <= when:
+                index += 1
+            level = points[index][1]
+            if index + 1 < len(points):
+                (first, low), (second, high) = points[index], points[index + 1]
+                level = low + (when - first) / (second - first) * (high - low)
+            values.append(level * SUPPLY)
+        return values
+
+
+def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False):
+    grid = [index * STEP_NS for index in range(int(stop_ns / STEP_NS) + 1)]
+    signals = {"clk": Level(0)}
+    for edge in range(int(stop_ns / PERIOD) + 1):
+        rise = plan.edge_ns(edge)
+        signals["clk"].set(rise, 1)
+        signals["clk"].set(rise + PERIOD / 2, 0)
+    names = ["pre_n", "sae", "wle"] if column else ["xmacro.pre_n", "xmacro.sae", "xmacro.wle"]
+    precharge, sense = (signals.setdefault(name, Level(0)) for name in names[:2])
+    wordline_prefix = "wl" if column else "xmacro.wl"
+    wordlines = {row: signals.setdefault(f"{wordline_prefix}{row}", Level(0)) for row in range(plan.ROWS)}
+    drivers = {column_index: signals.setdefault(f"xmacro.wde{column_index}", Level(0))
+               for column_index in range(plan.COLUMNS)}
+    predecoded = {line: signals.setdefault(f"xmacro.xdecoder.pb{line}", Level(0)) for line in range(8)}
+    douts = {index: signals.setdefault(f"dout{index}", Level(0)) for index in range(plan.BITS)}
+    history = plan.expected_states(accesses, repair)
+    state = {cell: plan.preload(cell[0], cell[1], repair) for cell in plan.real_cells()}
+    cells = {cell: signals.setdefault(plan.cell_node(*cell), Level(value)) for cell, value in state.items()}
+    starts = [plan.edge_ns(edge) for edge in plan.access_edges(len(accesses), idle_clocks)]
+    predecoded[accesses[0][1] // 4].set(0.0, 1)
+    previous_line = accesses[0][1] // 4
+    for number, ((kind, row, value), start) in enumerate(zip(accesses, starts)):
+        line = row // 4
+        if line != previous_line:
+            predecoded[previous_line].set(start + ADDRESS_SETTLED, 0)
+            predecoded[line].set(start + ADDRESS_SETTLED, 1)
+            previous_line = line
+        precharge.set(start + PRECHARGE_OFF, 1)
+        precharge.set(start + PRECHARGE_ON, 0)
+        wordlines[row].set(start + WORDLINE_UP, 1)
+        if kind == "read":
+            wordlines[row].set(start + WORDLINE_DOWN_READ, 0)
+            sense.set(start + SENSE_UP, 1)
+            sense.set(start + SENSE_DOWN, 0)
+            if column:
+                douts[15].set(start + DOUT_SETTLED, plan.COLUMN_PRELOAD[row])
+            else:
+                for index in range(plan.BITS):
+                    douts[index].set(start + DOUT_SETTLED, plan.bit(value, index))
+        else:
+            wordlines[row].set(start + WORDLINE_DOWN_WRITE, 0)
+            for column_index in plan.written_columns(repair):
+                drivers[column_index].set(start + DRIVER_UP, 1)
+                drivers[column_index].set(start + DRIVER_DOWN, 0)
+        for cell, stored in history[number].items():
+            if stored != state[cell]:
+                cells[cell].set(start + CELL_FLIPS, stored)
+                state[cell] = stored
+    vectors = {name: signal.sample(grid) for name, signal in signals.items()}
+    vectors["vdd_nominal"] = [SUPPLY] * len(grid)
+    vectors["repair_code"] = [float(repair)] * len(grid)
+    if ripple:
+        vectors["vdd_macro"] = [SUPPLY + 0.05 * math.sin(2 * math.pi * 0.05 * when) for when in grid]
+    else:
+        vectors["vdd_macro"] = [SUPPLY] * len(grid)
+    for branch, current in BRANCH_UA.items():
+        vectors[f"v{branch}#branch"] = [current * 1e-6] * len(grid)
+    if column:
+        vectors["bl"] = [SUPPLY] * len(grid)
+        vectors["blb"] = [SUPPLY] * len(grid)
+    return arraymeasure.Waves([when * NS for when in grid], vectors)
+
+
+def top(repair=5):
+    return build(plan.ACCESSES, 0, repair, plan.stop_ns(len(plan.ACCESSES), 0))
+
+
+def ripple(repair=5):
+    return build(plan.ACCESSES, 1, repair, plan.stop_ns(len(plan.ACCESSES), 1), ripple=True)
+
+
+def column():
+    return build(plan.COLUMN_ACCESSES, 0, plan.COLUMN_REPAIR, plan.stop_ns(len(plan.COLUMN_ACCESSES), 0), column=True)
+
+
+def set_between(waves, name, start_ns, stop_ns, value):
+    """Force a vector to a value over a window, as a fault would."""
+    values = waves.vectors[name]
+    for index, when in enumerate(waves.time):
+        if (start_ns - 1e-6) * NS <= when <= (stop_ns + 1e-6) * NS:
+            values[index] = value
+
+
+def access_start(number, idle_clocks=0):
+    return plan.edge_ns(plan.access_edges(len(plan.ACCESSES), idle_clocks)[number])
+
+
+def write_wrdata(waves, path):
+    """Write vectors as ngspice's wrdata does with wr_vecnames and wr_singlescale."""
+    names = list(waves.vectors)
+    lines = [" ".join(["time"] + names)]
+    for index, when in enumerate(waves.time):
+        lines.append(" ".join(f"{value:.8e}" for value in [when] + [waves.vectors[name][index] for name in names]))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")

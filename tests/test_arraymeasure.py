@@ -1,0 +1,221 @@
+"""Array measurements of the top, ripple and column benches"""
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+import ideal_waves as ideal
+from ideal_waves import arraymeasure as measure
+from ideal_waves import plan
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+SCRIPT = pathlib.Path(measure.__file__)
+
+
+def test_ideal_top_has_no_errors_and_known_figures():
+    figures = measure.top_figures(ideal.top())
+    assert figures["errors"] == 0
+    assert figures["order_gap_ns"] == pytest.approx(0.32, abs=0.01)
+    assert figures["address_gap_ns"] == pytest.approx(0.22, abs=0.01)
+    assert figures["supply_current_ua"] == pytest.approx(500.0, rel=1e-3)
+    assert figures["current_logic_ua"] == pytest.approx(120.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("repair", [0, 5, 15, 16, 20, 31])
+def test_every_repair_code_reads_clean(repair):
+    figures = measure.top_figures(ideal.top(repair))
+    assert figures["errors"] == 0
+    assert figures["repair"] == repair
+
+
+def test_wrong_dout_bit_counts_once():
+    waves = ideal.top()
+    start = ideal.access_start(3)
+    ideal.set_between(waves, "dout4", start + 8, start + 10, ideal.SUPPLY * (1 - plan.bit(plan.CHECKERBOARD, 4)))
+    figures = measure.top_figures(waves)
+    assert figures["dout_errors"] == 1
+    assert figures["errors"] == 1
+
+
+def test_undecided_dout_is_an_error():
+    waves = ideal.top()
+    start = ideal.access_start(1)
+    ideal.set_between(waves, "dout0", start + 8, start + 10, ideal.SUPPLY / 2)
+    assert measure.top_figures(waves)["dout_errors"] == 1
+
+
+def test_inverted_dout_counts_every_bit():
+    waves = ideal.top()
+    start = ideal.access_start(5)
+    for index in range(plan.BITS):
+        flipped = ideal.SUPPLY * (1 - plan.bit(plan.CHECKERBOARD, index))
+        ideal.set_between(waves, f"dout{index}", start + 8, start + 10, flipped)
+    assert measure.top_figures(waves)["dout_errors"] == plan.BITS
+
+
+def test_written_retired_column_loses_its_preload():
+    waves = ideal.top(5)
+    node = plan.cell_node(5, plan.ROW_A)
+    preload = plan.preload(5, plan.ROW_A, 5)
+    ideal.set_between(waves, node, ideal.access_start(0) + 2, ideal.access_start(4), ideal.SUPPLY * (1 - preload))
+    figures = measure.top_figures(waves)
+    assert figures["cell_errors"] == 4
+    assert figures["dout_errors"] == 0
+
+
+def test_pulse_on_an_unselected_wordline_is_an_error():
+    waves = ideal.top()
+    start = ideal.access_start(2)
+    ideal.set_between(waves, "xmacro.wl6", start + 0.5, start + 0.7, 0.4 * ideal.SUPPLY)
+    assert measure.top_figures(waves)["wordline_pulses"] == 1
+
+
+def test_small_coupling_on_a_wordline_is_no_pulse():
+    waves = ideal.top()
+    start = ideal.access_start(2)
+    ideal.set_between(waves, "xmacro.wl6", start + 0.5, start + 0.7, 0.2 * ideal.SUPPLY)
+    assert measure.top_figures(waves)["wordline_pulses"] == 0
+
+
+def late_precharge(waves, number, delay_ns):
+    """Hold precharge on for longer after E0 of one access."""
+    start = ideal.access_start(number)
+    ideal.set_between(waves, "xmacro.pre_n", start, start + ideal.PRECHARGE_OFF + delay_ns, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(1, 4), (4, 1)])
+def test_order_gap_takes_the_smaller_in_either_order(first, second):
+    waves = ideal.top()
+    late_precharge(waves, first, 0.2)
+    late_precharge(waves, second, 0.1)
+    assert measure.top_figures(waves)["order_gap_ns"] == pytest.approx(0.32 - 0.2, abs=0.03)
+
+
+def test_precharge_after_wordline_gives_a_negative_gap():
+    waves = ideal.top()
+    late_precharge(waves, 2, 0.6)
+    assert measure.top_figures(waves)["order_gap_ns"] < 0
+
+
+def test_driver_released_before_wordline_falls_gives_a_negative_gap():
+    waves = ideal.top()
+    start = ideal.access_start(0)
+    for column in plan.written_columns(5):
+        ideal.set_between(waves, f"xmacro.wde{column}", start + 2 * ideal.PERIOD, start + 10, 0.0)
+    assert measure.top_figures(waves)["order_gap_ns"] < 0
+
+
+def test_late_address_gives_a_negative_address_gap():
+    waves = ideal.top()
+    start = ideal.access_start(3)
+    ideal.set_between(waves, "xmacro.xdecoder.pb0", start, start + 1.0, 0.0)
+    assert measure.top_figures(waves)["address_gap_ns"] < 0
+
+
+def test_doubled_branch_current_moves_the_total():
+    waves = ideal.top()
+    waves.vectors["vsense#branch"] = [value * 2 for value in waves.vectors["vsense#branch"]]
+    assert measure.top_figures(waves)["supply_current_ua"] == pytest.approx(560.0, rel=1e-3)
+
+
+def test_ripple_reports_the_lowest_supply_of_each_read():
+    figures = measure.ripple_figures(ideal.ripple())
+    assert figures["errors"] == 0
+    assert figures["vdd_min_v"] == pytest.approx(1.15, abs=1e-3)
+    lowest = [figures[f"read{number}_vdd_min_v"] for number in range(1, 5)]
+    assert len(set(round(value, 3) for value in lowest)) == 4
+
+
+def test_column_figures_of_the_ideal_read():
+    figures = measure.column_figures(ideal.column())
+    assert figures["clk_to_dout_ns"] == pytest.approx(ideal.DOUT_SETTLED, abs=0.01)
+    assert figures["sense_delay_ns"] == pytest.approx(ideal.SENSE_UP - ideal.WORDLINE_UP, abs=0.01)
+    assert figures["errors"] == 0
+
+
+def delay_dout(waves, number, extra_ns):
+    """Move the dout15 edge of one read later."""
+    start = ideal.access_start(number)
+    expected = plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[number][1]]
+    edge = start + ideal.DOUT_SETTLED
+    ideal.set_between(waves, "dout15", edge - 0.1, edge + extra_ns, ideal.SUPPLY * (1 - expected))
+
+
+@pytest.mark.parametrize("first, second", [(2, 3), (3, 2)])
+def test_clock_to_dout_takes_the_slowest_read(first, second):
+    waves = ideal.column()
+    delay_dout(waves, first, 0.9)
+    delay_dout(waves, second, 0.4)
+    assert measure.column_figures(waves)["clk_to_dout_ns"] == pytest.approx(ideal.DOUT_SETTLED + 0.9, abs=0.06)
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
+def test_bitline_differential_takes_the_smallest_read(first, second):
+    waves = ideal.column()
+    for number, drop in ((first, 0.12), (second, 0.2)):
+        start = ideal.access_start(number)
+        ideal.set_between(waves, "blb", start + 1.0, start + 3.0, ideal.SUPPLY - drop)
+    for number in (1, 3):
+        start = ideal.access_start(number)
+        ideal.set_between(waves, "bl", start + 1.0, start + 3.0, ideal.SUPPLY - 0.3)
+    assert measure.column_figures(waves)["bitline_differential_mv"] == pytest.approx(120.0, abs=0.5)
+
+
+def test_missing_sense_edge_fails():
+    waves = ideal.column()
+    waves.vectors["sae"] = [0.0] * len(waves.time)
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures(waves)
+
+
+def test_missing_vector_fails():
+    waves = ideal.top()
+    del waves.vectors["dout7"]
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(waves)
+
+
+def test_reads_ngspice_wrdata_with_two_time_scales():
+    waves = measure.read_waves(CASES / "wrdata_two_scales.txt")
+    assert set(waves.vectors) == {"a", "b", "vam#branch"}
+    assert waves.at("a", 0.5e-9) == pytest.approx(0.6, rel=1e-6)
+    assert waves.crossing("a", 0.6, True, 0, 3e-9) == pytest.approx(0.5e-9, rel=1e-6)
+    assert waves.crossing("a", 0.6, False, 0, 3e-9) == pytest.approx(1.5e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "a b\n1 2\n",
+    "time a\n0 1\n1e-9 x\n",
+    "time a\n0 1\n1e-9\n",
+    "time a\n0 1\n",
+    "time a\n1e-9 1\n0 1\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path)
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "top", str(tmp_path / "absent.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_command_fails_on_waves_without_the_bench_vectors():
+    result = subprocess.run([sys.executable, str(SCRIPT), "top", str(CASES / "wrdata_two_scales.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_command_prints_figures_from_the_run_folder(tmp_path):
+    ideal.write_wrdata(ideal.column(), tmp_path / "waves.txt")
+    result = subprocess.run([sys.executable, str(SCRIPT), "column"], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    assert "errors = 0" in result.stdout
+    assert "clk_to_dout_ns = 2.8" in result.stdout
