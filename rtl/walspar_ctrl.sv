@@ -1,0 +1,138 @@
+// Walspar access sequencer
+
+module walspar_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ce,
+    input  logic        we,
+    input  logic [4:0]  addr,
+    input  logic [15:0] din,
+    input  logic [4:0]  repair,
+    output logic        pre_n,
+    output logic        wle,
+    output logic        sae,
+    output logic [16:0] wde,
+    output logic [15:0] shift,
+    output logic [4:0]  a,
+    output logic [15:0] d
+);
+
+  // Phase codes, named by the edge that enters them. Bit 2 releases
+  // precharge, bit 0 opens the wordline window and bit 1 the sense window.
+  // Every step flips one bit except IDLE to OPEN, where bit 1 stays low and
+  // masks the registered we in both decoded outputs, so no output glitches.
+  localparam logic [2:0] IDLE    = 3'b000;
+  localparam logic [2:0] OPEN    = 3'b101;  // E0
+  localparam logic [2:0] SENSE   = 3'b111;  // E1
+  localparam logic [2:0] HOLD    = 3'b110;  // E2
+  localparam logic [2:0] RECOVER = 3'b010;  // E3
+
+  logic input_clock;
+  logic state_clock;
+  logic load_enable;
+  logic reset_meta;
+  logic reset_released;
+
+  logic [2:0] phase;
+  logic       writing;
+  logic       write_access;
+  logic [4:0] address;
+  logic [15:0] data;
+
+  logic idle;
+  logic accept;
+  logic precharge_off;
+  logic wordline_enable;
+  logic sense_enable;
+  logic [16:0] column_enable;
+  logic [16:0] write_enable;
+  logic [15:0] shift_select;
+
+  // Gate the input registers
+  // Reset keeps the gate open so that the synchroniser can release.
+  assign idle        = phase == IDLE;
+  assign accept      = ce & idle;
+  assign load_enable = accept | ~reset_released;
+
+  sg13g2_lgcp_1 input_clock_gate (
+      .CLK (clk),
+      .GATE(load_enable),
+      .GCLK(input_clock)
+  );
+
+  // The phase flops get their clock through an identical, always-open gate,
+  // so that a and d settle no later than the wordline enable at E0.
+  sg13g2_lgcp_1 state_clock_gate (
+      .CLK (clk),
+      .GATE(1'b1),
+      .GCLK(state_clock)
+  );
+
+  // Synchronise reset release
+  always_ff @(posedge input_clock or negedge rst_n)
+    if (!rst_n) {reset_released, reset_meta} <= 2'b00;
+    else        {reset_released, reset_meta} <= {reset_meta, 1'b1};
+
+  // Register the request
+  always_ff @(posedge input_clock or negedge reset_released)
+    if (!reset_released) begin
+      address      <= '0;
+      data         <= '0;
+      write_access <= 1'b0;
+    end else begin
+      address      <= addr;
+      data         <= din;
+      write_access <= we;
+    end
+
+  // Step the phase
+  always_ff @(posedge state_clock or negedge reset_released)
+    if (!reset_released) phase <= IDLE;
+    else
+      case (phase)
+        IDLE:    phase <= ce ? OPEN : IDLE;
+        OPEN:    phase <= SENSE;
+        SENSE:   phase <= HOLD;
+        HOLD:    phase <= RECOVER;
+        default: phase <= IDLE;
+      endcase
+
+  // Hold the write drivers from E0 to E3
+  always_ff @(posedge state_clock or negedge reset_released)
+    if (!reset_released) writing <= 1'b0;
+    else if (accept)     writing <= we;
+    else                 writing <= writing & (phase == OPEN || phase == SENSE);
+
+  // Decode the array controls
+  assign precharge_off   = phase[2];
+  assign wordline_enable = phase[0] & (~phase[1] | write_access);
+  assign sense_enable    = phase[2] & phase[1] & ~write_access;
+
+  // Decode the repair code
+  for (genvar column = 0; column < 16; column++) begin : g_repair
+    assign column_enable[column] = repair != 5'(column);
+    assign shift_select[column]  = ~repair[4] & (repair[3:0] <= 4'(column));
+  end
+  assign column_enable[16] = ~repair[4];
+
+  assign write_enable = {17{writing}} & column_enable;
+
+  // Drive the array
+  sg13g2_buf_8 pre_n_driver (.A(precharge_off), .X(pre_n));
+  sg13g2_buf_8 sae_driver (.A(sense_enable), .X(sae));
+  sg13g2_buf_4 wle_driver (.A(wordline_enable), .X(wle));
+
+  for (genvar column = 0; column < 17; column++) begin : g_wde
+    sg13g2_buf_4 driver (.A(write_enable[column]), .X(wde[column]));
+  end
+
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : g_data
+    sg13g2_buf_4 shift_driver (.A(shift_select[bit_index]), .X(shift[bit_index]));
+    sg13g2_buf_4 data_driver (.A(data[bit_index]), .X(d[bit_index]));
+  end
+
+  for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : g_address
+    sg13g2_buf_4 driver (.A(address[bit_index]), .X(a[bit_index]));
+  end
+
+endmodule
