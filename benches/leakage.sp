@@ -10,7 +10,7 @@ vblb cell_blb 0 {vdd}
 vwl cell_wl 0 0
 .ends
 
-* Cells in both states
+* Cells in both states, of which the measurement takes the leakier
 xcell_one bl_cell_one blb_cell_one wl_cell_one vdd_cell_one 0 bitcell
 xrails_cell_one vdd_cell_one bl_cell_one blb_cell_one wl_cell_one hold_rails
 xcell_zero bl_cell_zero blb_cell_zero wl_cell_zero vdd_cell_zero 0 bitcell

@@ -25,6 +25,8 @@ xcell bl blb wl vdd 0 bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
 * Precharge stand-in
+* Both bitlines float at their precharge level during a write, so the high
+* side droops where a write driver would hold it, which makes the test harder.
 xprecharge_bl bl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 xprecharge_blb blb pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 
