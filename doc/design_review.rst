@@ -1,0 +1,135 @@
+Design review
+=============
+
+The Walspar plan was reviewed before design work by reviewers who were given
+only the specification and the plan, and who reported faults that they could
+show with a failing case. A second reading of the plan added cases S1 to S4.
+The table keeps each finding, the fix taken in the design, and the test or
+run that covers it. Where no run covers a finding yet, the table says so and
+the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - With repair 5 the retired column received din[5], the same bit as
+       column 6, so a decoder slip (shift[i] = r < i) or a miswired
+       multiplexer let the retired column drive dout[5] with no error. A
+       read that directly follows a write to its own row finds its data on
+       the bitlines, so it passes with a dead precharge. Codes 0, 15, 16 and
+       31 never reached transistors.
+     - The retired column's write enable stays low, so it keeps its preload.
+       The top testbench preloads the accessed rows of every column with the
+       inverse of their first write, alternates reads and writes so that each
+       read follows a write to the other row, and checks every simulated cell
+       after every access. The typical function row runs repair 0, 5 and 31.
+     - ``function_typical`` (top testbench, repair 0, 5 and 31);
+       ``function`` at every corner; the logic testbench checks all 32 codes
+       on the RTL and the synthesised netlist.
+   * - R2
+     - high
+     - 25 flip-flops clocked at 500 MHz take about 4.4 pJ an access against
+       2.0 pJ budgeted, which puts the macro at 0.71 mA against the 0.6 mA
+       row.
+     - The address, data and write-enable registers are clocked through the
+       kit's clock gate (sg13g2_lgcp_1) only on an accepted request. Only the
+       state flip-flops run every cycle.
+     - ``supply_current`` (top testbench at typical), which also prints the
+       current of each supply branch.
+   * - R3
+     - high
+     - A longer sg13_lv gate leaks more in the kit's models (reverse
+       short-channel effect and gate tunnelling), and the minimum-length
+       reference cell leaks about six times the 600 pA row at the fast
+       corner, so no sg13_lv cell can meet the leakage rows.
+     - The cell uses thick-oxide sg13_hv devices, whose off current falls
+       with length. Gate length remains the knob, chosen device by device
+       from the leakage sweep. bitcell_reference stays the conventional
+       sg13_lv cell at fixed sizes.
+     - ``leakage_fast`` and ``leakage_reduction`` (leakage testbench);
+       ``make sweep`` writes the sweep table.
+   * - R4
+     - high
+     - A Gaussian fitted to the read delay hides the slow tail that 1/I adds,
+       and sigma from 30 samples moves a 99% yield to 84%.
+     - The model takes the smaller cell yield of the delay and read-current
+       Gaussians, with sigma at its 95% upper bound and at least 100 samples
+       a corner, and a tail check is a make target.
+     - Not built yet: the timing-yield model is pending.
+   * - R5
+     - medium
+     - Reads are slower hot at low supply, so a cell sized at slow and cold
+       misses at a hot corner.
+     - The sf corner is 1.08 V and 105 C, and the model runs at every corner.
+     - ``function`` and ``ripple`` at sf. The model at sf is pending.
+   * - R6
+     - medium
+     - The 50 MHz ripple period equals two accesses, so every read met the
+       same phase and none met the trough.
+     - The ripple testbench adds one idle clock after each access, so
+       successive accesses move 72 degrees along the ripple, and it prints
+       the lowest supply in each read's wordline-to-sense window.
+     - ``ripple`` at every corner.
+   * - R7
+     - medium
+     - The column testbench drove one cell's wordline and one column's
+       control lines, and lacked slice 15's multiplexer, so clock to dout
+       read early.
+     - The column testbench loads the accessed wordlines, PRE_N, SAE and WDE
+       with the other 16 columns' cells and periphery and routes the spare's
+       output through slice 15's shift_mux with SHIFT high.
+     - ``clk_to_dout`` and ``bitline_differential`` (column testbench).
+   * - R8
+     - medium
+     - About 3,600 devices in the top netlist take roughly 15 minutes a run,
+       and top and ripple at five corners fill two waves of 8 cores.
+     - Only the slices and the spare column are real cells, the other rows
+       are two-transistor load cells, and faults are aimed at short
+       testbenches.
+     - The minutes of one top run and the CI wall time are recorded in the
+       README.
+   * - S1
+     - high
+     - Wordline enable and the address registers change on the same clock
+       edge, so until the address and the predecoders settle the previous row
+       or a mixed row (old A[4:2], new A[1:0]) can see a wordline pulse while
+       the bitlines are driven.
+     - The 2-to-4 predecoder delays the rising edge of wordline enable until
+       the registered address and the 3-to-8 predecoder have settled. The top
+       testbench uses rows 2 and 5, whose mixed rows 1 and 6 are real cells,
+       counts any pulse above a quarter of VDD on an unselected wordline as an
+       error, and prints the settling margin.
+     - ``function`` (errors include wordline pulses and disturbed cells) and
+       ``address_settle`` at every corner.
+   * - S2
+     - high
+     - The timing-yield model starts the read at the wordline's VDD/2
+       crossing as if the wordline were fully raised, which can overstate
+       the margin by several sigma.
+     - The model is to take its delay mean and sigma from transient reads
+       with the real wordline edge at every corner.
+     - Not built yet: the model is pending, and this rule is part of its
+       description there.
+   * - S3
+     - medium
+     - No testbench measured the sense amplifier's offset, on which the
+       100 mV differential depends.
+     - A fixed-seed mismatch testbench of the sense amplifier searches its
+       offset at every corner, with the bitlines near VDD and the real
+       sense-enable edge.
+     - ``sense_offset_positive`` and ``sense_offset_negative``.
+   * - S4
+     - high
+     - Every write in the top testbench repeated the stored value, so a cell
+       that cannot be overwritten passed.
+     - The accessed rows are preloaded with the inverse of their first write
+       and every write inverts the row. A fixed-seed mismatch testbench
+       overwrites the cell both ways within the write pulse at every corner.
+     - ``function`` and ``ripple``; ``write_ability``.
