@@ -27,7 +27,8 @@ module walspar_ctrl (
   localparam logic [2:0] HOLD    = 3'b110;  // E2
   localparam logic [2:0] RECOVER = 3'b010;  // E3
 
-  logic input_clock;
+  logic address_clock;
+  logic data_clock;
   logic state_clock;
   logic load_enable;
   logic reset_meta;
@@ -54,14 +55,21 @@ module walspar_ctrl (
   assign accept      = ce & idle;
   assign load_enable = accept | ~reset_released;
 
-  sg13g2_lgcp_1 input_clock_gate (
+  // The address and the phase flops get gates of their own with light,
+  // similar loads, so that the address settles before wle rises at E0.
+  // One gate for all 24 input flops delays its clock by 160 ps at typical.
+  sg13g2_lgcp_1 address_clock_gate (
       .CLK (clk),
       .GATE(load_enable),
-      .GCLK(input_clock)
+      .GCLK(address_clock)
   );
 
-  // The phase flops get their clock through an identical, always-open gate,
-  // so that a and d settle no later than the wordline enable at E0.
+  sg13g2_lgcp_1 data_clock_gate (
+      .CLK (clk),
+      .GATE(load_enable),
+      .GCLK(data_clock)
+  );
+
   sg13g2_lgcp_1 state_clock_gate (
       .CLK (clk),
       .GATE(1'b1),
@@ -69,21 +77,23 @@ module walspar_ctrl (
   );
 
   // Synchronise reset release
-  always_ff @(posedge input_clock or negedge rst_n)
+  always_ff @(posedge address_clock or negedge rst_n)
     if (!rst_n) {reset_released, reset_meta} <= 2'b00;
     else        {reset_released, reset_meta} <= {reset_meta, 1'b1};
 
   // Register the request
-  always_ff @(posedge input_clock or negedge reset_released)
+  always_ff @(posedge address_clock or negedge reset_released)
     if (!reset_released) begin
       address      <= '0;
-      data         <= '0;
       write_access <= 1'b0;
     end else begin
       address      <= addr;
-      data         <= din;
       write_access <= we;
     end
+
+  always_ff @(posedge data_clock or negedge reset_released)
+    if (!reset_released) data <= '0;
+    else                 data <= din;
 
   // Step the phase
   always_ff @(posedge state_clock or negedge reset_released)
