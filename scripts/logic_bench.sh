@@ -18,9 +18,10 @@ for tool in iverilog vvp awk; do
   command -v "$tool" >/dev/null || fail "$tool not found"
 done
 for file in "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" "$root/rtl/walspar_ctrl.sv" \
-  "$netlist" "$root/tests/logic/walspar_ctrl_tb.sv" "$root/tests/logic/reset_tb.sv"; do
-  [[ -s $file ]] || fail "missing $file (run the rtl target first for the netlist)"
+  "$root/tests/logic/walspar_ctrl_tb.sv" "$root/tests/logic/reset_tb.sv"; do
+  [[ -s $file ]] || fail "missing $file"
 done
+[[ -s $netlist ]] || fail "missing $netlist (the rtl target writes it)"
 mkdir -p "$work"
 
 # Make functional cell models
