@@ -2,16 +2,40 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export TMPDIR := /tmp
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+CTRL_PORTS := clk rst_n ce we addr din repair pre_n wle sae wde shift a d
+GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
+  benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp
 
-.PHONY: all cells clean
+.PHONY: all setup cells rtl netlists check-generated test top sim logic sweep signoff clean
 
-all: cells
+all: cells rtl netlists
+
+# Install what the build uses
+setup: build/.setup
+
+build/.setup:
+	@mkdir -p build
+	@echo "checking tools"
+	@missing=""; for tool in make iverilog; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null; \
+	fi
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	@for tool in ngspice xschem yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is missing: it comes with the machine image, see README"; exit 1; }; \
+	done
+	@test -f $(STDCELL_SPICE) || { echo "the IHP SG13G2 kit is missing under $(PDK_ROOT)"; exit 1; }
+	@touch $@
 
 # Netlist leaf cells
 cells: $(CELL_NETLISTS)
@@ -22,6 +46,49 @@ build/cells/%.spice: cells/%.sch
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/cells $< >build/cells/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/cells/$*.log; exit 1; }
+
+# Synthesise the sequencer and write it as kit cells
+rtl: build/rtl/walspar_ctrl.spice
+
+build/rtl/walspar_ctrl.v: rtl/walspar_ctrl.sv rtl/synth.tcl
+	@mkdir -p build/rtl
+	@echo "synthesising walspar_ctrl"
+	@yosys -q -l build/rtl/synth.log -c rtl/synth.tcl >/dev/null
+
+build/rtl/walspar_ctrl.spice: build/rtl/walspar_ctrl.v scripts/netlist_to_spice.py
+	@echo "writing walspar_ctrl as SPICE"
+	@$(PYTHON) scripts/netlist_to_spice.py $< --cells $(STDCELL_SPICE) --top walspar_ctrl --ports $(CTRL_PORTS) -o $@
+
+# Type out the regular netlists and bench stimulus
+netlists:
+	@$(PYTHON) spice/generate.py
+	@cd benches && $(PYTHON) stimulus.py
+
+check-generated: netlists
+	@git diff --quiet -- $(GENERATED) || { echo "committed generated files differ from their generators"; git diff --stat -- $(GENERATED); exit 1; }
+
+# Project tests
+test: setup all check-generated
+	@echo "running the project's tests"
+	@$(PYTHON) -m pytest -q tests
+
+# Main job: the top bench at one corner (CORNER=tt by default)
+top: setup all
+	signoff sim signoff/walspar.toml top --corner $(CORNER)
+
+# One bench at one corner while designing: make sim BENCH=snm CORNER=slow
+sim: setup all
+	signoff sim signoff/walspar.toml $(BENCH) --corner $(CORNER)
+
+logic: setup rtl
+	bash scripts/logic_bench.sh
+
+# Leakage against gate length of both device families
+sweep: setup
+	$(PYTHON) scripts/leakage_sweep.py
+
+signoff: setup all
+	signoff run signoff/walspar.toml
 
 clean:
 	rm -rf build
