@@ -31,6 +31,7 @@ module walspar_ctrl (
   logic data_clock;
   logic state_clock;
   logic load_enable;
+  logic state_enable;
   logic reset_meta;
   logic reset_released;
 
@@ -54,6 +55,7 @@ module walspar_ctrl (
   assign idle        = phase == IDLE;
   assign accept      = ce & idle;
   assign load_enable = accept | ~reset_released;
+  assign state_enable = ce | ~idle | ~reset_released;
 
   // The address and the phase flops get gates of their own with light,
   // similar loads, so that the address settles before wle rises at E0.
@@ -70,9 +72,11 @@ module walspar_ctrl (
       .GCLK(data_clock)
   );
 
+  // Clock the phase flops only while a request is pending or running, so
+  // that an idle macro spends its clock power on the three gate latches.
   sg13g2_lgcp_1 state_clock_gate (
       .CLK (clk),
-      .GATE(1'b1),
+      .GATE(state_enable),
       .GCLK(state_clock)
   );
 
