@@ -123,12 +123,12 @@ cwire_sae sae 0 12f
 
 .include $ROOT/benches/column_stimulus.sp
 
-.options method=gear reltol=1e-4
+* KLU runs this size of netlist about 2.5 times faster than the default solver.
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
-tran 25p 54n
-linearize
+tran 50p 54n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

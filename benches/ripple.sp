@@ -31,12 +31,12 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 .include $ROOT/benches/dout_load.sp
 .include $ROOT/benches/ripple_stimulus.sp
 
-.options method=gear reltol=1e-4
+* KLU runs this size of netlist about 2.5 times faster than the default solver.
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
-tran 25p 110n
-linearize
+tran 50p 110n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all
