@@ -123,8 +123,7 @@ cwire_sae sae 0 12f
 
 .include $ROOT/benches/column_stimulus.sp
 
-* KLU runs this size of netlist about 2.5 times faster than the default solver.
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

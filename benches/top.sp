@@ -29,8 +29,7 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 .include $ROOT/benches/dout_load.sp
 .include $ROOT/benches/top_stimulus.sp
 
-* KLU runs this size of netlist about 2.5 times faster than the default solver.
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
