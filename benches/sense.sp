@@ -37,6 +37,7 @@ cdout_below dout_below 0 10f
 xload_below load_below dout_below vdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
+.save v(q) v(sae) v(vdd)
 
 .control
 set num_threads=1
