@@ -1,0 +1,387 @@
+Walspar datasheet
+=================
+
+Walspar is a synchronous single-port SRAM macro of 32 words by 16 bits on
+IHP SG13G2, for the scratchpad beside an accelerator's MAC array. It holds 17
+physical columns of 32 six-transistor cells, of which 16 carry data and one
+is a spare. The cells are built from the kit's thick-oxide sg13_hv devices
+with gate lengths above their minimum, which makes them slower but cuts their
+hold leakage by more than 98% against a conventional minimum-length cell. A
+column whose cells read too slowly is retired through five static repair
+pins, and a 2:1 shift multiplexer in every bit moves that column and every
+column above it one place towards the spare. Every access takes five cycles
+of the 500 MHz clock, so the macro sustains 100 MHz at 1.08 to 1.32 V and
+-40 to 105 C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 60
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 500 MHz clock, rising edges step the sequencer
+   * - rst_n
+     - in
+     - 1
+     - Reset, active low, asserted asynchronously and released synchronously
+   * - ce
+     - in
+     - 1
+     - Access request, sampled on a rising edge while the macro is idle
+   * - we
+     - in
+     - 1
+     - Write when high, read when low, registered with the request
+   * - addr
+     - in
+     - 5
+     - Word address, registered with the request
+   * - din
+     - in
+     - 16
+     - Write data, registered with the request
+   * - repair
+     - in
+     - 5
+     - Retired physical column (see Repair). Must be static while the macro
+       runs
+   * - dout
+     - out
+     - 16
+     - Read data, valid after the read and held until the next read
+   * - VDD_ARRAY, VDD_SENSE, VDD_WRITE, VDD_DECODE, VDD_LOGIC
+     - supply
+     -
+     - 1.08 to 1.32 V. Separate pins so that each supply branch can be
+       measured. You must join them outside the macro
+   * - VSS
+     - supply
+     -
+     - Ground
+
+Access timing
+-------------
+
+One access takes the edges E0 to E4, which are 2 ns apart. A new request can
+be taken on the edge after E4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Edge
+     - Read
+     - Write
+   * - E0
+     - Register addr, we and din, release precharge, assert wordline enable
+     - The same, and enable the write drivers of every column but the
+       retired one
+   * - E1
+     - Assert sense enable and drop wordline enable, dout settles
+     - No change
+   * - E2
+     - The sense amplifier's latch holds dout
+     - Drop wordline enable
+   * - E3
+     - Drop sense enable, precharge on
+     - Drop the write drivers a full clock after the wordline, precharge on
+   * - E4
+     - Idle
+     - Idle
+
+Repair
+------
+
+The repair pins name the retired physical column r. Below r, physical column
+c stores din[c] and bit i of dout reads column i. From r upwards, column c
+stores din[c-1] and bit i of dout reads column i+1, so the spare (column 16)
+holds din[15]. The retired column is never written, and its contents never
+reach dout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Code
+     - Retired column
+     - Effect
+   * - 0 to 15
+     - Data column r
+     - Columns above r shift one place towards the spare, which is written
+       and read
+   * - 16
+     - Spare
+     - Data columns read and write straight, the spare is never written
+   * - 31
+     - None
+     - As code 16. This is the code for an unrepaired macro
+   * - 17 to 30
+     - None
+     - Not valid. They decode like 31
+
+All margins in this datasheet are taken before repair.
+
+Bitcell
+-------
+
+Every device of the cell is an sg13_hv thick-oxide transistor, whose off
+current falls with gate length. Each size below is the one drawn in the
+bitcell schematic, with the reason that the schematic gives for it. Off
+currents are per device at the fast corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 54
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Reason
+   * - Access (M1, M2)
+     - sg13_hv_nmos
+     - 0.6/0.6
+     - The longest gate that still gives a mean read current near 6 uA at
+       the slow and sf corners
+   * - Pull-down (M3, M4)
+     - sg13_hv_nmos
+     - 0.9/0.55
+     - Off current 5 pA for 0.3 um of width against 22 pA at 0.45 um. The
+       width keeps the read current and the read margin with the 0.6 um
+       access device (cell ratio 1.64)
+   * - Pull-up (M5, M6)
+     - sg13_hv_pmos
+     - 0.3/0.8
+     - Off current 8 pA against 38 pA at 0.45 um, and a weak load makes the
+       cell easy to write
+
+The leakage comparison uses a minimum-length reference cell of sg13_lv
+devices at fixed sizes: access 0.20/0.13, pull-down 0.30/0.13 and pull-up
+0.15/0.13. The rows that a testbench does not access are modelled by a load
+cell with the same 0.6/0.6 access devices, so the bitlines and wordlines see
+the real junction, off current and gate load.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the schematic. Each comes from a project
+testbench run through ``signoff sim`` at the five corners listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 15 15
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.2 V
+     - 25 C
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+   * - fast
+     - ff
+     - 1.32 V
+     - 105 C
+   * - sf
+     - sf
+     - 1.08 V
+     - 105 C
+   * - fs
+     - fs
+     - 1.08 V
+     - 105 C
+
+Statistical rows use 30 fixed-seed mismatch samples a corner, with sigma
+taken over those samples. Leakage is taken without mismatch, as the worse of
+the two stored states, with VDD and both bitlines at the supply and the
+wordline at VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 10 12
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - Unit
+     - Limit
+   * - Read SNM, mean minus 3 sigma
+     - 280.4
+     - 253.3
+     - 243.0
+     - 254.0
+     - 221.3
+     - mV
+     - at least 80 at every corner
+   * - Read SNM, mean
+     - 298.1
+     - 272.1
+     - 260.2
+     - 271.8
+     - 238.7
+     - mV
+     -
+   * - Cell hold leakage per bit
+     - 0.0305
+     - 0.0033
+     - 21.98
+     - 6.87
+     - 8.70
+     - pA
+     - at most 600 at fast
+   * - Reference cell hold leakage per bit
+     - 17.12
+     - 0.660
+     - 3455
+     - 427.5
+     - 748.8
+     - pA
+     -
+   * - Leakage reduction against the reference cell
+     - 99.82
+     - 99.50
+     - 99.36
+     - 98.39
+     - 98.84
+     - percent
+     - at least 35 at tt (45 stretch)
+   * - Sense amplifier offset, mean plus 3 sigma
+     - 37.5
+     - 34.8
+     - 42.3
+     - 36.4
+     - 38.0
+     - mV
+     - at most 50
+   * - Sense amplifier offset, mean minus 3 sigma
+     - -32.6
+     - -30.4
+     - -34.4
+     - -31.2
+     - -32.1
+     - mV
+     - at least -50
+   * - Sense amplifier resolve time, slowest sample
+     - 0.238
+     - 0.394
+     - 0.180
+     - 0.309
+     - 0.311
+     - ns
+     -
+   * - Write ability, failed writes of 30 samples in both directions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - cells
+     - 0
+   * - Write flip time after the wordline, slowest sample
+     - 0.478
+     - 0.731
+     - 0.375
+     - 0.765
+     - 0.669
+     - ns
+     -
+
+The write flip time is measured within a 3.5 ns wordline pulse. The offset is
+found by bisection on a bitline differential around a common level 50 mV below
+VDD, and the resolve time is taken with a 100 mV differential.
+
+Every figure in the table was made on 2026-12-24 at revision f669668, with
+``PDK=ihp-sg13g2`` in the environment, by these runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figures
+     - Command
+   * - Read SNM
+     - ``signoff sim signoff/walspar.toml snm --corner tt,slow,fast,sf,fs -j 2``
+   * - Hold leakage and reduction
+     - ``signoff sim signoff/walspar.toml leakage --corner tt,slow,fast,sf,fs -j 2``
+   * - Sense amplifier offset and resolve time
+     - ``signoff sim signoff/walspar.toml sense --corner tt,slow,fast,sf,fs -j 2``
+   * - Write ability and flip time
+     - ``signoff sim signoff/walspar.toml write --corner tt,slow,fast,sf,fs -j 2``
+
+Top testbench figures: see the README results table.
+
+Curves
+------
+
+.. figure:: leakage_vs_length.png
+
+   Off current of single sg13_lv and sg13_hv devices against gate length at
+   tt and fast. A longer sg13_lv NMOS gate leaks more, while every sg13_hv
+   device leaks less, which is why the cell uses thick-oxide devices. The
+   table was written by ``make sweep`` at tt and fast and committed on
+   2026-12-24, and is plotted by ``python3 scripts/plot_leakage.py``.
+
+.. figure:: leakage_vs_access_length.png
+
+   Hold leakage per bit of the whole cell at tt and fast, and its read
+   current at slow and sf, against the length of the access device alone.
+   At fast the leakage falls from 40.7 pA at 0.45 um to 22.0 pA at the drawn
+   0.6 um and hardly moves above 0.65 um, where the pull-down and pull-up
+   devices set it, while the read current at sf keeps falling from 6.4 uA to
+   4.7 uA at 1.0 um. The 0.6 um points agree with the leakage testbench. The
+   curves come from ``python3 scripts/access_length_sweep.py`` at tt, fast,
+   slow and sf without mismatch, run on 2026-12-24, and are plotted by
+   ``python3 scripts/plot_leakage.py``.
+
+.. figure:: read_butterfly.png
+
+   Read butterfly of the nominal cell at tt, with the largest square in each
+   lobe. Without mismatch the two lobes are equal, and the read margin is
+   303.9 mV. The run was ``signoff sim signoff/walspar.toml snm --corner tt
+   --samples 0`` on 2026-12-24, plotted by ``python3 scripts/plot_butterfly.py``.
+
+To regenerate a curve, run its commands in the order given. The two sweeps
+need ``make cells`` first, and the butterfly plot reads the run folder that
+the nominal snm run leaves under ``build/signoff``.
+
+Not yet characterised
+---------------------
+
+The datasheet does not give the following figures yet, because their runs
+are pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Status
+   * - Clock to dout through the spare path, bitline differential at sense
+       enable
+     - Column testbench. Both rows are judged on the extracted column slice,
+       which is not drawn yet, so the testbench can only run on the
+       schematic until the slice layout exists
+   * - Supply current, alternating read and write at 100 MHz
+     - Top testbench at typical, run pending
+   * - Supply ripple, 100 mV peak-to-peak at 50 MHz through 2 ohm
+     - Ripple testbench at every corner, run pending
+   * - Timing yield with one spare column, and the model's agreement with
+       transistors
+     - The timing-yield model is not built yet
+   * - Standby leakage of the whole macro
+     - No testbench yet. The sg13_lv periphery is expected to dominate it
