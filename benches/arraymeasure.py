@@ -238,7 +238,7 @@ def top_figures(waves):
 
 
 def ripple_figures(waves):
-    figures, read_supply = array_figures(waves, plan.ACCESSES, 1)
+    figures, read_supply = array_figures(waves, plan.RIPPLE_ACCESSES, 1)
     for number, lowest in enumerate(read_supply, start=1):
         figures[f"read{number}_vdd_min_v"] = lowest
     figures["vdd_min_v"] = min(read_supply)

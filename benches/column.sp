@@ -127,7 +127,7 @@ cwire_sae sae 0 12f
 
 .control
 set num_threads=1
-tran 50p 54n 0 0.5n
+tran 50p 50n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

@@ -9,8 +9,8 @@
 .param repair=5
 
 * supplies
-* 100 mV peak-to-peak at 50 MHz through 2 ohm
-vsupply vdd_source 0 SIN({vdd} 0.05 50meg)
+* 100 mV peak-to-peak at 50 MHz through 2 ohm, trough at 10 ns and every 20 ns after
+vsupply vdd_source 0 SIN({vdd} 0.05 50meg 0 0 90)
 rsupply vdd_source vdd_macro 2
 varray vdd_macro vdd_array 0
 vsense vdd_macro vdd_sense 0
@@ -35,7 +35,7 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 
 .control
 set num_threads=1
-tran 50p 110n 0 0.5n
+tran 50p 82n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

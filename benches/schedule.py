@@ -14,8 +14,8 @@ SPARE = BITS
 
 PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
-RESET_RELEASE_NS = 6.0
-FIRST_ACCESS_EDGE = 6
+RESET_RELEASE_NS = 4.0
+FIRST_ACCESS_EDGE = 4
 STEPS = 5
 
 ROW_A = 2
@@ -36,6 +36,12 @@ ACCESSES = [
     ("write", ROW_B, CHECKERBOARD ^ MASK),
     ("read", ROW_A, CHECKERBOARD ^ MASK),
 ]
+
+# The ripple bench stops after six accesses. With one idle clock after each,
+# successive reads move 72 degrees along the ripple, and the ripple's phase
+# puts the trough inside the third read's sense window.
+RIPPLE_ACCESSES = ACCESSES[:6]
+RIPPLE_PHASE_DEGREES = 90
 
 # The column bench reads the spare column through slice 15's multiplexer,
 # alternating two rows that hold opposite data so that dout moves every read.

@@ -131,8 +131,9 @@ def main():
     accesses = plan.ACCESSES
     write("top_stimulus.sp", "Top bench stimulus",
           input_sources(accesses, 0, True) + macro_preload() + macro_saves(), plan.stop_ns(len(accesses), 0))
+    ripple = plan.RIPPLE_ACCESSES
     write("ripple_stimulus.sp", "Ripple bench stimulus, one idle clock after each access",
-          input_sources(accesses, 1, True) + macro_preload() + macro_saves(), plan.stop_ns(len(accesses), 1))
+          input_sources(ripple, 1, True) + macro_preload() + macro_saves(), plan.stop_ns(len(ripple), 1))
     write("column_stimulus.sp", "Column bench stimulus",
           input_sources(plan.COLUMN_ACCESSES, 0, False) + column_preload() + column_saves(),
           plan.stop_ns(len(plan.COLUMN_ACCESSES), 0))

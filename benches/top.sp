@@ -33,7 +33,7 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 
 .control
 set num_threads=1
-tran 50p 94n 0 0.5n
+tran 50p 90n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

@@ -111,7 +111,8 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False):
     vectors["vdd_nominal"] = [SUPPLY] * len(grid)
     vectors["repair_code"] = [float(repair)] * len(grid)
     if ripple:
-        vectors["vdd_macro"] = [SUPPLY + 0.05 * math.sin(2 * math.pi * 0.05 * when) for when in grid]
+        phase = math.radians(plan.RIPPLE_PHASE_DEGREES)
+        vectors["vdd_macro"] = [SUPPLY + 0.05 * math.sin(2 * math.pi * 0.05 * when + phase) for when in grid]
     else:
         vectors["vdd_macro"] = [SUPPLY] * len(grid)
     for branch, current in BRANCH_UA.items():
@@ -127,7 +128,7 @@ def top(repair=5):
 
 
 def ripple(repair=5):
-    return build(plan.ACCESSES, 1, repair, plan.stop_ns(len(plan.ACCESSES), 1), ripple=True)
+    return build(plan.RIPPLE_ACCESSES, 1, repair, plan.stop_ns(len(plan.RIPPLE_ACCESSES), 1), ripple=True)
 
 
 def column():

@@ -123,8 +123,9 @@ def test_ripple_reports_the_lowest_supply_of_each_read():
     figures = measure.ripple_figures(ideal.ripple())
     assert figures["errors"] == 0
     assert figures["vdd_min_v"] == pytest.approx(1.15, abs=1e-3)
-    lowest = [figures[f"read{number}_vdd_min_v"] for number in range(1, 5)]
-    assert len(set(round(value, 3) for value in lowest)) == 4
+    lowest = [figures[f"read{number}_vdd_min_v"] for number in range(1, 4)]
+    assert len(set(round(value, 3) for value in lowest)) == 3
+    assert lowest[2] == pytest.approx(1.15, abs=1e-3)
 
 
 def test_column_figures_of_the_ideal_read():
