@@ -117,7 +117,8 @@ xload_write10 0 wde10 vdd vdd vdd 0 write_driver
 xload_write11 0 wde11 vdd vdd vdd 0 write_driver
 xload_write12 0 wde12 vdd vdd vdd 0 write_driver
 xload_write13 0 wde13 vdd vdd vdd 0 write_driver
-xload_write14 0 wde14 vdd vdd vdd 0 write_driverxload_write15 0 wde15 vdd vdd vdd 0 write_driver
+xload_write14 0 wde14 vdd vdd vdd 0 write_driver
+xload_write15 0 wde15 vdd vdd vdd 0 write_driver
 cwire_pre_n pre_n 0 12f
 cwire_sae sae 0 12f
 
