@@ -124,6 +124,10 @@ cwire_sae sae 0 12f
 
 .include $ROOT/benches/column_stimulus.sp
 
+* The clock gates' inverters start at the levels of a low clock. Without this guess the
+* operating point was not found at the slow corner.
+.nodeset v(xctrl.xaddress_clock_gate.clkb)={vdd} v(xctrl.xaddress_clock_gate.clkbb)=0 v(xctrl.xdata_clock_gate.clkb)={vdd} v(xctrl.xdata_clock_gate.clkbb)=0 v(xctrl.xstate_clock_gate.clkb)={vdd} v(xctrl.xstate_clock_gate.clkbb)=0
+
 .options method=gear reltol=1e-3
 
 .control
