@@ -128,7 +128,9 @@ cwire_sae sae 0 12f
 * operating point was not found at the slow corner.
 .nodeset v(xctrl.xaddress_clock_gate.clkb)={vdd} v(xctrl.xaddress_clock_gate.clkbb)=0 v(xctrl.xdata_clock_gate.clkb)={vdd} v(xctrl.xdata_clock_gate.clkbb)=0 v(xctrl.xstate_clock_gate.clkb)={vdd} v(xctrl.xstate_clock_gate.clkbb)=0
 
-.options method=gear reltol=1e-3
+* A 1 Tohm shunt on every node lets source stepping find the operating point at the
+* slow corner, where gmin stepping failed with the cells' initial conditions.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
