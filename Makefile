@@ -15,7 +15,7 @@ CTRL_PORTS := clk rst_n ce we addr din repair pre_n wle sae wde shift a d
 GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
   benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp
 
-.PHONY: all setup cells rtl netlists check-generated test top sim logic sweep signoff clean
+.PHONY: all setup cells rtl netlists check-generated test top sim logic sweep plots signoff clean
 
 all: cells rtl netlists
 
@@ -83,9 +83,17 @@ sim: setup all
 logic: setup rtl
 	bash scripts/logic_bench.sh
 
-# Leakage against gate length of both device families
-sweep: setup
+# Leakage against gate length of both device families, and of the cell against its access length
+sweep: setup cells
 	$(PYTHON) scripts/leakage_sweep.py
+	$(PYTHON) scripts/access_length_sweep.py
+
+# Datasheet curves (the butterfly needs a nominal snm run first)
+plots: sweep
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/walspar.toml snm --corner tt --samples 0
+	$(PYTHON) scripts/plot_leakage.py
+	$(PYTHON) scripts/plot_butterfly.py
 
 signoff: setup all
 	signoff run signoff/walspar.toml

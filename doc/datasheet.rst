@@ -323,8 +323,6 @@ Every figure in the table was made on 2026-12-24 at revision f669668, with
    * - Write ability and flip time
      - ``signoff sim signoff/walspar.toml write --corner tt,slow,fast,sf,fs -j 2``
 
-Top testbench figures: see the README results table.
-
 Curves
 ------
 
@@ -359,11 +357,41 @@ To regenerate a curve, run its commands in the order given. The two sweeps
 need ``make cells`` first, and the butterfly plot reads the run folder that
 the nominal snm run leaves under ``build/signoff``.
 
+Read timing
+-----------
+
+The column testbench reads the spare column through slice 15's multiplexer,
+with the other 16 columns as loads on the wordline, precharge and sense
+enable. These are schematic figures with estimated wire loads. The rows are
+judged on the extracted column slice, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - tt
+     - slow
+     - Run
+   * - Clock to dout through the spare path (limit 6 ns at slow, 4 ns at tt)
+     - 3.24 ns
+     - 4.03 ns
+     - ``signoff sim signoff/walspar.toml column --corner tt`` (0d258b9) and ``--corner slow`` (8636104), 2026-12-24
+   * - Bitline differential at sense enable (at least 100 mV)
+     - 494 mV
+     - 252 mV
+     - as above
+   * - Wordline to sense enable (D)
+     - 1.64 ns
+     - 1.43 ns
+     - as above
+
+Top testbench figures: see the README results table.
+
 Not yet characterised
 ---------------------
 
-The datasheet does not give the following figures yet, because their runs
-are pending.
+The datasheet does not give the following figures yet.
 
 .. list-table::
    :header-rows: 1
@@ -371,17 +399,10 @@ are pending.
 
    * - Figure
      - Status
-   * - Clock to dout through the spare path, bitline differential at sense
-       enable
-     - Column testbench. Both rows are judged on the extracted column slice,
-       which is not drawn yet, so the testbench can only run on the
-       schematic until the slice layout exists
-   * - Supply current, alternating read and write at 100 MHz
-     - Top testbench at typical, run pending
-   * - Supply ripple, 100 mV peak-to-peak at 50 MHz through 2 ohm
-     - Ripple testbench at every corner, run pending
    * - Timing yield with one spare column, and the model's agreement with
        transistors
      - The timing-yield model is not built yet
    * - Standby leakage of the whole macro
      - No testbench yet. The sg13_lv periphery is expected to dominate it
+   * - Extracted read timing
+     - The column slice is not drawn yet

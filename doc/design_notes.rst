@@ -73,5 +73,8 @@ Operating point at the slow corner
 At the slow corner (ss, 1.08 V, -40 C) the column testbench found no
 operating point: gmin stepping and source stepping failed at the internal
 clock inverter of the address clock gate. A node set that puts the clock
-gates' inverters at the levels of a low clock lets the solver converge, and
-the array testbenches carry it.
+gates' inverters at the levels of a low clock was not enough with the cells'
+initial conditions in place. A 1 Tohm shunt on every node of the column
+testbench lets source stepping converge (a 2 ns trial at slow held the
+preloaded cells), and the node set stays in all three array testbenches as
+the solver's first guess.
