@@ -78,3 +78,25 @@ initial conditions in place. A 1 Tohm shunt on every node of the column
 testbench lets source stepping converge (a 2 ns trial at slow held the
 preloaded cells), and the node set stays in all three array testbenches as
 the solver's first guess.
+
+Sequencer energy against its budget
+-----------------------------------
+
+In the top testbench at typical the sequencer branch averaged 277 uA over
+eight alternating accesses, 3.3 pJ an access against the 1.5 pJ of the plan's
+budget, even with its phase flip-flops clocked only during an access. The
+whole macro stays at 478 uA against the 0.6 mA row, because the array,
+sense, write and decoder branches together take 200 uA against the 4.1 pJ
+that the plan gave them. The sequencer's output buffers (57 cells of
+sg13g2_buf_4 and sg13g2_buf_8) and the 24 input flip-flops that load on every
+access carry most of it. No fix has been tried yet.
+
+Sense and wordline timing at the slow corner
+--------------------------------------------
+
+The sense amplifier resolves in 0.37 ns at slow against the 0.3 ns of the
+plan's budget, and wordline enable to the far end of a wordline takes
+0.85 ns there. Wider latch devices did not help below about 0.6 V of
+overdrive at 1.08 V and -40 C. Clock to dout through the spare path is still
+4.03 ns at slow against the 6 ns row, so the budget lines are left as
+measured.

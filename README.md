@@ -79,6 +79,22 @@ was not run to its end in the session that built this revision, so its wall
 time is not measured yet. From the run times above it needs about 80 minutes
 on 8 cores, above the 30 minutes aimed at.
 
+## Cell lengths
+
+The leakage sweep (`make sweep`, table in `doc/leakage_sweep.csv`) showed
+that every sg13_lv device leaks more as its gate gets longer, so the cell
+uses sg13_hv devices, whose off current falls with length. The lengths were
+chosen device by device:
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| Pull-up | 0.3/0.8 | Off current at fast falls from 38 pA at 0.45 um to 8 pA at 0.8 um, and little more beyond. A weak load also eases writes |
+| Access | 0.6/0.6 | The longest gate that keeps the mean read current near 6 uA at sf (6.4 uA) and slow (7.7 uA). Off current 3.4 pA against 22.5 pA at 0.45 um |
+| Pull-down | 0.9/0.55 | Off current 5 pA for each 0.3 um of width at fast. The width keeps the cell ratio at 1.64 for read stability |
+
+The reference cell keeps the conventional sg13_lv sizes (access 0.20/0.13,
+pull-down 0.30/0.13, pull-up 0.15/0.13 um).
+
 ## Running it
 
 Two commands set everything up from a fresh clone and run it:
