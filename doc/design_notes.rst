@@ -29,7 +29,7 @@ unselected wordline as an error and prints the settling margin.
 Access device of the bitcell
 ----------------------------
 
-The plan's 0.3/0.45 um access device gave a mean read current of 4.7 uA at
+The architecture's first 0.3/0.45 um access device gave a mean read current of 4.7 uA at
 sf in a 30-sample mismatch run, short of the 6 uA that a 40 fF bitline needs
 to reach 100 mV well inside the sense time. The access device is now
 0.6/0.6 um and the pull-down 0.9/0.55 um, which keeps the cell ratio at 1.64
@@ -83,19 +83,19 @@ Sequencer energy against its budget
 -----------------------------------
 
 In the top testbench at typical the sequencer branch averaged 277 uA over
-eight alternating accesses, 3.3 pJ an access against the 1.5 pJ of the plan's
+eight alternating accesses, 3.3 pJ an access against the 1.5 pJ of the architecture's energy
 budget, even with its phase flip-flops clocked only during an access. The
 whole macro stays at 478 uA against the 0.6 mA row, because the array,
 sense, write and decoder branches together take 200 uA against the 4.1 pJ
-that the plan gave them. The sequencer's output buffers (57 cells of
-sg13g2_buf_4 and sg13g2_buf_8) and the 24 input flip-flops that load on every
-access carry most of it. No fix has been tried yet.
+that the architecture's budget gave them. How the sequencer's current divides
+between its 57 output buffers, its 24 input flip-flops and its clock gates has
+not been measured yet, and no fix has been tried.
 
 Sense and wordline timing at the slow corner
 --------------------------------------------
 
 The sense amplifier resolves in 0.37 ns at slow against the 0.3 ns of the
-plan's budget, and wordline enable to the far end of a wordline takes
+architecture's timing budget, and wordline enable to the far end of a wordline takes
 0.85 ns there. Wider latch devices did not help below about 0.6 V of
 overdrive at 1.08 V and -40 C. Clock to dout through the spare path is still
 4.03 ns at slow against the 6 ns row, so the budget lines are left as

@@ -2,8 +2,8 @@ Design review
 =============
 
 The Walspar plan was reviewed before design work by reviewers who were given
-only the specification and the plan, and who reported faults that they could
-show with a failing case. A second reading of the plan added cases S1 to S4.
+only the specification and the architecture, and who reported faults that they could
+show with a failing case. A second reading of the architecture added cases S1 to S4.
 The table keeps each finding, the fix taken in the design, and the test or
 run that covers it. Where no run covers a finding yet, the table says so and
 the item stands in ``signoff/pending``.

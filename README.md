@@ -66,13 +66,13 @@ met, missed or still pending. All margins are taken before repair.
 | Sequencer and its clock (VDD_LOGIC) | 277 uA | 353 uA |
 | Total, averaged over eight alternating accesses | 478 uA | 593 uA |
 
-The sequencer takes 3.3 pJ an access at typical against the 1.5 pJ that the
-plan budgeted, although its phase flip-flops are clocked only during an
+The sequencer takes 3.3 pJ an access at typical against the 1.5 pJ of the
+architecture's energy budget, although its phase flip-flops are clocked only during an
 access. The macro still meets the 0.6 mA row at typical.
 
 One top testbench run at typical took 39 minutes of one core, and one at
-fast, sf or fs about 19 minutes (a ripple run at fast or sf 16 minutes), against the 15 minutes that the design
-review budgeted. The slow-corner runs of the top and ripple testbenches had
+fast, sf or fs about 19 minutes (a ripple run at fast or sf 16 minutes),
+against the 15 minutes that the design review budgeted. The slow-corner runs of the top and ripple testbenches had
 used 41 minutes of one core each when the 60-minute limit of their shared run
 stopped them, so their figures are still to come. The whole CI (`.ci/run`)
 was not run to its end in the session that built this revision, so its wall
