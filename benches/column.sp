@@ -124,8 +124,8 @@ cwire_sae sae 0 12f
 
 .include $ROOT/benches/column_stimulus.sp
 
-* The clock gates' inverters start at the levels of a low clock. Without this guess the
-* operating point was not found at the slow corner.
+* Guess the clock gates' inverters at the levels of a low clock, the node where the
+* operating-point search of the column testbench stalled at the slow corner.
 .nodeset v(xctrl.xaddress_clock_gate.clkb)={vdd} v(xctrl.xaddress_clock_gate.clkbb)=0 v(xctrl.xdata_clock_gate.clkb)={vdd} v(xctrl.xdata_clock_gate.clkbb)=0 v(xctrl.xstate_clock_gate.clkb)={vdd} v(xctrl.xstate_clock_gate.clkbb)=0
 
 * A 1 Tohm shunt on every node lets source stepping find the operating point at the

@@ -29,8 +29,8 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 .include $ROOT/benches/dout_load.sp
 .include $ROOT/benches/top_stimulus.sp
 
-* The clock gates' inverters start at the levels of a low clock. Without this guess the
-* operating point was not found at the slow corner.
+* Guess the clock gates' inverters at the levels of a low clock, the node where the
+* operating-point search of the column testbench stalled at the slow corner.
 .nodeset v(xmacro.xctrl.xaddress_clock_gate.clkb)={vdd} v(xmacro.xctrl.xaddress_clock_gate.clkbb)=0 v(xmacro.xctrl.xdata_clock_gate.clkb)={vdd} v(xmacro.xctrl.xdata_clock_gate.clkbb)=0 v(xmacro.xctrl.xstate_clock_gate.clkb)={vdd} v(xmacro.xctrl.xstate_clock_gate.clkbb)=0
 
 .options method=gear reltol=1e-3
