@@ -77,20 +77,24 @@ if q_low > const.half
 end
 
 * Bisect on the differential from Q low
+* The two checks above bracket the offset between -100 and +100 mV, so the
+* search runs only when both passed.
 alterparam q_start = 0
-while const.step < 10
-  let const.middle = (const.low + const.high) / 2
-  alterparam differential_mv = $&const.middle
-  reset
-  tran 5p 2.5n
-  meas tran q_end find v(q) at=2.4n
-  if q_end > const.half
-    let const.high = const.middle
-  else
-    let const.low = const.middle
+if const.failed < 1
+  while const.step < 10
+    let const.middle = (const.low + const.high) / 2
+    alterparam differential_mv = $&const.middle
+    reset
+    tran 5p 2.5n
+    meas tran q_end find v(q) at=2.4n
+    if q_end > const.half
+      let const.high = const.middle
+    else
+      let const.low = const.middle
+    end
+    echo bisection step $&const.step at $&const.middle mV, Q = $&q_end V
+    let const.step = const.step + 1
   end
-  echo bisection step $&const.step at $&const.middle mV, Q = $&q_end V
-  let const.step = const.step + 1
 end
 
 if const.failed > 0
