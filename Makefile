@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -13,11 +14,11 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CTRL_PORTS := clk rst_n ce we addr din repair pre_n wle sae wde shift a d
 GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
-  benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp
+  benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp
 
-.PHONY: all setup cells rtl netlists check-generated test top sim logic sweep plots signoff clean
+.PHONY: all setup cells rtl netlists check-generated test top macro sim logic sweep plots signoff clean
 
-all: cells rtl netlists
+all: cells rtl netlists layout
 
 # Install what the build uses
 setup: build/.setup
@@ -31,7 +32,8 @@ build/.setup:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null; \
 	fi
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
-	@for tool in ngspice xschem yosys signoff; do \
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+	@for tool in ngspice xschem yosys magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is missing: it comes with the machine image, see README"; exit 1; }; \
 	done
 	@test -f $(STDCELL_SPICE) || { echo "the IHP SG13G2 kit is missing under $(PDK_ROOT)"; exit 1; }
@@ -68,13 +70,17 @@ check-generated: netlists
 	@git diff --quiet -- $(GENERATED) || { echo "committed generated files differ from their generators"; git diff --stat -- $(GENERATED); exit 1; }
 
 # Project tests
-test: setup all check-generated
+test: setup all check-generated layout-rules
 	@echo "running the project's tests"
 	@$(PYTHON) -m pytest -q tests
 
 # Main job: the top bench at one corner (CORNER=tt by default)
 top: setup all
 	signoff sim signoff/walspar.toml top --corner $(CORNER)
+
+# The full macro, every cell real, writing and reading two rows above the slice
+macro: setup all
+	signoff sim signoff/walspar.toml macro --corner tt
 
 # One bench at one corner while designing: make sim BENCH=snm CORNER=slow
 sim: setup all
@@ -94,6 +100,33 @@ plots: sweep
 	signoff sim signoff/walspar.toml snm --corner tt --samples 0
 	$(PYTHON) scripts/plot_leakage.py
 	$(PYTHON) scripts/plot_butterfly.py
+
+# Draw the column slice in Magic, and its schematic netlist for LVS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_CELLS := $(addprefix build/cells/,bitcell.spice precharge.spice sense_amplifier.spice write_driver.spice shift_mux.spice)
+.PHONY: layout
+layout: build/layout/column_slice.gds build/cells/column_slice.spice
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	@mkdir -p build/layout
+	@echo "drawing column_slice"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_slice.tcl >build/layout/column_slice.log 2>&1 </dev/null
+	@grep "magic drc" build/layout/column_slice.log || true
+	@test -s $@ || { echo "magic wrote no GDS"; tail -20 build/layout/column_slice.log; exit 1; }
+
+build/cells/column_slice.spice: $(SLICE_CELLS) spice/column_slice.sp
+	@echo "writing the column_slice netlist with its leaf cells"
+	@cat $^ >$@
+
+# Picture of the drawn slice for the documents
+.PHONY: layout-plot
+layout-plot: build/layout/column_slice.gds
+	$(PYTHON_EXE) scripts/plot_layout.py
+
+# Measure LU.b and the wide-line spacing rules on the column slice
+.PHONY: layout-rules
+layout-rules: setup build/layout/column_slice.gds
+	$(PYTHON) scripts/layout_rules.py build/layout/column_slice.gds
 
 signoff: setup all
 	signoff run signoff/walspar.toml

@@ -19,12 +19,4 @@ xsense BL BLB SAE Q VDD_SENSE VSS sense_amplifier
 xwrite WD WDE BL BLB VDD_WRITE VSS write_driver
 xmux Q Q_NEXT SHIFT DOUT D_OWN D_PREVIOUS SHIFT_PREVIOUS WD VDD_WRITE VSS shift_mux
 
-* wire estimates
-* Metal2 bitlines at 0.2 fF/um over eight 2.5 um cell pitches plus 10 um through the periphery.
-cwire_bl BL VSS 6f
-cwire_blb BLB VSS 6f
-* Local Q wire to the neighbouring column's multiplexer, one 3.5 um column pitch and a turn.
-cwire_q Q VSS 1.5f
-cwire_wd WD VSS 1f
-
 .ends column_slice
