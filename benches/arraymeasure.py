@@ -170,22 +170,34 @@ def written_reference(waves, when):
     return 1 if repair == 0 else 0
 
 
-def address_gap(waves, previous_row, row, start, supply):
+def address_gap(waves, previous_row, row, start, supply, prefix="xmacro."):
     """Wordline rise after the 3-to-8 predecoder has settled on the new address, in seconds."""
     old, new = previous_row // 4, row // 4
     if old == new:
         return None
     stop = start + plan.STEPS * plan.PERIOD_NS * NS
-    wordline_up = waves.must_cross(f"xmacro.wl{row}", 0.1 * supply, True, start, stop)
-    settled = max(waves.must_cross(f"xmacro.xdecoder.pb{new}", 0.9 * supply, True, start - NS, stop),
-                  waves.must_cross(f"xmacro.xdecoder.pb{old}", 0.1 * supply, False, start - NS, stop))
+    wordline_up = waves.must_cross(f"{prefix}wl{row}", 0.1 * supply, True, start, stop)
+    settled = max(waves.must_cross(f"{prefix}xdecoder.pb{new}", 0.9 * supply, True, start - NS, stop),
+                  waves.must_cross(f"{prefix}xdecoder.pb{old}", 0.1 * supply, False, start - NS, stop))
     return wordline_up - settled
 
 
-def array_figures(waves, accesses, idle_clocks):
+def sense_window(waves, row, start, supply):
+    """From the wordline's rise to the first sense amplifier output that resolves, in seconds."""
+    stop = start + plan.STEPS * plan.PERIOD_NS * NS
+    wordline_up = waves.must_cross(f"xmacro.wl{row}", 0.1 * supply, True, start, stop)
+    sense_up = waves.must_cross("xmacro.sae", supply / 2, True, wordline_up, stop)
+    resolved = [waves.crossing(node, supply / 2, False, sense_up, stop) for node in plan.SENSE_OUTPUTS]
+    resolved = [when for when in resolved if when is not None]
+    if not resolved:
+        raise MeasureError(f"the sense amplifier does not resolve the read of row {row} at {start:.4g} s")
+    return wordline_up, min(resolved)
+
+
+def array_figures(waves, accesses, idle_clocks, full=False):
     supply = waves.at("vdd_nominal", waves.time[0])
     repair = round(waves.at("repair_code", waves.time[0]))
-    history = plan.expected_states(accesses, repair)
+    history = plan.expected_states(accesses, repair, full)
     windows = access_windows(accesses, idle_clocks)
     figures = {"dout_errors": 0, "cell_errors": 0, "wordline_pulses": 0}
     gaps, address_gaps, read_supply = [], [], []
@@ -202,8 +214,7 @@ def array_figures(waves, accesses, idle_clocks):
                 raise MeasureError(f"schedule expects {value:#06x} from read {number + 1}, the array model {expected:#06x}")
             figures["dout_errors"] += read_word_errors(waves, lambda index: f"dout{index}",
                                                        start + SAMPLE_AFTER_NS * NS, value, supply, bits)
-            period = plan.PERIOD_NS * NS
-            read_supply.append(waves.extreme("vdd_macro", start, start + period + NS / 2, False))
+            read_supply.append(waves.extreme("vdd_macro", *sense_window(waves, row, start, supply), False))
         sample = start + length - 0.2 * NS
         for (column, cell_row), stored in history[number].items():
             if level(waves.at(plan.cell_node(column, cell_row), sample), supply) != stored:
@@ -237,6 +248,11 @@ def top_figures(waves):
     return figures
 
 
+def macro_figures(waves):
+    figures, _ = array_figures(waves, plan.MACRO_ACCESSES, 0, full=True)
+    return figures
+
+
 def ripple_figures(waves):
     figures, read_supply = array_figures(waves, plan.RIPPLE_ACCESSES, 1)
     for number, lowest in enumerate(read_supply, start=1):
@@ -248,10 +264,15 @@ def ripple_figures(waves):
 def column_figures(waves):
     supply = waves.at("vdd_nominal", waves.time[0])
     period = plan.PERIOD_NS * NS
-    delays, differentials, sense_delays, errors = [], [], [], 0
-    previous = None
+    delays, differentials, sense_delays, address_gaps, errors = [], [], [], [], 0
+    previous, previous_row = None, None
     for (kind, row, _), (start, length) in zip(plan.COLUMN_ACCESSES, access_windows(plan.COLUMN_ACCESSES, 0)):
         expected = plan.COLUMN_PRELOAD[row]
+        if previous_row is not None:
+            gap = address_gap(waves, previous_row, row, start, supply, prefix="")
+            if gap is not None:
+                address_gaps.append(gap)
+        previous_row = row
         clock = waves.must_cross("clk", supply / 2, True, start - period / 2, start + period / 2)
         sense = waves.must_cross("sae", supply / 2, True, start, start + 2 * period + NS)
         wordline = waves.must_cross(f"wl{row}", supply / 2, True, start, sense)
@@ -265,18 +286,21 @@ def column_figures(waves):
         previous = expected
     if not delays:
         raise MeasureError("no read moved dout")
+    if not address_gaps:
+        raise MeasureError("no read changed the predecoded address")
     return {"clk_to_dout_ns": max(delays) / NS,
             "bitline_differential_mv": min(differentials) * 1e3,
             "sense_delay_ns": min(sense_delays) / NS,
+            "address_gap_ns": min(address_gaps) / NS,
             "errors": errors}
 
 
-BENCHES = {"top": top_figures, "ripple": ripple_figures, "column": column_figures}
+BENCHES = {"top": top_figures, "ripple": ripple_figures, "column": column_figures, "macro": macro_figures}
 
 
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print("usage: arraymeasure.py top|ripple|column [waves file]", file=sys.stderr)
+        print("usage: arraymeasure.py top|ripple|column|macro [waves file]", file=sys.stderr)
         return 2
     if len(arguments) == 2:
         path = pathlib.Path(arguments[1])

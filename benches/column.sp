@@ -6,7 +6,10 @@
 .include $ROOT/spice/row_decoder.sp
 
 * supplies
-vsupply vdd 0 {vdd}
+* The supply rises from 0 in 0.2 ns while the cells hold their initial states:
+* a step would charge the extracted slice's coupling capacitors in one
+* time step, which ngspice could not resolve on the wordlines.
+vsupply vdd 0 PWL(0 0 0.2n {vdd})
 vbench vdd_bench 0 {vdd}
 vnominal vdd_nominal 0 {vdd}
 .param repair=5
@@ -24,7 +27,7 @@ xdecoder a0 a1 a2 a3 a4 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl
 * spare column, every cell real
 xspare bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31
-+ pre_n sae wde16 q16 0 0 dout_spare 0 d15 shift15 vdd vdd vdd 0 column_spare
++ pre_n sae wde16 q16 0 0 dout_spare 0 d15 shift15 vdd vdd vdd 0 column
 
 * slice 15's multiplexer carries the spare to dout15
 * Its own column is not simulated, so Q_OWN sits at VSS and a wrong select reads as a stuck zero.
@@ -66,9 +69,9 @@ xrow_b12 vdd vdd wl5 vdd 0 bitcell_load
 xrow_b13 vdd vdd wl5 vdd 0 bitcell_load
 xrow_b14 vdd vdd wl5 vdd 0 bitcell_load
 xrow_b15 vdd vdd wl5 vdd 0 bitcell_load
-* wire of the other 16 columns, 0.7 fF a column pitch
-cwire_wl2 wl2 0 11.2f
-cwire_wl5 wl5 0 11.2f
+* wire of the other 16 columns, 1.46 fF a slice as extracted from the drawn slice
+cwire_wl2 wl2 0 23.4f
+cwire_wl5 wl5 0 23.4f
 
 * the other 16 columns on precharge and sense enable
 xload_pre0 vdd vdd pre_n vdd precharge
@@ -119,22 +122,19 @@ xload_write12 0 wde12 vdd vdd vdd 0 write_driver
 xload_write13 0 wde13 vdd vdd vdd 0 write_driver
 xload_write14 0 wde14 vdd vdd vdd 0 write_driver
 xload_write15 0 wde15 vdd vdd vdd 0 write_driver
-cwire_pre_n pre_n 0 12f
-cwire_sae sae 0 12f
+* wire of the other 16 columns, 1.22 fF (PRE_N) and 4.85 fF (SAE) a slice as extracted
+cwire_pre_n pre_n 0 19.5f
+cwire_sae sae 0 77.6f
 
 .include $ROOT/benches/column_stimulus.sp
 
-* Guess the clock gates' inverters at the levels of a low clock, the node where the
-* operating-point search of the column testbench stalled at the slow corner.
-.nodeset v(xctrl.xaddress_clock_gate.clkb)={vdd} v(xctrl.xaddress_clock_gate.clkbb)=0 v(xctrl.xdata_clock_gate.clkb)={vdd} v(xctrl.xdata_clock_gate.clkbb)=0 v(xctrl.xstate_clock_gate.clkb)={vdd} v(xctrl.xstate_clock_gate.clkbb)=0
-
-* A 1 Tohm shunt on every node lets source stepping find the operating point at the
-* slow corner, where gmin stepping failed with the cells' initial conditions.
-.options method=gear reltol=1e-3 rshunt=1e12
+* uic: the transient starts from the initial states of the cells, so no
+* operating point is searched.
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
-tran 50p 50n 0 0.5n
+tran 50p 50n 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

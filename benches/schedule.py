@@ -54,6 +54,15 @@ COLUMN_ACCESSES = [
 ]
 COLUMN_PRELOAD = {ROW_A: 1, ROW_B: 0}
 
+# The full macro, run outside sign-off, writes and reads two rows above the
+# slice, whose cells the testbench macro holds only as loads.
+MACRO_ACCESSES = [
+    ("write", 20, CHECKERBOARD),
+    ("write", 27, CHECKERBOARD ^ MASK),
+    ("read", 20, CHECKERBOARD),
+    ("read", 27, CHECKERBOARD ^ MASK),
+]
+
 
 def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index
@@ -97,23 +106,32 @@ def written_columns(repair):
     return columns
 
 
-def preload(column, row, repair):
-    """Stored bit of a cell before the first access."""
-    if row in (ROW_A, ROW_B):
-        return 1 - bit(CHECKERBOARD, source_bit(column, repair))
+def first_writes(accesses):
+    """Data of the first write to each accessed row."""
+    data = {}
+    for kind, row, value in accesses:
+        if kind == "write":
+            data.setdefault(row, value)
+    return data
+
+
+def preload(column, row, repair, accesses):
+    """Stored bit of a cell before the first access: an accessed row holds the inverse of its first write."""
+    first = first_writes(accesses)
+    if row in first:
+        return 1 - bit(first[row], source_bit(column, repair))
     return (column + row) % 2
 
 
-def real_cells():
-    """(column, row) of every simulated cell: the slices, and the whole spare."""
-    cells = [(column, row) for column in range(COLUMNS) for row in range(SLICE_ROWS)]
-    cells += [(SPARE, row) for row in range(SLICE_ROWS, ROWS)]
-    return cells
+def real_cells(full=False):
+    """(column, row) of every simulated storage cell: the slices of the testbench macro, or every cell."""
+    rows = ROWS if full else SLICE_ROWS
+    return [(column, row) for column in range(COLUMNS) for row in range(rows)]
 
 
-def expected_states(accesses, repair):
+def expected_states(accesses, repair, full=False):
     """Stored bit of every real cell after each access."""
-    state = {cell: preload(cell[0], cell[1], repair) for cell in real_cells()}
+    state = {cell: preload(cell[0], cell[1], repair, accesses) for cell in real_cells(full)}
     history = []
     for kind, row, data in accesses:
         if kind == "write":
@@ -123,7 +141,12 @@ def expected_states(accesses, repair):
     return history
 
 
+# The slice is simulated extracted and flat, so its inner nets are named x1_n
+SENSE_OUTPUTS = ("xmacro.xcol0.xslice.xsense_out_bl", "xmacro.xcol0.xslice.xsense_out_blb")
+
+
 def cell_node(column, row):
+    """Storage node of a cell: flat in the extracted slice, hierarchical above it."""
     if row < SLICE_ROWS:
-        return f"xmacro.xcol{column}.xslice.xcell{row}.q"
+        return f"xmacro.xcol{column}.xslice.xcell{row}_q"
     return f"xmacro.xcol{column}.xcell{row}.q"

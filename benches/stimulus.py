@@ -71,14 +71,15 @@ def input_sources(accesses, idle_clocks, with_data):
     return lines
 
 
-def macro_preload():
+def macro_preload(accesses, full=False):
     """Initial conditions of every real cell, as a function of the repair parameter."""
-    lines = ["* initial cell states; rows A and B hold the inverse of their first write"]
-    for column, row in plan.real_cells():
+    lines = ["* initial cell states; accessed rows hold the inverse of their first write"]
+    first = plan.first_writes(accesses)
+    for column, row in plan.real_cells(full):
         node = plan.cell_node(column, row)
-        if row in (plan.ROW_A, plan.ROW_B):
-            own = 1 - plan.bit(plan.CHECKERBOARD, min(column, plan.BITS - 1))
-            shifted = 1 - plan.bit(plan.CHECKERBOARD, min(column - 1, plan.BITS - 1)) if column else own
+        if row in first:
+            own = 1 - plan.bit(first[row], min(column, plan.BITS - 1))
+            shifted = 1 - plan.bit(first[row], min(column - 1, plan.BITS - 1)) if column else own
             level = f"(repair >= {column}) ? {own} : {shifted}"
         else:
             level = str((column + row) % 2)
@@ -86,14 +87,15 @@ def macro_preload():
     return lines
 
 
-def macro_saves():
+def macro_saves(full=False):
     vectors = ["v(clk)", "v(vdd_nominal)", "v(vdd_macro)", "v(repair_code)",
-               "v(xmacro.pre_n)", "v(xmacro.sae)", "v(xmacro.wle)"]
+               "v(xmacro.pre_n)", "v(xmacro.sae)", "v(xmacro.wle)",
+               *(f"v({node})" for node in plan.SENSE_OUTPUTS)]
     vectors += [f"v(dout{index})" for index in range(plan.BITS)]
     vectors += [f"v(xmacro.wl{row})" for row in range(plan.ROWS)]
     vectors += [f"v(xmacro.wde{column})" for column in range(plan.COLUMNS)]
     vectors += [f"v(xmacro.xdecoder.pb{line})" for line in range(8)]
-    vectors += [f"v({plan.cell_node(column, row)})" for column, row in plan.real_cells()]
+    vectors += [f"v({plan.cell_node(column, row)})" for column, row in plan.real_cells(full)]
     vectors += [f"i(v{branch})" for branch in ("array", "sense", "write", "decode", "logic")]
     return save_lines(vectors)
 
@@ -108,7 +110,7 @@ def save_lines(vectors):
 def column_preload():
     lines = ["* initial cell states of the spare column"]
     for row in range(plan.ROWS):
-        node = f"xspare.xslice.xcell{row}.q" if row < plan.SLICE_ROWS else f"xspare.xcell{row}.q"
+        node = f"xspare.xslice.xcell{row}_q" if row < plan.SLICE_ROWS else f"xspare.xcell{row}.q"
         level = plan.COLUMN_PRELOAD.get(row, (plan.SPARE + row) % 2)
         lines.append(f".ic v({node})={{vdd*{level}}} v({node}b)={{vdd*{1 - level}}}")
     return lines
@@ -117,6 +119,8 @@ def column_preload():
 def column_saves():
     vectors = ["v(clk)", "v(vdd_nominal)", "v(sae)", "v(bl)", "v(blb)", "v(dout15)",
                f"v(wl{plan.ROW_A})", f"v(wl{plan.ROW_B})"]
+    lines = sorted({row // 4 for _, row, _ in plan.COLUMN_ACCESSES})
+    vectors += [f"v(xdecoder.pb{line})" for line in lines]
     return save_lines(vectors)
 
 
@@ -130,10 +134,14 @@ def write(name, title, lines, stop):
 def main():
     accesses = plan.ACCESSES
     write("top_stimulus.sp", "Top bench stimulus",
-          input_sources(accesses, 0, True) + macro_preload() + macro_saves(), plan.stop_ns(len(accesses), 0))
+          input_sources(accesses, 0, True) + macro_preload(accesses) + macro_saves(), plan.stop_ns(len(accesses), 0))
     ripple = plan.RIPPLE_ACCESSES
     write("ripple_stimulus.sp", "Ripple bench stimulus, one idle clock after each access",
-          input_sources(ripple, 1, True) + macro_preload() + macro_saves(), plan.stop_ns(len(ripple), 1))
+          input_sources(ripple, 1, True) + macro_preload(ripple) + macro_saves(), plan.stop_ns(len(ripple), 1))
+    macro = plan.MACRO_ACCESSES
+    write("macro_stimulus.sp", "Full macro bench stimulus",
+          input_sources(macro, 0, True) + macro_preload(macro, full=True) + macro_saves(full=True),
+          plan.stop_ns(len(macro), 0))
     write("column_stimulus.sp", "Column bench stimulus",
           input_sources(plan.COLUMN_ACCESSES, 0, False) + column_preload() + column_saves(),
           plan.stop_ns(len(plan.COLUMN_ACCESSES), 0))

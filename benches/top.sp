@@ -9,7 +9,10 @@
 .param repair=5
 
 * supplies, one branch a budget line
-vsupply vdd_macro 0 {vdd}
+* The supply rises from 0 in 0.2 ns while the cells hold their initial states:
+* a step would charge the extracted slice's coupling capacitors in one
+* time step, which ngspice could not resolve on the wordlines.
+vsupply vdd_macro 0 PWL(0 0 0.2n {vdd})
 varray vdd_macro vdd_array 0
 vsense vdd_macro vdd_sense 0
 vwrite vdd_macro vdd_write 0
@@ -24,20 +27,18 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + repair0 repair1 repair2 repair3 repair4
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd_array vdd_sense vdd_write vdd_decode vdd_logic 0 walspar
++ vdd_array vdd_sense vdd_write vdd_decode vdd_logic 0 walspar_reduced
 
 .include $ROOT/benches/dout_load.sp
 .include $ROOT/benches/top_stimulus.sp
 
-* Guess the clock gates' inverters at the levels of a low clock, the node where the
-* operating-point search of the column testbench stalled at the slow corner.
-.nodeset v(xmacro.xctrl.xaddress_clock_gate.clkb)={vdd} v(xmacro.xctrl.xaddress_clock_gate.clkbb)=0 v(xmacro.xctrl.xdata_clock_gate.clkb)={vdd} v(xmacro.xctrl.xdata_clock_gate.clkbb)=0 v(xmacro.xctrl.xstate_clock_gate.clkb)={vdd} v(xmacro.xctrl.xstate_clock_gate.clkbb)=0
-
+* uic: the transient starts from the initial states of the cells, so no
+* operating point is searched, which took most of the run at every corner.
 .options method=gear reltol=1e-3
 
 .control
 set num_threads=1
-tran 50p 90n 0 0.5n
+tran 50p 90n 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

@@ -13,9 +13,13 @@ BITS = 16
 COLUMNS = BITS + 1
 HERE = pathlib.Path(__file__).resolve().parent
 
-# Wire estimates for a 2.5 um by 3.5 um cell at 0.2 fF/um
+# Wire estimates for what the drawn slice does not hold
+# The extracted slice (1.91 um rows, 6.04 um pitch) gives 1.41 to 1.46 fF a
+# wordline across one column and 13.2 fF of bitline over its 79 um, so 0.5 fF
+# a row of bitline stays on the safe side. The control lines get 60 um of
+# route from the sequencer to the array's edge.
 BITLINE_FF_PER_ROW = 0.5
-WORDLINE_FF_PER_COLUMN = 0.7
+WORDLINE_FF_PER_COLUMN = 1.5
 CONTROL_FF = 12.0
 PREDECODE_LOW_FF = 16.0
 PREDECODE_HIGH_FF = 2.0
@@ -35,25 +39,27 @@ def column_ports():
 
 
 def column(name, upper_cell, comment):
-    lines = [f".subckt {name} {column_ports()}", "", "* slice of real rows"]
+    lines = [f".subckt {name} {column_ports()}", "", "* drawn slice, rows 0 to 7"]
     lines.append(f"xslice BL BLB {names('WL', SLICE_ROWS)} PRE_N SAE WDE Q Q_NEXT SHIFT DOUT")
     lines.append("+ D_OWN D_PREVIOUS SHIFT_PREVIOUS VDD_ARRAY VDD_SENSE VDD_WRITE VSS column_slice")
     lines += ["", f"* {comment}"]
     for row in range(SLICE_ROWS, ROWS):
         lines.append(f"xcell{row} BL BLB WL{row} VDD_ARRAY VSS {upper_cell}")
     upper = ROWS - SLICE_ROWS
-    lines += ["", "* wire estimates",
+    lines += ["", "* wire estimates of the rows above the slice",
               f"cwire_bl BL VSS {upper * BITLINE_FF_PER_ROW:g}f",
               f"cwire_blb BLB VSS {upper * BITLINE_FF_PER_ROW:g}f"]
-    for row in range(ROWS):
+    for row in range(SLICE_ROWS, ROWS):
         lines.append(f"cwire_wl{row} WL{row} VSS {WORDLINE_FF_PER_COLUMN:g}f")
     lines += [f".ends {name}", ""]
     return lines
 
 
 def write_column():
-    lines = column("column", "bitcell_load", "upper rows as load cells")
-    lines += column("column_spare", "bitcell", "upper rows as real cells, so every spare cell is simulated")
+    lines = column("column", "bitcell", "rows 8 to 31")
+    lines += ["* Testbench column: rows 8 to 31 keep the access devices of a stored 1 and",
+              "* nothing else, because no testbench accesses them.", ""]
+    lines += column("column_reduced", "bitcell_load", "rows 8 to 31 as load cells")
     return header("Walspar columns", lines)
 
 
@@ -74,10 +80,10 @@ def write_row_decoder():
     return header("Walspar row decoder", lines)
 
 
-def write_walspar():
+def macro(name, column_cell):
     ports = (f"CLK RST_N CE WE {names('ADDR', 5)} {names('DIN', BITS)} {names('REPAIR', 5)} "
              f"{names('DOUT', BITS)} VDD_ARRAY VDD_SENSE VDD_WRITE VDD_DECODE VDD_LOGIC VSS")
-    lines = [f".subckt walspar {ports}", "", "* sequencer and repair decoder",
+    lines = [f".subckt {name} {ports}", "", "* sequencer and repair decoder",
              f"xctrl CLK RST_N CE WE {names('ADDR', 5)} {names('DIN', BITS)} {names('REPAIR', 5)}",
              f"+ PRE_N WLE SAE {names('WDE', COLUMNS)} {names('SHIFT', BITS)} {names('A', 5)} {names('D', BITS)}",
              "+ VDD_LOGIC VSS walspar_ctrl", "",
@@ -94,11 +100,21 @@ def write_walspar():
         dout = "DOUT_SPARE" if spare else f"DOUT{index}"
         lines.append(f"xcol{index} BL{index} BLB{index} {names('WL', ROWS)}")
         lines.append(f"+ PRE_N SAE WDE{index} Q{index} {next_q} {own_shift} {dout} {own_data} {previous_data} {previous_shift}")
-        lines.append(f"+ VDD_ARRAY VDD_SENSE VDD_WRITE VSS {'column_spare' if spare else 'column'}")
-    lines += ["", "* control wire across 17 columns",
+        lines.append(f"+ VDD_ARRAY VDD_SENSE VDD_WRITE VSS {column_cell}")
+    lines += ["", "* control route from the sequencer",
               f"cwire_pre_n PRE_N VSS {CONTROL_FF:g}f",
               f"cwire_sae SAE VSS {CONTROL_FF:g}f",
-              ".ends walspar", ""]
+              f".ends {name}", ""]
+    return lines
+
+
+def write_walspar():
+    lines = macro("walspar", "column")
+    lines += ["* Testbench macro: the same periphery and wiring, with rows 8 to 31 of every",
+              "* column as load cells. The top and ripple testbenches access rows 2 and 5,",
+              "* whose address changes can briefly select rows 1 and 6, and all four lie in",
+              "* the slice, so every cell that an access can disturb is real.", ""]
+    lines += macro("walspar_reduced", "column_reduced")
     return header("Walspar macro", lines)
 
 

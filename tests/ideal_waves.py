@@ -24,6 +24,7 @@ WORDLINE_UP = 0.6
 WORDLINE_DOWN_READ = PERIOD + 0.3
 WORDLINE_DOWN_WRITE = 2 * PERIOD + 0.3
 SENSE_UP = PERIOD + 0.2
+SENSE_RESOLVED = PERIOD + 0.9
 SENSE_DOWN = 3 * PERIOD + 0.2
 PRECHARGE_ON = 3 * PERIOD + 0.2
 DRIVER_UP = 0.2
@@ -59,7 +60,7 @@ class Level:
         return values
 
 
-def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False):
+def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False, full=False):
     grid = [index * STEP_NS for index in range(int(stop_ns / STEP_NS) + 1)]
     signals = {"clk": Level(0)}
     for edge in range(int(stop_ns / PERIOD) + 1):
@@ -68,14 +69,16 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False):
         signals["clk"].set(rise + PERIOD / 2, 0)
     names = ["pre_n", "sae", "wle"] if column else ["xmacro.pre_n", "xmacro.sae", "xmacro.wle"]
     precharge, sense = (signals.setdefault(name, Level(0)) for name in names[:2])
+    sense_outputs = [signals.setdefault(name, Level(1)) for name in plan.SENSE_OUTPUTS]
     wordline_prefix = "wl" if column else "xmacro.wl"
     wordlines = {row: signals.setdefault(f"{wordline_prefix}{row}", Level(0)) for row in range(plan.ROWS)}
     drivers = {column_index: signals.setdefault(f"xmacro.wde{column_index}", Level(0))
                for column_index in range(plan.COLUMNS)}
-    predecoded = {line: signals.setdefault(f"xmacro.xdecoder.pb{line}", Level(0)) for line in range(8)}
+    decoder_prefix = "xdecoder.pb" if column else "xmacro.xdecoder.pb"
+    predecoded = {line: signals.setdefault(f"{decoder_prefix}{line}", Level(0)) for line in range(8)}
     douts = {index: signals.setdefault(f"dout{index}", Level(0)) for index in range(plan.BITS)}
-    history = plan.expected_states(accesses, repair)
-    state = {cell: plan.preload(cell[0], cell[1], repair) for cell in plan.real_cells()}
+    history = plan.expected_states(accesses, repair, full)
+    state = {cell: plan.preload(cell[0], cell[1], repair, accesses) for cell in plan.real_cells(full)}
     cells = {cell: signals.setdefault(plan.cell_node(*cell), Level(value)) for cell, value in state.items()}
     starts = [plan.edge_ns(edge) for edge in plan.access_edges(len(accesses), idle_clocks)]
     predecoded[accesses[0][1] // 4].set(0.0, 1)
@@ -93,6 +96,8 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False):
             wordlines[row].set(start + WORDLINE_DOWN_READ, 0)
             sense.set(start + SENSE_UP, 1)
             sense.set(start + SENSE_DOWN, 0)
+            sense_outputs[number % 2].set(start + SENSE_RESOLVED, 0)
+            sense_outputs[number % 2].set(start + SENSE_DOWN, 1)
             if column:
                 douts[15].set(start + DOUT_SETTLED, plan.COLUMN_PRELOAD[row])
             else:
@@ -129,6 +134,10 @@ def top(repair=5):
 
 def ripple(repair=5):
     return build(plan.RIPPLE_ACCESSES, 1, repair, plan.stop_ns(len(plan.RIPPLE_ACCESSES), 1), ripple=True)
+
+
+def macro(repair=5):
+    return build(plan.MACRO_ACCESSES, 0, repair, plan.stop_ns(len(plan.MACRO_ACCESSES), 0), full=True)
 
 
 def column():

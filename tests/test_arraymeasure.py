@@ -57,11 +57,32 @@ def test_inverted_dout_counts_every_bit():
 def test_written_retired_column_loses_its_preload():
     waves = ideal.top(5)
     node = plan.cell_node(5, plan.ROW_A)
-    preload = plan.preload(5, plan.ROW_A, 5)
+    preload = plan.preload(5, plan.ROW_A, 5, plan.ACCESSES)
     ideal.set_between(waves, node, ideal.access_start(0) + 2, ideal.access_start(4), ideal.SUPPLY * (1 - preload))
     figures = measure.top_figures(waves)
     assert figures["cell_errors"] == 4
     assert figures["dout_errors"] == 0
+
+
+def test_ideal_full_macro_reads_clean_above_the_slice():
+    figures = measure.macro_figures(ideal.macro())
+    assert figures["errors"] == 0
+    assert plan.cell_node(3, 20) == "xmacro.xcol3.xcell20.q"
+
+
+def test_full_macro_checks_the_cells_above_the_slice():
+    waves = ideal.macro()
+    node = plan.cell_node(7, 27)
+    ideal.set_between(waves, node, ideal.access_start(1) + 2, 100, waves.vectors[node][0])
+    assert measure.macro_figures(waves)["cell_errors"] == 3
+
+
+def test_accessed_rows_start_inverse_to_their_first_write():
+    first_a = plan.preload(3, 20, 31, plan.MACRO_ACCESSES)
+    first_b = plan.preload(3, 27, 31, plan.MACRO_ACCESSES)
+    assert first_a == 1 - plan.bit(plan.CHECKERBOARD, 3)
+    assert first_b == plan.bit(plan.CHECKERBOARD, 3)
+    assert plan.preload(3, 20, 31, plan.ACCESSES) == (3 + 20) % 2
 
 
 def test_pulse_on_an_unselected_wordline_is_an_error():
@@ -128,11 +149,88 @@ def test_ripple_reports_the_lowest_supply_of_each_read():
     assert lowest[2] == pytest.approx(1.15, abs=1e-3)
 
 
+def ripple_with_dip(offset_ns, read=0):
+    waves = ideal.ripple()
+    start = plan.edge_ns(plan.access_edges(len(plan.RIPPLE_ACCESSES), 1)[2 * read + 1])
+    ideal.set_between(waves, "vdd_macro", start + offset_ns, start + offset_ns + 0.1, 1.0)
+    return measure.ripple_figures(waves)
+
+
+def test_ripple_window_reaches_the_sense_resolution():
+    late = ideal.PERIOD + 0.7
+    assert ripple_with_dip(late)["read1_vdd_min_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_ns", [0.3, ideal.SENSE_RESOLVED + 0.3])
+def test_ripple_window_leaves_out_dips_before_the_wordline_and_after_resolution(offset_ns):
+    assert ripple_with_dip(offset_ns)["read1_vdd_min_v"] > 1.1
+
+
+@pytest.mark.parametrize("early", plan.SENSE_OUTPUTS)
+def test_ripple_window_ends_at_the_first_output_to_resolve(early):
+    waves = ideal.ripple()
+    start = plan.edge_ns(plan.access_edges(len(plan.RIPPLE_ACCESSES), 1)[1])
+    ideal.set_between(waves, early, start + ideal.SENSE_UP + 0.2, start + ideal.SENSE_UP + 0.3, 0.0)
+    ideal.set_between(waves, "vdd_macro", start + ideal.PERIOD + 0.7, start + ideal.PERIOD + 0.8, 1.0)
+    assert measure.ripple_figures(waves)["read1_vdd_min_v"] > 1.1
+
+
+def test_ripple_read_whose_sense_amplifier_never_resolves_fails():
+    waves = ideal.ripple()
+    for name in plan.SENSE_OUTPUTS:
+        waves.vectors[name] = [ideal.SUPPLY] * len(waves.time)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(waves)
+
+
 def test_column_figures_of_the_ideal_read():
     figures = measure.column_figures(ideal.column())
     assert figures["clk_to_dout_ns"] == pytest.approx(ideal.DOUT_SETTLED, abs=0.01)
     assert figures["sense_delay_ns"] == pytest.approx(ideal.SENSE_UP - ideal.WORDLINE_UP, abs=0.01)
+    assert figures["address_gap_ns"] == pytest.approx(0.22, abs=0.01)
     assert figures["errors"] == 0
+
+
+def late_column_address(waves, number, delay_ns, falling=False):
+    """Hold the new predecoded line low, or the old one high, for longer after E0 of one read."""
+    start = ideal.access_start(number)
+    row, previous_row = plan.COLUMN_ACCESSES[number][1], plan.COLUMN_ACCESSES[number - 1][1]
+    line, level = (previous_row // 4, ideal.SUPPLY) if falling else (row // 4, 0.0)
+    ideal.set_between(waves, f"xdecoder.pb{line}", start, start + ideal.ADDRESS_SETTLED + delay_ns, level)
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
+def test_column_address_gap_takes_the_smallest_in_either_order(first, second):
+    waves = ideal.column()
+    late_column_address(waves, first, 0.15)
+    late_column_address(waves, second, 0.05)
+    assert measure.column_figures(waves)["address_gap_ns"] == pytest.approx(0.22 - 0.15, abs=0.03)
+
+
+def test_column_address_gap_waits_for_the_old_line_to_fall():
+    waves = ideal.column()
+    late_column_address(waves, 2, 0.1, falling=True)
+    assert measure.column_figures(waves)["address_gap_ns"] == pytest.approx(0.22 - 0.1, abs=0.03)
+
+
+def test_column_address_after_the_wordline_gives_a_negative_gap():
+    waves = ideal.column()
+    late_column_address(waves, 2, 0.6)
+    assert measure.column_figures(waves)["address_gap_ns"] == pytest.approx(0.22 - 0.6, abs=0.03)
+
+
+def test_column_without_a_predecoded_line_fails():
+    waves = ideal.column()
+    del waves.vectors["xdecoder.pb1"]
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures(waves)
+
+
+def test_column_predecoded_line_that_never_moves_fails():
+    waves = ideal.column()
+    waves.vectors["xdecoder.pb0"] = [0.0] * len(waves.time)
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures(waves)
 
 
 def delay_dout(waves, number, extra_ns):
@@ -220,3 +318,4 @@ def test_command_prints_figures_from_the_run_folder(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "errors = 0" in result.stdout
     assert "clk_to_dout_ns = 2.8" in result.stdout
+    assert "address_gap_ns = 0.22" in result.stdout

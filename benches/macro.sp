@@ -1,0 +1,44 @@
+* Walspar full macro bench
+
+.include $ROOT/build/rtl/walspar_ctrl.spice
+.include $ROOT/spice/column_slice.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/row_decoder.sp
+.include $ROOT/spice/walspar.sp
+
+.param repair=5
+
+* supplies, one branch a budget line
+vsupply vdd_macro 0 {vdd}
+varray vdd_macro vdd_array 0
+vsense vdd_macro vdd_sense 0
+vwrite vdd_macro vdd_write 0
+vdecode vdd_macro vdd_decode 0
+vlogic vdd_macro vdd_logic 0
+vbench vdd_bench 0 {vdd}
+vnominal vdd_nominal 0 {vdd}
+vrepair repair_code 0 {repair}
+
+* macro
+xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ repair0 repair1 repair2 repair3 repair4
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd_array vdd_sense vdd_write vdd_decode vdd_logic 0 walspar
+
+.include $ROOT/benches/dout_load.sp
+.include $ROOT/benches/macro_stimulus.sp
+
+* Start powered up with uic: the cells hold their initial states and no
+* operating point is searched, which took most of the run at every corner.
+.options method=gear reltol=1e-3
+
+.control
+set num_threads=1
+tran 50p 50n 0 0.5n uic
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt all
+.endc
+
+.end
