@@ -9,7 +9,10 @@
 .param repair=5
 
 * supplies, one branch a budget line
-vsupply vdd_macro 0 {vdd}
+* The supply rises from 0 in 0.2 ns while the cells hold their initial states:
+* a step would charge the extracted slice's coupling capacitors in one
+* time step, which ngspice could not resolve on the wordlines.
+vsupply vdd_macro 0 PWL(0 0 0.2n {vdd})
 varray vdd_macro vdd_array 0
 vsense vdd_macro vdd_sense 0
 vwrite vdd_macro vdd_write 0
@@ -29,8 +32,8 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 .include $ROOT/benches/dout_load.sp
 .include $ROOT/benches/macro_stimulus.sp
 
-* Start powered up with uic: the cells hold their initial states and no
-* operating point is searched, which took most of the run at every corner.
+* uic: the transient starts from the initial states of the cells, so no
+* operating point is searched.
 .options method=gear reltol=1e-3
 
 .control
