@@ -53,6 +53,12 @@ converged. The singular nodes were the PSP models' internal noise nodes,
 whose conductance goes to extremes in an off device. The array testbenches
 use the default solver.
 
+Later, with no operating point searched (``tran ... uic``), KLU was slower
+than the default sparse solver: a 12 ns window of the top testbench at
+typical had not finished after 4.5 minutes with KLU, against 87 s with the
+default solver on the same netlist. The array testbenches keep the default
+solver.
+
 Run time of the top testbench
 -----------------------------
 
@@ -79,6 +85,9 @@ testbench lets source stepping converge (a 2 ns trial at slow held the
 preloaded cells), and the node set stays in all three array testbenches as
 the solver's first guess.
 
+The node set and the shunt have since gone: no array testbench searches an
+operating point any more (see the next two notes).
+
 Sequencer energy against its budget
 -----------------------------------
 
@@ -100,3 +109,122 @@ architecture's timing budget, and wordline enable to the far end of a wordline t
 overdrive at 1.08 V and -40 C. Clock to dout through the spare path is still
 4.03 ns at slow against the 6 ns row, so the budget lines are left as
 measured.
+
+Operating-point search in the array testbenches
+-----------------------------------------------
+
+A clean-clone CI run took 119 minutes and ended with the top and ripple runs
+at slow stopped by their 100-minute limit; the ripple run had spent 18
+minutes finding its operating point by gmin stepping. Timing one top
+testbench run at typical on one core showed that the operating point took
+most of every array run. Started with ``tran ... uic`` from the cells'
+initial states and the default sparse solver, the same run (schematic slice,
+the tree of d834574 with the uic start) took 493 s of one core against 39
+minutes, with the same figures: no errors, order gap 0.51 ns, address gap
+0.38 ns, supply current 478.6 uA. At slow, on the same schematic slice, the
+top run finished in about 9.5 minutes of one core (no errors, order gap 0.80
+ns, address gap 0.62 ns, 397 uA) and the ripple run in 8.7 minutes (no
+errors, lowest supply in a read window 1.032 V). The top, ripple, column and
+macro testbenches now start this way, and the node set and the 1 Tohm shunt
+of the slow-corner note are gone.
+
+Supply step into the extracted slice
+------------------------------------
+
+With the extracted slice in place, the powered start (supplies at VDD from
+the first time point) stopped at 25 fs of the top testbench at typical:
+"Timestep too small", at the macro's wordline 0, which the extracted slice
+couples to the bitlines and to VDD_ARRAY. Setting every supply node to VDD by
+``.ic`` as well stopped at the initial time point instead, at the macro's
+data line 0. A supply that rises from 0 in 0.2 ns while the cells keep their
+initial states ran; at 2 ns every one of the 102 preloaded cells of the
+trial still held its state. The array testbenches ramp the supply, the
+ripple testbench by a ramp in series with its sine source. The whole top
+run at typical then took 7.9 minutes wall for its four runs at once (31 CPU
+minutes), with no errors, order gap 0.52 ns, address gap 0.38 ns and 509 uA
+(``signoff sim signoff/walspar.toml top --corner tt``, the tree committed as
+db19adf).
+
+Drawing the column slice
+------------------------
+
+Four faults were met while drawing ``layout/column_slice.tcl``, each found
+by Magic's extraction or by the sign-off's LVS of the slice alone:
+
+- The first bitcells had poly crossing bare substrate, with no diffusion
+  under the gates, so Magic extracted no devices there. Each device strip now
+  paints its diffusion under the gate (the strip procedure).
+- Widths halved with Tcl's integer division came out wrong. Sizes are now
+  divided by 2.0, and the drawing procedure snaps each corner to the 5 nm
+  grid once.
+- The sense amplifier's dummies were not shorted, so LVS found seven input
+  devices against the schematic's five. The dummies are now tied to their
+  drains and shorted across their gates, which the sign-off drops.
+- A longer access device brought the two storage-node wires closer than the
+  Metal1 spacing where they overlap at the cell's centre. The pull-up drain
+  now moves up in a taller cell so that the wires keep 0.18 um, computed from
+  the named sizes at the top of the script. Magic's DRC was clean for access
+  widths 0.45 to 0.9 um and lengths 0.6 to 1.0 um; a 1.2 um length needs a
+  second n-well tie and a 0.3 um width crowds Metal2 (Magic's DRC only; the
+  kit's deck and LVS were not run at those sizes).
+
+Extracted wire loads
+--------------------
+
+The drawn slice extracts 13.2 and 12.8 fF of wiring on BL and BLB, 1.41 to
+1.46 fF a slice on each wordline, 1.22 fF on PRE_N, 4.85 fF on SAE and
+5.73 fF on WDE (``signoff extract signoff/walspar.toml column_slice`` on
+db19adf). The schematic's wordline estimate of 0.7 fF a column pitch was
+half the drawn figure; the generated columns and the column testbench now
+carry 1.5 fF a column on the rows beyond the slice and 16 times the
+extracted figures for the other columns' PRE_N, SAE and wordline wires. At
+slow the column read on the extracted slice gives clock to dout 4.23 ns
+(4.03 ns on the schematic) and a bitline differential of 215 mV at sense
+enable (252 mV on the schematic) (``signoff sim signoff/walspar.toml column
+--corner slow``, db19adf).
+
+Corner crossings
+----------------
+
+The five corners leave out four combinations that the specification's
+ranges allow. Each block's shortest testbench ran once at each of them,
+outside CI, through ``signoff sim signoff/walspar.toml BENCH --corner C --at
+X`` on db19adf (write, sense and snm with 30 fixed-seed mismatch samples,
+column nominal, with the extracted slice). No block stopped working and no
+row was missed, so no project row was added for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (corner, --at)
+     - write errors (flip time)
+     - sense offset, mean -/+ 3 sigma
+     - read SNM, mean - 3 sigma
+     - column: clock to dout, differential, address gap
+   * - ss, 1.08 V, 105 C (slow, temp=105)
+     - 0 (0.79 to 0.90 ns)
+     - -30.4 / +35.0 mV
+     - 247.5 mV
+     - 4.24 ns, 147.5 mV, 0.65 ns
+   * - sf, 1.08 V, -40 C (sf, temp=-40)
+     - 0 (0.52 to 0.60 ns)
+     - -31.4 / +36.0 mV
+     - 270.1 mV
+     - 3.70 ns, 285.9 mV, 0.49 ns
+   * - ff, 1.08 V, 105 C (fast, vdd=1.08)
+     - 0 (0.51 to 0.57 ns)
+     - -32.7 / +40.0 mV
+     - 222.7 mV
+     - 3.39 ns, 301.2 mV, 0.39 ns
+   * - ff, 1.32 V, -40 C (fast, temp=-40)
+     - 0 (0.24 to 0.26 ns)
+     - -35.3 / +40.5 mV
+     - 299.6 mV
+     - 2.89 ns, 951.6 mV, 0.25 ns
+
+The narrowest margins are the bitline differential at ss, 1.08 V, 105 C
+(147.5 mV against 100 mV; the review of the first design reports 175 mV
+there on the schematic, with the lighter estimated wire loads) and the
+read noise margin at ff, 1.08 V, 105 C (222.7 mV against 80 mV). Each run
+took 2 to 3 minutes of one core for the column testbench and under 5 CPU
+minutes for the 30 samples of the others.

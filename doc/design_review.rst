@@ -133,3 +133,79 @@ the item stands in ``signoff/pending``.
        and every write inverts the row. A fixed-seed mismatch testbench
        overwrites the cell both ways within the write pulse at every corner.
      - ``function`` and ``ripple``; ``write_ability``.
+
+Review of the first design
+--------------------------
+
+The first design, which wrote and read at typical and at four corners on
+the schematic, was reviewed with the same rule: each fault with a failing
+case. The table keeps each finding (F1 to F6), the repair and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - ``write_ability`` and both ``sense_offset`` rows set 30 samples and
+       no corners, so they ran at typical only. At sf the nominal cell flips
+       1.29 ns after its wordline rises against 0.80 ns at typical, and a
+       70 mV 3-sigma offset at slow would have passed every row.
+     - The three rows list all five corners.
+     - ``write_ability``, ``sense_offset_positive`` and
+       ``sense_offset_negative`` at tt, slow, fast, sf and fs, 30 samples
+       each, in every CI run.
+   * - F2
+     - high
+     - The ``walspar`` subcircuit held eight real rows a column and 24 load
+       rows, so it stored 8 of its 32 words, and a later LVS of a drawn
+       macro would have compared against it.
+     - ``spice/generate.py`` types out ``walspar`` with all 544 cells and the
+       testbenches' array as ``walspar_reduced``, whose header says which
+       rows are load cells and why.
+     - ``tests/test_generate.py`` counts the real cells of both; the full
+       macro testbench (``make macro``, outside CI) at typical, recorded in
+       the design notes.
+   * - F3
+     - high
+     - A clean-clone CI run took 119 minutes and ended with SIGNOFF FAIL:
+       the top and ripple runs at slow were stopped by their 100-minute
+       limit, 18 minutes of the ripple run being its operating-point search.
+     - The array testbenches start from the cells' initial states with
+       ``uic`` and a 0.2 ns supply ramp, so no operating point is searched;
+       the default solver stays (KLU was slower). No row or corner was
+       dropped.
+     - The clean-clone CI run and the testbenches' CPU minutes in the
+       README.
+   * - F4
+     - medium
+     - Only slow carried a bitline-differential row, so no figure held the
+       read margin at the hot corners where cells read slowly.
+     - The project row ``bitline_differential_hot`` holds the column
+       testbench's differential to at least 100 mV at fast, sf and fs; the
+       locked row stays at slow.
+     - ``bitline_differential_hot``; the crossing ss, 1.08 V, 105 C in the
+       design notes.
+   * - F5
+     - medium
+     - The ripple testbench's read window ended 0.5 ns after E1, before
+       sense enable, so it missed the moment of sensing.
+     - The window runs from the wordline's rise through 0.1 VDD to the first
+       sense-amplifier output falling through VDD/2 after sense enable.
+     - ``tests/test_arraymeasure.py`` (ideal waves with a dip inside and
+       outside the window); ``ripple`` at every corner.
+   * - F6
+     - low
+     - Clock to wordline is 1.85 ns at slow against 0.8 ns budgeted, E1 to
+       sense enable 1.35 ns against 0.4 ns, clock to dout past the 3.1 ns
+       budget, and the sequencer takes 3.3 pJ an access against 1.5 pJ.
+     - Still open: the budget lines are to be met or re-planned with the
+       sequencer's flow. Clock to dout stays inside its 6 ns row.
+     - ``clk_to_dout``, ``supply_current`` and the branch currents; the
+       open item ``budget_lines`` in ``signoff/pending``.
