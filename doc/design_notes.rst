@@ -228,3 +228,16 @@ there on the schematic, with the lighter estimated wire loads) and the
 read noise margin at ff, 1.08 V, 105 C (222.7 mV against 80 mV). Each run
 took 2 to 3 minutes of one core for the column testbench and under 5 CPU
 minutes for the 30 samples of the others.
+
+Full macro at typical
+---------------------
+
+The shipped ``walspar`` subcircuit had held real cells in eight rows only.
+It now holds all 544 cells, and the full macro testbench (``make macro``,
+outside CI: no row reads it) writes rows 20 and 27 with a checkerboard and
+its inverse and reads them back, with every cell real and the slices
+extracted. At typical it gave no dout, cell or wordline errors, order gap
+0.52 ns and address gap 0.38 ns, in 7.2 minutes of one core (``signoff sim
+signoff/walspar.toml macro --corner tt`` on fc141fc). Its supply current,
+558 uA, is the average of its own four accesses and is not the
+supply_current row, which the top testbench measures.
