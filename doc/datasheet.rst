@@ -171,8 +171,10 @@ the real junction, off current and gate load.
 Electrical characteristics
 --------------------------
 
-The figures below come from the schematic. Each comes from a project
-testbench run through ``signoff sim`` at the five corners listed here.
+The cell figures below come from the schematic, and the read-timing figures
+from the extracted column slice. Each comes from a project testbench run
+through ``signoff sim`` or the sign-off's CI run, at the five corners listed
+here.
 
 .. list-table::
    :header-rows: 1
@@ -362,29 +364,40 @@ Read timing
 
 The column testbench reads the spare column through slice 15's multiplexer,
 with the other 16 columns as loads on the wordline, precharge and sense
-enable. These are schematic figures with estimated wire loads. The rows are
-judged on the extracted column slice, which is not drawn yet.
+enable. The column slice is the extracted drawn slice (capacitance only);
+the wire of the other columns is 16 times the slice's extracted figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 30 10 10 10 10 10
 
    * - Figure
      - tt
      - slow
-     - Run
+     - fast
+     - sf
+     - fs
    * - Clock to dout through the spare path (limit 6 ns at slow, 4 ns at tt)
-     - 3.24 ns
-     - 4.03 ns
-     - ``signoff sim signoff/walspar.toml column --corner tt`` (0d258b9) and ``--corner slow`` (8636104), 2026-12-24
+     - 3.37 ns
+     - 4.23 ns
+     - 2.98 ns
+     - 3.72 ns
+     - 3.82 ns
    * - Bitline differential at sense enable (at least 100 mV)
-     - 494 mV
-     - 252 mV
-     - as above
+     - 443 mV
+     - 215 mV
+     - 589 mV
+     - 192 mV
+     - 246 mV
    * - Wordline to sense enable (D)
-     - 1.64 ns
+     - 1.65 ns
      - 1.43 ns
-     - as above
+     - 1.73 ns
+     - 1.51 ns
+     - 1.54 ns
+
+Run: the column testbench in the clean-clone CI run of commit 8aab684,
+2026-12-24 (``signoff run signoff/walspar.toml``).
 
 Top testbench figures: see the README results table.
 
@@ -404,5 +417,3 @@ The datasheet does not give the following figures yet.
      - The timing-yield model is not built yet
    * - Standby leakage of the whole macro
      - No testbench yet. The sg13_lv periphery is expected to dominate it
-   * - Extracted read timing
-     - The column slice is not drawn yet

@@ -29,55 +29,100 @@ and -40 to 105 C.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, and from runs of
-`signoff sim signoff/walspar.toml BENCH --corner CORNER` on 2026-12-24 at the
-commit named in the Run column (default samples: 30 fixed seeds where a row
-asks for mismatch). The last column says whether the specification's limit is
-met, missed or still pending. All margins are taken before repair.
+Figures are from the clean-clone CI run (`.ci/run`) of commit 8aab684 on
+2026-12-24, which ran every row at all of its corners (30 fixed-seed
+mismatch samples where a row asks for them). The column slice
+(`layout/column_slice.tcl`) is drawn and extracted (capacitance only): the
+column, top and ripple testbenches simulate its extracted netlist, so
+clk_to_dout, bitline_differential and clk_to_dout_typical are figures of the
+extracted slice. The other cells (bitcells above the slice, decoder,
+sequencer, loads) are simulated from their schematics. The last column
+says whether the specification's limit is met or still pending. All margins
+are taken before repair.
 
-| Row | Limit | Figure | Corners | Run | Status |
+| Row | Limit | Figure | Corners | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical: top testbench bit errors, repair 0, 5 and 31 | 0 | 0 at repair 0, 5 and 31 | tt | top, 2833510 | met |
-| function: top testbench bit errors, repair 5 | 0 | 0 at tt, fast, sf and fs; the slow run did not finish within its 60-minute limit on a shared machine | every corner | top, 2833510 (tt), 0d258b9 (other corners) | met at four corners; slow not yet measured |
-| supply_current: alternating read and write at 100 MHz | at most 600 uA | 478 uA (repair 5), 477 uA (31), 478 uA (0) | tt | top, 2833510 | met |
-| ripple: bit errors under 100 mV, 50 MHz ripple through 2 ohm | 0 | 0 at tt, fast, sf and fs (lowest VDD in a read 1.147, 1.265, 1.028 and 1.028 V); the slow run did not finish within its 60-minute limit | every corner | ripple, 2833510 (tt), 0d258b9 (slow), 8636104 (fast, sf, fs) | met where measured; slow not yet measured |
-| clk_to_dout: clock to dout through the spare path | at most 6 ns | 4.03 ns at slow; 3.24 ns at tt | slow | column, 8636104 (slow), 0d258b9 (tt) | met on the schematic; the extracted slice is pending |
-| bitline_differential at sense enable | at least 100 mV | 252 mV at slow; 494 mV at tt | slow | column, 8636104 (slow), 0d258b9 (tt) | met on the schematic; the extracted slice is pending |
-| read_snm: mean minus 3 sigma of 30 samples | at least 80 mV | 280 (tt), 253 (slow), 243 (fast), 254 (sf), 221 (fs) mV | every corner | snm, f669668 | met |
-| leakage_fast: cell leakage per bit | at most 600 pA | 22.0 pA | fast | leakage, f669668 | met |
-| leakage_reduction against bitcell_reference | at least 35% | 99.82% | tt | leakage, f669668 | met |
+| function_typical: top testbench bit errors, repair 0, 5 and 31 | 0 | 0 at each code | tt | extracted slice | met |
+| function: top testbench bit errors, repair 5 | 0 | 0 at every corner | every corner | extracted slice | met |
+| supply_current: alternating read and write at 100 MHz | at most 600 uA | 509 uA (repair 5), 509 uA (0), 507 uA (31) | tt | extracted slice | met |
+| ripple: bit errors under 100 mV, 50 MHz ripple through 2 ohm | 0 | 0 at every corner; lowest VDD from wordline rise to sense resolution 1.147 (tt), 1.032 (slow), 1.266 (fast), 1.029 (sf), 1.031 (fs) V | every corner | extracted slice | met |
+| clk_to_dout: clock to dout through the spare path | at most 6 ns | 4.23 ns at slow | slow | extracted slice | met |
+| bitline_differential at sense enable | at least 100 mV | 215 mV at slow | slow | extracted slice | met |
+| read_snm: mean minus 3 sigma of 30 samples | at least 80 mV | 280 (tt), 253 (slow), 243 (fast), 254 (sf), 221 (fs) mV | every corner | schematic cell | met |
+| leakage_fast: cell leakage per bit | at most 600 pA | 22.0 pA | fast | schematic cell | met |
+| leakage_reduction against bitcell_reference | at least 35% | 99.82% | tt | schematic cells | met |
 | timing_yield with one spare | at least 99% | none | slow | | pending: the model is not built yet |
 | model_agreement on mean read delay | at most 10% | none | tt | | pending: the model is not built yet |
-| logic_bench and logic_reset | 0 failures, 0 unknown bits | 0 and 0 | none (Icarus) | logic, 3f400e8 | met |
+| logic_bench and logic_reset | 0 failures, 0 unknown bits | 0 and 0 | none (Icarus) | RTL and synthesised netlist | met |
 | flow violations and slack at slow and fast | 0, at least 0 ns | none | | | pending: the flow script is not written yet |
-| clk_to_dout_typical (stretch) | at most 4 ns | 3.24 ns | tt | column, 0d258b9 | met on the schematic |
-| leakage_reduction_stretch (stretch) | at least 45% | 99.82% | tt | leakage, f669668 | met |
-| access_order (project row): smallest ordering gap | at least 0 ns | 0.51 (tt), 0.38 (fast), 0.65 (sf), 0.68 (fs) ns | every corner | top, 2833510 (tt), 0d258b9 (other corners) | met at four corners; slow not yet measured |
-| address_settle (project row): wordline after the predecoded address | at least 0 ns | 0.38 (tt), 0.28 (fast), 0.49 (sf), 0.52 (fs) ns | every corner | top, 2833510 (tt), 0d258b9 (other corners) | met at four corners; slow not yet measured |
-| write_ability (project row): failed overwrites in 30 samples | 0 | 0 at every corner | every corner | write, f669668 | met |
-| sense_offset (project rows): mean plus and minus 3 sigma | within 50 mV | +42.3 and -34.4 mV at fast, the widest | every corner | sense, f669668 | met |
+| clk_to_dout_typical (stretch) | at most 4 ns | 3.37 ns | tt | extracted slice | met |
+| leakage_reduction_stretch (stretch) | at least 45% | 99.82% | tt | schematic cells | met |
+| access_order (project row): smallest ordering gap | at least 0 ns | 0.52 (tt), 0.82 (slow), 0.38 (fast), 0.66 (sf), 0.68 (fs) ns | every corner | extracted slice | met |
+| address_settle (project row): wordline after the predecoded address | at least 0 ns | 0.38 (tt), 0.62 (slow), 0.28 (fast), 0.50 (sf), 0.52 (fs) ns | every corner | extracted slice | met |
+| bitline_differential_hot (project row): column read at the hot corners | at least 100 mV | 589 (fast), 192 (sf), 246 (fs) mV | fast, sf, fs | extracted slice | met |
+| write_ability (project row): failed overwrites in 30 samples | 0 | 0 at every corner | every corner | schematic cell | met |
+| sense_offset (project rows): mean plus and minus 3 sigma | within 50 mV | +37.5/-32.6 (tt), +34.8/-30.4 (slow), +42.3/-34.4 (fast), +36.4/-31.2 (sf), +38.0/-32.1 (fs) mV | every corner | schematic | met |
 
-| Supply branch | tt, repair 5 | fast |
+The column testbench at tt gives clock to dout 3.37 ns and a 443 mV
+differential. The column slice alone (`signoff/column_slice.toml`) passes
+the kit's DRC deck and LVS, with 105.6 fF of extracted wiring on
+526.7 um², and its own testbench reads 330 mV (slow) to 708 mV (fast) at
+sense enable with no read errors (SIGNOFF PASS in the same CI run). The
+crossings of corners that the five corners leave out, and the full macro at
+typical, are in `doc/design_notes.rst`.
+
+| Supply branch (top testbench, repair 5) | tt | fast |
 |---|---|---|
-| Array and precharge (VDD_ARRAY) | 97 uA | 108 uA |
-| Sense amplifiers (VDD_SENSE) | 61 uA | 82 uA |
-| Write drivers, multiplexers and outputs (VDD_WRITE) | 23 uA | 26 uA |
-| Row decoder and wordlines (VDD_DECODE) | 19 uA | 23 uA |
-| Sequencer and its clock (VDD_LOGIC) | 277 uA | 353 uA |
-| Total, averaged over eight alternating accesses | 478 uA | 593 uA |
+| Array and precharge (VDD_ARRAY) | 98 uA | 108 uA |
+| Sense amplifiers (VDD_SENSE) | 77 uA | 100 uA |
+| Write drivers, multiplexers and outputs (VDD_WRITE) | 29 uA | 33 uA |
+| Row decoder and wordlines (VDD_DECODE) | 20 uA | 24 uA |
+| Sequencer and its clock (VDD_LOGIC) | 286 uA | 360 uA |
+| Total, averaged over eight alternating accesses | 509 uA | 625 uA |
 
-The sequencer takes 3.3 pJ an access at typical against the 1.5 pJ of the
-architecture's energy budget, although its phase flip-flops are clocked only during an
-access. The macro still meets the 0.6 mA row at typical.
+The sequencer takes 3.4 pJ an access at typical against the 1.5 pJ of the
+architecture's energy budget, although its phase flip-flops are clocked
+only during an access; the 0.6 mA row holds at typical, where it is stated.
+The budget lines that are still missed stand in `signoff/pending`.
 
-One top testbench run at typical took 39 minutes of one core, and one at
-fast, sf or fs about 19 minutes (a ripple run at fast or sf 16 minutes),
-against the 15 minutes that the design review budgeted. The slow-corner runs of the top and ripple testbenches had
-used 41 minutes of one core each when the 60-minute limit of their shared run
-stopped them, so their figures are still to come. The whole CI (`.ci/run`)
-was not run to its end in the session that built this revision, so its wall
-time is not measured yet. From the run times above it needs about 80 minutes
-on 8 cores, above the 30 minutes aimed at.
+### Run time
+
+The clean-clone CI run of 8aab684 took 20 minutes wall on 8 cores (`make
+test` about 1 minute, the slice's sign-off 1 minute, the macro's 18.8
+minutes). Each testbench run is one ngspice thread; its minutes of one core,
+read from the file times of its run folder in that run, are:
+
+| Testbench | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| top (repair 5) | 10.1 | 7.4 | 8.6 | 7.3 | 7.6 |
+| top, repair 0 and 31 (function_typical) | 10.2 and 8.5 | | | | |
+| ripple | 8.6 | 8.2 | 9.1 | 8.1 | 8.1 |
+| column | 2.1 | 2.5 | 2.4 | 2.0 | 2.1 |
+| sense, 30 samples in all | 3.9 | 4.2 | 3.9 | 3.8 | 3.5 |
+| write, 30 samples in all | 1.3 | 1.3 | 1.2 | 1.3 | 1.1 |
+| snm, 30 samples in all | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+
+The function_typical row also runs repair 5 at tt a second time (9.4
+minutes), as the sign-off runs each of its codes. Leakage and the logic
+testbench take seconds. The array testbenches start from the cells' initial
+states with no operating-point search (design notes: Operating-point search
+in the array testbenches), which cut a top run at typical from 39 to about
+8 minutes of one core.
+
+## Layout
+
+![Column slice layout](doc/column_slice_layout.png)
+
+The column slice, 6.04 um wide and 79.08 um tall, drawn by
+`layout/column_slice.tcl` in Magic: eight thick-oxide bitcells in mirrored
+pairs (6.04 x 1.91 um each), precharge and equaliser, the StrongARM sense
+amplifier with its input pair in a cross-quad between dummies, the write driver and the
+shift multiplexer, with substrate and well ties. Seventeen slices abut into
+the array. The device sizes are named values at the top of the script. The
+picture is made by `make layout-plot` (`scripts/plot_layout.py`). `make
+layout-rules` measures the kit's latch-up tie distance (LU.b) and the
+wide-line spacing rules on the slice's GDS with the klayout module; `make
+test` runs it.
 
 ## Cell lengths
 
@@ -117,6 +162,11 @@ every configuration in `signoff/`, prints `signoff/pending` and fails on
 While designing, `make sim BENCH=snm CORNER=slow` runs one testbench at one
 corner, `make logic` runs the sequencer's testbench and `make sweep` writes
 the leakage sweep of both device families to `doc/leakage_sweep.csv`.
+
+`make layout` draws the column slice and writes its GDS and schematic
+netlist under `build/`, `make layout-rules` measures two of the kit's rules
+on it, and `make macro` runs the full macro (all 544 cells real) at typical,
+outside CI.
 
 ## Ports
 
@@ -162,7 +212,8 @@ repair.
 | `spice/` | Column slice (hand-written) and the column, row decoder and macro netlists typed out by `spice/generate.py` |
 | `rtl/` | Sequencer and repair decoder in SystemVerilog, and its Yosys script |
 | `benches/` | ngspice testbenches, their stimulus (typed out by `benches/stimulus.py`) and measurement scripts |
-| `scripts/` | Leakage sweep, synthesised netlist to SPICE, logic testbench runner |
+| `scripts/` | Leakage sweep, synthesised netlist to SPICE, logic testbench runner, layout rule measurement and layout picture |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, logic testbenches, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | Datasheet, design review, design notes and the leakage sweep table |
+| `layout/` | The column slice, drawn by a Magic Tcl script |
+| `doc/` | Datasheet, design review, design notes, the leakage sweep table and plots |
