@@ -1,0 +1,55 @@
+# Walspar sequencer flow settings
+
+export DESIGN_NAME = walspar_ctrl
+export DESIGN_NICKNAME = walspar_ctrl
+export PLATFORM = ihp-sg13g2
+
+WALSPAR_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+WALSPAR_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# Read the RTL through slang
+# The flow's own synthesis runs read_slang, the frontend of the project's
+# simulation netlist, so both netlists start from one reading of the RTL.
+export VERILOG_FILES = $(WALSPAR_FLOW)/../rtl/walspar_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(WALSPAR_FLOW)/constraint.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+
+# Time both Liberty corners of the kit
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WALSPAR_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(WALSPAR_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(WALSPAR_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Keep the drivers that the RTL instantiates
+# Only the inputs get port buffers, because every output already has its
+# own driver.
+export PRE_FLOORPLAN_TCL = $(WALSPAR_FLOW)/keep_drivers.tcl
+export BUFFER_PORTS_ARGS = -inputs
+
+# Floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(WALSPAR_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(WALSPAR_FLOW)/fastroute.tcl
+
+# Clock tree
+# Liberty allows a fanout of 8, clock nets included, so leaf clusters stay
+# at 8 sinks and the root gets buffers every 100 um.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Repair timing once the ports count from the tree
+# The flow unsets SDC_FILE before this step, so the path goes under a name
+# of its own.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(WALSPAR_FLOW)/post_cts.tcl
+export WALSPAR_SDC = $(SDC_FILE)
+
+# Repair margins
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# Fill without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
