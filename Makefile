@@ -128,8 +128,21 @@ layout-plot: build/layout/column_slice.gds
 layout-rules: setup build/layout/column_slice.gds
 	$(PYTHON) scripts/layout_rules.py build/layout/column_slice.gds
 
+# Timing-yield model: access length sweep and tail check, outside CI
+.PHONY: size tail-check
+size: setup all
+	$(PYTHON) model/size.py
+
+tail-check: setup all
+	$(PYTHON) model/tail_check.py
+
 signoff: setup all
 	signoff run signoff/walspar.toml
 
 clean:
 	rm -rf build
+
+# Place and route the sequencer with the stock OpenROAD flow
+.PHONY: flow
+flow: setup
+	bash flow/run.sh

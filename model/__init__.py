@@ -1,0 +1,1 @@
+"""Walspar timing-yield model"""
