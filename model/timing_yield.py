@@ -73,9 +73,9 @@ def cell_miss(delays, currents, sense_time, bitline_fF, swing_v, wordline_ns):
     """Larger miss probability of the delay and current Gaussians.
 
     The current a cell needs is the bitline charge over the sense time less
-    half of the wordline's rise, the time in which the access device turns on.
+    the wordline's rise, in which the access device turns on.
     """
-    available = sense_time - wordline_ns / 2
+    available = sense_time - wordline_ns
     if available <= 0:
         raise ModelError(f"the wordline's rise ({wordline_ns:.3g} ns) leaves no time before sense enable")
     needed_ua = bitline_fF * swing_v / available
@@ -83,12 +83,15 @@ def cell_miss(delays, currents, sense_time, bitline_fF, swing_v, wordline_ns):
 
 
 def model_delays(currents, rises, bitline_fF, swing_v):
-    """Read delay of each cell in ns: half the wordline's rise, then the bitline swing at full read current.
+    """Read delay of each cell in ns: the wordline's rise, then the bitline swing at full read current.
 
-    Currents in uA, rises in ns, capacitance in fF, so fF * V / uA gives ns.
+    The thick-oxide access device's threshold lies near VDD/2, so it carries
+    little current until the wordline nears its top, and the rise from VDD/2
+    to 0.9 VDD counts whole. Currents in uA, rises in ns, capacitance in fF,
+    so fF * V / uA gives ns.
     """
     currents = checked(currents, positive=True)
     rises = checked(rises, positive=True)
     if len(currents) != len(rises):
         raise ModelError(f"{len(currents)} currents against {len(rises)} wordline rises")
-    return [rise / 2 + bitline_fF * swing_v / current for current, rise in zip(currents, rises)]
+    return [rise + bitline_fF * swing_v / current for current, rise in zip(currents, rises)]

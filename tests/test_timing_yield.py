@@ -61,15 +61,15 @@ def test_spare_raises_the_yield_of_the_macro_array():
 
 
 def test_model_delay_of_a_known_cell():
-    # 50 fF over 0.1 V at 10 uA is 0.5 ns, after half of a 0.2 ns wordline rise
-    assert model.model_delays([10.0, 5.0], [0.2, 0.2], 50.0, 0.1) == pytest.approx([0.6, 1.1])
+    # 50 fF over 0.1 V at 10 uA is 0.5 ns, after a 0.2 ns wordline rise
+    assert model.model_delays([10.0, 5.0], [0.2, 0.2], 50.0, 0.1) == pytest.approx([0.7, 1.2])
 
 
 def test_cell_miss_takes_the_larger_when_current_is_worse():
     delays = [1.0 + 0.01 * (index % 2) for index in range(100)]
     currents = [5.0 + 2.0 * (index % 2) for index in range(100)]
     by_delay = model.miss_from_delay(delays, 1.5)
-    by_current = model.miss_from_current(currents, 50 * 0.1 / (1.5 - 0.05))
+    by_current = model.miss_from_current(currents, 50 * 0.1 / (1.5 - 0.1))
     assert by_current > by_delay
     assert model.cell_miss(delays, currents, 1.5, 50, 0.1, 0.1) == pytest.approx(by_current)
 
@@ -78,7 +78,7 @@ def test_cell_miss_takes_the_larger_when_delay_is_worse():
     delays = [1.0 + 0.4 * (index % 2) for index in range(100)]
     currents = [20.0 + 0.01 * (index % 2) for index in range(100)]
     by_delay = model.miss_from_delay(delays, 1.5)
-    by_current = model.miss_from_current(currents, 50 * 0.1 / (1.5 - 0.05))
+    by_current = model.miss_from_current(currents, 50 * 0.1 / (1.5 - 0.1))
     assert by_delay > by_current
     assert model.cell_miss(delays, currents, 1.5, 50, 0.1, 0.1) == pytest.approx(by_delay)
 
