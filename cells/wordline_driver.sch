@@ -12,7 +12,7 @@ T {NAND 0.8/0.13: matches M1} -260 230 0 0 0.2 0.2 {}
 T {NAND 0.6/0.13: pulls WL_N up when the row is released;
 WL falls in 0.27 ns at slow} -560 -230 0 0 0.2 0.2 {}
 T {NAND 0.6/0.13: matches M3} -160 -230 0 0 0.2 0.2 {}
-T {driver 3/0.13: far end of 17 cells (34 access gates 0.6/1.0)
+T {driver 3/0.13: far end of 17 cells (34 access gates 0.6/0.9)
 and the wordline wire} 340 -230 0 0 0.2 0.2 {}
 T {driver 1.2/0.13: holds an idle wordline at VSS against
 bitline coupling and pulls it down in 0.27 ns at slow} 340 30 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 # Device sizes (um)
 set access_w 0.6
-set access_l 1.0
+set access_l 0.9
 set pulldown_w 0.9
 set pulldown_l 0.55
 set pullup_w 0.3

@@ -22,7 +22,7 @@ OUTPUT = ROOT / "doc" / "access_length_sizing.csv"
 LEAKAGE = WORK / "access_length_leakage.csv"
 CELLS = ["bitcell", "bitcell_reference", "bitcell_load", "precharge", "sense_amplifier", "write_driver",
          "shift_mux", "predecoder_2to4", "predecoder_3to8", "wordline_driver"]
-CELL_LENGTH_UM = 1.0
+CELL_LENGTH_UM = 0.9
 TARGET_PCT = 99.0
 
 # Lengths that the layout script has drawn clean in Magic's DRC
@@ -166,7 +166,8 @@ def main():
     print(f"longest_access_without_spare_um = {max(without) if without else 'none'}")
     print(f"cell_access_um = {CELL_LENGTH_UM}")
     if chosen != CELL_LENGTH_UM:
-        print(f"size: the model picks {chosen} um against the cell's {CELL_LENGTH_UM} um")
+        print(f"size: the model picks {chosen} um against the cell's {CELL_LENGTH_UM} um; the cell is also held to "
+              "100 mV at sense enable in the column testbench at ss, 105 C (row bitline_differential_ss_hot)")
     return 0
 
 
