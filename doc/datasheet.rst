@@ -147,15 +147,16 @@ currents are per device at the fast corner.
      - Reason
    * - Access (M1, M2)
      - sg13_hv_nmos
-     - 0.6/0.6
-     - The longest gate that still gives a mean read current near 6 uA at
-       the slow and sf corners
+     - 0.6/0.9
+     - The longest gate that the timing-yield model keeps at 99% with one
+       spare at the worst read corner (ss, 1.08 V, 105 C), where the column
+       still reads 107 mV at sense enable
    * - Pull-down (M3, M4)
      - sg13_hv_nmos
      - 0.9/0.55
      - Off current 5 pA for 0.3 um of width against 22 pA at 0.45 um. The
        width keeps the read current and the read margin with the 0.6 um
-       access device (cell ratio 1.64)
+       wide access device
    * - Pull-up (M5, M6)
      - sg13_hv_pmos
      - 0.3/0.8
@@ -165,7 +166,7 @@ currents are per device at the fast corner.
 The leakage comparison uses a minimum-length reference cell of sg13_lv
 devices at fixed sizes: access 0.20/0.13, pull-down 0.30/0.13 and pull-up
 0.15/0.13. The rows that a testbench does not access are modelled by a load
-cell with the same 0.6/0.6 access devices, so the bitlines and wordlines see
+cell with the same 0.6/0.9 access devices, so the bitlines and wordlines see
 the real junction, off current and gate load.
 
 Electrical characteristics
@@ -340,20 +341,21 @@ Curves
 
    Hold leakage per bit of the whole cell at tt and fast, and its read
    current at slow and sf, against the length of the access device alone.
-   At fast the leakage falls from 40.7 pA at 0.45 um to 22.0 pA at the drawn
-   0.6 um and hardly moves above 0.65 um, where the pull-down and pull-up
-   devices set it, while the read current at sf keeps falling from 6.4 uA to
-   4.7 uA at 1.0 um. The 0.6 um points agree with the leakage testbench. The
-   curves come from ``python3 scripts/access_length_sweep.py`` at tt, fast,
-   slow and sf without mismatch, run on 2026-12-24, and are plotted by
-   ``python3 scripts/plot_leakage.py``.
+   At fast the leakage falls from 40.7 pA at 0.45 um to 22.0 pA at 0.6 um
+   and 20.4 pA at the drawn 0.9 um, and hardly moves above 0.65 um, where the
+   pull-down and pull-up devices set it, while the read current at sf keeps
+   falling, from 6.4 uA at 0.6 um to 5.0 uA at 0.9 um. The curves come from
+   ``python3 scripts/access_length_sweep.py`` at tt, fast, slow and sf
+   without mismatch, run on 2026-12-24 (``make plots`` on 2e73d56), and are
+   plotted by ``python3 scripts/plot_leakage.py``.
 
 .. figure:: read_butterfly.png
 
    Read butterfly of the nominal cell at tt, with the largest square in each
    lobe. Without mismatch the two lobes are equal, and the read margin is
-   303.9 mV. The run was ``signoff sim signoff/walspar.toml snm --corner tt
-   --samples 0`` on 2026-12-24, plotted by ``python3 scripts/plot_butterfly.py``.
+   330.5 mV with the 0.9 um access devices. The run was ``signoff sim
+   signoff/walspar.toml snm --corner tt --samples 0`` on 2026-12-24
+   (``make plots`` on 2e73d56), plotted by ``python3 scripts/plot_butterfly.py``.
 
 To regenerate a curve, run its commands in the order given. The two sweeps
 need ``make cells`` first, and the butterfly plot reads the run folder that

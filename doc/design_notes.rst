@@ -241,3 +241,108 @@ extracted. At typical it gave no dout, cell or wordline errors, order gap
 signoff/walspar.toml macro --corner tt`` on fc141fc). Its supply current,
 558 uA, is the average of its own four accesses and is not the
 supply_current row, which the top testbench measures.
+
+Sequencer through the stock flow
+--------------------------------
+
+Three faults were met in taking the sequencer through the stock OpenROAD
+flow (``flow/run.sh``):
+
+- With the input budgets counted from the clock port, the hold repair at
+  the fast corner put about 1.2 ns of delay cells on ``ce`` in front of the
+  clock gate, which left -0.10 ns of setup slack at slow on the
+  clock-gating check. The budgets are now counted from the registers' mean
+  clock arrival after the tree.
+- The flow's buffer removal and resizing took out the output drivers that
+  the RTL instantiates, the two buf_8 on PRE_N and SAE among them, and left
+  15 buf_4 behind small port buffers. The 57 drivers are now marked
+  dont_touch from the floorplan on, and only the inputs are buffered.
+- The dont_touch mark on the clock gates stopped clock tree synthesis
+  (ODB-0445), and on the drivers it stopped the hold repair after the tree
+  (RSZ-3009). The clock gates are left free, and the mark on the drivers is
+  cleared before that repair, so from then on they can only be sized up or
+  buffered.
+
+Both corners are timed with the flow's one nominal-RC SPEF, and the outputs
+carry 20 fF each, not the array's loads. The fast-corner hold slack of
+0.066 ns is small beside the difference that separate RC corners could make.
+
+Timing-yield model
+------------------
+
+The model (``model/``, the ``model`` testbench) reads 100 cells a corner in
+one ngspice run. The kit draws mismatch for every device instance, so each
+of the 100 read circuits (a cell, its own wordline driver with 16 load cells
+and the wordline wire, a precharge cell and the column's bitline
+capacitance) is an independent sample under one seed. Three faults were
+met while building it:
+
+- The read current was first taken from an operating point with the
+  wordline high. Despite a node set on each cell, the solver put some cells
+  in the other state and left one near the metastable point (0.51 V on both
+  nodes, 11 pA), so the current meant nothing. The current is now the
+  precharge supply's mean in a first, held read inside the transient, whose
+  cell states come from ``.ic``; the timed read follows in the same run, on
+  the same mismatch draw.
+- The AC run printed each capacitance as a complex pair, which the parser
+  refused. The deck now takes the real part.
+- The kit's ``.spiceinit`` loads the PSP models through ``$PDK``, which a
+  caller's environment may name as another kit; the model sets it for
+  every run.
+- The first model delay counted half of the wordline's rise (VDD/2 to
+  0.9 VDD), as if the access current grew linearly over it. At typical it
+  read 0.525 ns against a 0.587 ns mean of the transient reads, 10.6% apart
+  against the 10% row (``signoff sim signoff/walspar.toml model --corner
+  tt`` on 5e4d11e). The sg13_hv access device's threshold lies near VDD/2,
+  so it carries little current until the wordline nears its top, and the
+  model now counts the whole rise. Measured again on the waves of the same
+  run, the model gives 0.589 ns, 0.3% from the transient reads, and at slow
+  (the run on the 0.6 um access of the sizing note) 0.710 ns against
+  0.678 ns, 4.8% slow.
+
+Access length from the model
+----------------------------
+
+``make size`` sweeps the access length from 0.6 to 1.0 um (the range drawn
+clean in the layout script) at slow, sf and ss at 1.08 V and 105 C, with 100
+samples a point. Its first run, with the model's first delay equation and
+the cell at 0.6 um (24e0288), gave 100.00% at every point, so it picked
+1.0 um, and the cell and layout were changed to it (5e4d11e). Two results
+then showed that this was too long:
+
+- The column testbench at the ss, 1.08 V, 105 C crossing read 99.4 mV at
+  sense enable on the row that stores 0, against 147.5 mV at 0.6 um. At
+  0.9 um it read 106.7 mV and at 0.8 um 117.7 mV (``signoff sim
+  signoff/walspar.toml column --corner slow --at temp=105`` on copies of
+  5e4d11e with the length changed in the cells and the layout script).
+- With the model's corrected delay (the whole wordline rise, see the
+  previous note), the second sweep (fb9f5a1, cell at 1.0 um,
+  ``doc/access_length_sizing.csv``) gives at ss and 105 C a sense time of
+  1.387 ns and, at 1.0 um, a mean model delay of 1.273 ns with an upper
+  sigma of 0.036 ns: 78.9% with the spare and 43.7% without. At 0.9 um the
+  delay is 1.206 ns, and the yield 99.9998% with the spare and 99.78%
+  without. Slow and sf stay at 100.00% up to 1.0 um.
+
+The model therefore picks 0.9 um, and the cell, the load cell and the
+layout script use it (2e73d56). The column read at ss and 105 C is now a
+project row, ``bitline_differential_ss_hot``. Cell leakage at fast is
+20.4 pA against 22.0 pA at 0.6 um, because the pull-down and pull-up devices
+carry most of it. At 0.9 um the spare raises the yield at the worst corner
+from 99.78% to 99.9998%. The minimum-length reference array gives 100.00%
+at every point. Lengths above 1.0 um were not swept, because the slice then
+needs a second n-well tie.
+
+Tail check
+----------
+
+``make tail-check`` at 0.9 um and ss, 1.08 V, 105 C fitted the model on 100
+samples (seed 1) and shortened the sense time to 1.253 ns, where the model
+predicts 5% slow cells, then counted the misses among 300 transient reads
+drawn with seeds 2 to 4 (2e73d56). It counted 1 miss against 15 predicted,
+outside the 95% binomial interval of 7.6 to 22.4, so the check failed. The
+model is pessimistic in its tail: it takes the larger of the delay and
+current misses, with sigma at its 95% upper bound, and its mean delay
+(1.194 ns) lies 4.4% above the mean of the transient reads (1.143 ns) of the
+fitted samples. Its yield figures
+are therefore lower bounds, which is the safe side for sizing, but they are
+not a fit of the tail.

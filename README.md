@@ -134,7 +134,7 @@ chosen device by device:
 | Device | W/L (um) | Reason |
 |---|---|---|
 | Pull-up | 0.3/0.8 | Off current at fast falls from 38 pA at 0.45 um to 8 pA at 0.8 um, and little more beyond. A weak load also eases writes |
-| Access | 0.6/0.6 | The longest gate that keeps the mean read current near 6 uA at sf (6.4 uA) and slow (7.7 uA). Off current 3.4 pA against 22.5 pA at 0.45 um |
+| Access | 0.6/0.9 | The longest gate that the timing-yield model (`make size`) keeps at 99% with one spare at slow, sf and ss at 105 C. At 1.0 um the yield at ss and 105 C falls to 79%. Cell leakage at fast 20.4 pA against 22.0 pA at 0.6 um |
 | Pull-down | 0.9/0.55 | Off current 5 pA for each 0.3 um of width at fast. The width keeps the cell ratio at 1.64 for read stability |
 
 The reference cell keeps the conventional sg13_lv sizes (access 0.20/0.13,
