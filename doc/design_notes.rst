@@ -12,8 +12,8 @@ that was always open. In the first top testbench run at typical (sparse
 solver, prototype periphery) the sequencer branch drew 293 uA with no
 request pending, which alone is half of the 0.6 mA supply row. The Liberty
 figures predicted about a third of that. The phase gate now opens only while
-``ce`` is high or an access is running, so an idle macro clocks only the
-three gate latches.
+``ce`` is high or an access is running, so an idle macro clocks only its
+gate latches.
 
 Address against wordline enable
 -------------------------------
@@ -21,7 +21,7 @@ Address against wordline enable
 With one clock gate for all 24 input flip-flops, the registered address
 settled 115 ps after wordline enable rose at E0 in an ngspice run of the
 sequencer at typical, so the previous row could see a wordline pulse during
-a write. The address and data registers now have gates of their own, and the
+a write. The address registers now have a gate of their own, and the
 2-to-4 predecoder delays the rising edge of wordline enable by 0.23 ns at
 typical and 0.34 ns at slow. The top testbench counts any pulse on an
 unselected wordline as an error and prints the settling margin.
@@ -92,13 +92,125 @@ Sequencer energy against its budget
 -----------------------------------
 
 In the top testbench at typical the sequencer branch averaged 277 uA over
-eight alternating accesses, 3.3 pJ an access against the 1.5 pJ of the architecture's energy
-budget, even with its phase flip-flops clocked only during an access. The
-whole macro stays at 478 uA against the 0.6 mA row, because the array,
-sense, write and decoder branches together take 200 uA against the 4.1 pJ
-that the architecture's budget gave them. How the sequencer's current divides
-between its 57 output buffers, its 24 input flip-flops and its clock gates has
-not been measured yet, and no fix has been tried.
+eight alternating accesses, 3.3 pJ an access against the 1.5 pJ of the
+architecture's energy budget, even with its phase flip-flops clocked only
+during an access. The whole macro stays at 478 uA against the 0.6 mA row,
+because the array, sense, write and decoder branches together take 200 uA
+against the 4.1 pJ that the architecture's budget gave them.
+
+To find where the charge goes, the synthesised sequencer was run alone in
+ngspice at typical with the top testbench's stimulus, averaged over the same
+eight accesses. Each cell group had its own supply, and every output passed
+a 0 V source into its real load: 17 extracted column slices (wordlines
+grounded), the row decoder and the 12 fF control routes. The run drew 282 uA at f9238e1, against 286 uA
+in the top testbench, so the split below stands for the macro. Load is the
+charge that flows out through the outputs of a group, and the rest of that
+group's figure is the cells' own switching.
+
+.. list-table:: Sequencer energy an access at typical, standalone run
+   :header-rows: 1
+
+   * - Cell group
+     - f9238e1
+     - After the change
+     - Of which load
+   * - Clock gates (and the data clock buffer)
+     - 597 fJ
+     - 515 fJ
+     -
+   * - Phase and write flip-flops (4)
+     - 642 fJ
+     - 641 fJ
+     -
+   * - Input flip-flops (24)
+     - 669 fJ
+     - 657 fJ
+     -
+   * - Decode and next-state logic
+     - 340 fJ
+     - 316 fJ
+     -
+   * - pre_n, sae and wle drivers
+     - 608 fJ
+     - 608 fJ
+     - 123, 365 and 21 fJ
+   * - wde drivers (17)
+     - 391 fJ
+     - 231 fJ
+     - 153 fJ
+   * - a drivers (5)
+     - 39 fJ
+     - 39 fJ
+     - 17 fJ
+   * - d drivers (16)
+     - 103 fJ
+     - 55 fJ
+     - 31 fJ
+   * - shift drivers (16)
+     - 0
+     - 0
+     - 0
+   * - Total
+     - 3.39 pJ (282 uA)
+     - 3.06 pJ (255 uA)
+     - 0.71 pJ
+
+The waves of the same run show no glitches on the outputs or on the decode
+nets. Every net toggled as often as the access sequence requires, and the
+state clock ran on every edge because the testbench requests an access
+every fifth clock.
+
+Three changes were made. The data registers now take the address gate's
+clock through a buffer instead of a gate of their own, because a gate's
+internal clock inverters switch on every edge whether it is open or not.
+The address flip-flops stay directly on their gate, whose load grows only by
+the buffer's input, so the address still settles before wle rises at E0.
+The 17 wde drivers and the 16 d drivers are now the kit's smallest buffer,
+because each wde line carries one write driver (about 13 fF) and each d line
+two multiplexer inputs. The static shift lines also get the smallest buffer,
+which saves area and leakage only. The pre_n, sae, wle and a drivers are
+unchanged.
+
+The top testbench was run at typical on both netlists (f9238e1 from its own
+deck with only the sequencer swapped, repair 5). With one gate fewer on the
+clock pin, pre_n, wle and sae switch 9 to 13 ps earlier from the clock and
+wde 8 to 27 ps earlier, so the order of the edges is kept. The address
+settles 21 ps closer to the wordline, because wle rises earlier and the
+address gate carries the buffer's input.
+At slow the top testbench (repair 5) gave no errors, an ordering gap of
+0.836 ns, an address gap of 0.600 ns and 221 uA in the sequencer branch.
+
+.. list-table:: Top testbench at typical, repair 5
+   :header-rows: 1
+
+   * - Figure
+     - f9238e1
+     - After the change
+   * - Sequencer branch (VDD_LOGIC)
+     - 285.9 uA
+     - 259.0 uA
+   * - Whole macro
+     - 509.4 uA
+     - 484.9 uA
+   * - Ordering gap (access_order)
+     - 0.518 ns
+     - 0.516 ns
+   * - Address settling (address_settle)
+     - 0.379 ns
+     - 0.359 ns
+   * - Errors
+     - 0
+     - 0 (also at repair 0 and 31)
+
+The remaining 3.1 pJ cannot reach 1.5 pJ with the present architecture.
+The outputs' loads take 0.71 pJ, of which sense enable alone takes 0.37 pJ
+(the sense amplifiers' budget line), and the four phase and write
+flip-flops clocked on every edge take 0.64 pJ. The 24 input flip-flops,
+which register addr, we and din on every access, take 0.66 pJ. These three
+add up to 2.0 pJ before any gate or driver is counted. Reaching the budget
+needs either the loads booked to the lines that own them, or fewer
+flip-flops clocked an access (din registered on writes only, for example),
+and both change the architecture.
 
 Sense and wordline timing at the slow corner
 --------------------------------------------

@@ -59,21 +59,19 @@ module walspar_ctrl (
 
   // The address and the phase flops get gates of their own with light,
   // similar loads, so that the address settles before wle rises at E0.
-  // One gate for all 24 input flops delays its clock by 160 ps at typical.
+  // The data flops take the address gate's clock through a buffer instead
+  // of a third gate, because a gate's clock inverters switch on every edge
+  // even while it is closed.
   sg13g2_lgcp_1 address_clock_gate (
       .CLK (clk),
       .GATE(load_enable),
       .GCLK(address_clock)
   );
 
-  sg13g2_lgcp_1 data_clock_gate (
-      .CLK (clk),
-      .GATE(load_enable),
-      .GCLK(data_clock)
-  );
+  sg13g2_buf_2 data_clock_buffer (.A(address_clock), .X(data_clock));
 
   // Clock the phase flops only while a request is pending or running, so
-  // that an idle macro spends its clock power on the three gate latches.
+  // that an idle macro spends its clock power on the two gate latches.
   sg13g2_lgcp_1 state_clock_gate (
       .CLK (clk),
       .GATE(state_enable),
@@ -132,17 +130,20 @@ module walspar_ctrl (
   assign write_enable = {17{writing}} & column_enable;
 
   // Drive the array
+  // The shared lines keep strong drivers for the phase edges. The per-column
+  // lines and the data lines carry one or two gates each and get the
+  // smallest buffer, and the static shift lines never switch.
   sg13g2_buf_8 pre_n_driver (.A(precharge_off), .X(pre_n));
   sg13g2_buf_8 sae_driver (.A(sense_enable), .X(sae));
   sg13g2_buf_4 wle_driver (.A(wordline_enable), .X(wle));
 
   for (genvar column = 0; column < 17; column++) begin : g_wde
-    sg13g2_buf_4 driver (.A(write_enable[column]), .X(wde[column]));
+    sg13g2_buf_1 driver (.A(write_enable[column]), .X(wde[column]));
   end
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : g_data
-    sg13g2_buf_4 shift_driver (.A(shift_select[bit_index]), .X(shift[bit_index]));
-    sg13g2_buf_4 data_driver (.A(data[bit_index]), .X(d[bit_index]));
+    sg13g2_buf_1 shift_driver (.A(shift_select[bit_index]), .X(shift[bit_index]));
+    sg13g2_buf_1 data_driver (.A(data[bit_index]), .X(d[bit_index]));
   end
 
   for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : g_address
