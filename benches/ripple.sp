@@ -37,11 +37,13 @@ xmacro clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 
 * uic: the transient starts from the initial states of the cells, so no
 * operating point is searched, which took most of the run at every corner.
+* A 0.2 ns step limit: with 0.5 ns the run at fs stopped at 62 ns with
+* "timestep too small" on the supply node behind the 2 ohm.
 .options method=gear reltol=1e-3
 
 .control
 set num_threads=1
-tran 50p 82n 0 0.5n uic
+tran 50p 82n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

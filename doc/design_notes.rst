@@ -458,3 +458,15 @@ current misses, with sigma at its 95% upper bound, and its mean delay
 fitted samples. Its yield figures
 are therefore lower bounds, which is the safe side for sizing, but they are
 not a fit of the tail.
+
+Ripple testbench at fs
+----------------------
+
+With the 0.9 um access devices and the new sequencer drivers, the ripple
+testbench at fs stopped at 62.5 ns with "Timestep too small" on the supply
+node behind the 2 ohm resistor, in the clean-clone CI run of d6accce; the
+other four corners ran. With the largest time step cut from 0.5 to 0.2 ns
+the same run finished in 6.5 minutes with no errors and a lowest supply of
+1.029 V in a read window (``signoff sim signoff/walspar.toml ripple
+--corner fs``). The same run with reltol 1e-4 instead had not finished
+after 10 minutes and was stopped.

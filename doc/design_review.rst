@@ -62,13 +62,16 @@ the item stands in ``signoff/pending``.
      - The model takes the smaller cell yield of the delay and read-current
        Gaussians, with sigma at its 95% upper bound and at least 100 samples
        a corner, and a tail check is a make target.
-     - Not built yet: the timing-yield model is pending.
+     - ``timing_yield`` (model testbench at slow); ``tests/test_timing_yield.py``;
+       ``make tail-check``, whose failed result (1 miss counted against 15
+       predicted, the model pessimistic) is recorded in the design notes.
    * - R5
      - medium
      - Reads are slower hot at low supply, so a cell sized at slow and cold
        misses at a hot corner.
      - The sf corner is 1.08 V and 105 C, and the model runs at every corner.
-     - ``function`` and ``ripple`` at sf. The model at sf is pending.
+     - ``function`` and ``ripple`` at sf; ``make size`` at slow, sf and ss
+       at 105 C, and the row ``bitline_differential_ss_hot``.
    * - R6
      - medium
      - The 50 MHz ripple period equals two accesses, so every read met the
@@ -113,10 +116,11 @@ the item stands in ``signoff/pending``.
      - The timing-yield model starts the read at the wordline's VDD/2
        crossing as if the wordline were fully raised, which can overstate
        the margin by several sigma.
-     - The model is to take its delay mean and sigma from transient reads
-       with the real wordline edge at every corner.
-     - Not built yet: the model is pending, and this rule is part of its
-       description there.
+     - Each of the model's samples has its own wordline driver and wordline
+       load, and its delay counts the measured wordline rise from VDD/2 to
+       0.9 VDD, so the rise is in the mean and sigma.
+     - ``model_agreement`` (the model's mean delay against the transient
+       reads of the same cells, at typical).
    * - S3
      - medium
      - No testbench measured the sense amplifier's offset, on which the
@@ -205,7 +209,10 @@ that covers it.
      - Clock to wordline is 1.85 ns at slow against 0.8 ns budgeted, E1 to
        sense enable 1.35 ns against 0.4 ns, clock to dout past the 3.1 ns
        budget, and the sequencer takes 3.3 pJ an access against 1.5 pJ.
-     - Still open: the budget lines are to be met or re-planned with the
-       sequencer's flow. Clock to dout stays inside its 6 ns row.
+     - Still open. The sequencer now takes 3.1 pJ (its data registers share
+       the address clock gate and its per-column drivers are sized to their
+       loads), but 2.0 pJ of that is array loads, phase flops and input
+       flops, so the budget must be re-planned. Clock to dout stays inside
+       its 6 ns row.
      - ``clk_to_dout``, ``supply_current`` and the branch currents; the
        open item ``budget_lines`` in ``signoff/pending``.

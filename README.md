@@ -166,7 +166,11 @@ the leakage sweep of both device families to `doc/leakage_sweep.csv`.
 `make layout` draws the column slice and writes its GDS and schematic
 netlist under `build/`, `make layout-rules` measures two of the kit's rules
 on it, and `make macro` runs the full macro (all 544 cells real) at typical,
-outside CI.
+outside CI. `make flow` places and routes the sequencer with the stock
+OpenROAD flow. `make size` sweeps the access length with the timing-yield
+model and writes `doc/access_length_sizing.csv`, and `make tail-check`
+counts slow cells in 300 transient reads against the model's prediction.
+Both run outside CI, and their results are in `doc/design_notes.rst`.
 
 ## Ports
 
@@ -216,4 +220,6 @@ repair.
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, logic testbenches, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `layout/` | The column slice, drawn by a Magic Tcl script |
+| `model/` | Timing-yield model, its sizing sweep and tail check |
+| `flow/` | Stock OpenROAD flow of the sequencer and its timing report |
 | `doc/` | Datasheet, design review, design notes, the leakage sweep table and plots |
