@@ -150,7 +150,7 @@ currents are per device at the fast corner.
      - 0.6/0.9
      - The longest gate that the timing-yield model keeps at 99% with one
        spare at the worst read corner (ss, 1.08 V, 105 C), where the column
-       still reads 107 mV at sense enable
+       still reads 108 mV at sense enable
    * - Pull-down (M3, M4)
      - sg13_hv_nmos
      - 0.9/0.55
@@ -382,26 +382,74 @@ the wire of the other columns is 16 times the slice's extracted figures.
    * - Clock to dout through the spare path (limit 6 ns at slow, 4 ns at tt)
      - 3.37 ns
      - 4.23 ns
-     - 2.98 ns
+     - 2.99 ns
      - 3.72 ns
      - 3.82 ns
    * - Bitline differential at sense enable (at least 100 mV)
-     - 443 mV
-     - 215 mV
-     - 589 mV
-     - 192 mV
-     - 246 mV
+     - 323 mV
+     - 159 mV
+     - 440 mV
+     - 142 mV
+     - 171 mV
    * - Wordline to sense enable (D)
-     - 1.65 ns
-     - 1.43 ns
-     - 1.73 ns
+     - 1.64 ns
+     - 1.42 ns
+     - 1.72 ns
      - 1.51 ns
-     - 1.54 ns
+     - 1.52 ns
 
-Run: the column testbench in the clean-clone CI run of commit 8aab684,
-2026-12-24 (``signoff run signoff/walspar.toml``).
+Run: the column testbench in the clean-clone CI run of commit 5ad0cec,
+2026-12-24 (``signoff run signoff/walspar.toml``), with the 0.9 um access
+devices. At ss, 1.08 V and 105 C the differential is 108 mV.
 
 Top testbench figures: see the README results table.
+
+Timing yield
+------------
+
+The timing-yield model (``model/``) reads 100 mismatch samples of the cell
+at each corner in one ngspice run, each with its own wordline driver, 16
+load cells on its wordline and the column's bitline capacitance from an AC
+run of the extracted column. A cell's read delay is the wordline's rise from
+VDD/2 to 0.9 VDD plus the time for its read current to move the bitline by
+100 mV. The cell misses when that delay passes the sense time D, the
+wordline-to-sense-enable time of the column testbench's circuit. The miss
+probability is the larger of the delay's and the read current's Gaussian
+tails, with sigma at its 95% upper bound, and the array's yield with one
+spare column follows equation 4 of Row/Column Redundancy to Reduce SRAM
+Leakage in Presence of Random Within-Die Delay Variation (Section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - tt
+     - slow
+   * - Sense time D
+     - 1.644 ns
+     - 1.420 ns
+   * - Mean read current
+     - 10.12 uA
+     - 5.99 uA
+   * - Mean model read delay, upper sigma
+     - 0.549, 0.013 ns
+     - 0.889, 0.032 ns
+   * - Mean of the transient reads
+     - 0.541 ns
+     - 0.875 ns
+   * - Yield with one spare, without, reference array
+     - 100.00, 100.00, 100.00%
+     - 100.00, 100.00, 100.00%
+
+Run: the model testbench in the clean-clone CI run of commit 5ad0cec,
+2026-12-24. The sizing sweep that set the 0.9 um access length shows where
+the yield falls: at ss, 1.08 V and 105 C, 99.9998% with the spare and
+99.78% without at 0.9 um, and 78.9% and 43.7% at 1.0 um
+(``doc/access_length_sizing.csv``). The tail check failed: at a sense time
+where the model predicts 5% slow cells it counted 1 slow cell in 300
+transient reads against 15 predicted, so the model's yields are lower
+bounds (design notes, Tail check).
 
 Not yet characterised
 ---------------------
@@ -414,8 +462,5 @@ The datasheet does not give the following figures yet.
 
    * - Figure
      - Status
-   * - Timing yield with one spare column, and the model's agreement with
-       transistors
-     - The timing-yield model is not built yet
    * - Standby leakage of the whole macro
      - No testbench yet. The sg13_lv periphery is expected to dominate it

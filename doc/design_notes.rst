@@ -341,6 +341,14 @@ read noise margin at ff, 1.08 V, 105 C (222.7 mV against 80 mV). Each run
 took 2 to 3 minutes of one core for the column testbench and under 5 CPU
 minutes for the 30 samples of the others.
 
+The crossings were run again with the 1.0 um access devices of 5e4d11e.
+Write, sense and read noise margin were met at all four (slowest flip 1.34
+ns at ss, 1.08 V, 105 C; read margin at least 260.6 mV), and the column
+read at ss, 1.08 V, 105 C fell to 99.4 mV at sense enable, which led to the
+0.9 um access (see Access length from the model). That crossing is now the project
+row ``bitline_differential_ss_hot`` in every CI run. The other crossings
+were not run again at 0.9 um.
+
 Full macro at typical
 ---------------------
 

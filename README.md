@@ -29,85 +29,92 @@ and -40 to 105 C.
 
 ## Results
 
-Figures are from the clean-clone CI run (`.ci/run`) of commit 8aab684 on
+Figures are from the clean-clone CI run (`.ci/run`) of commit 5ad0cec on
 2026-12-24, which ran every row at all of its corners (30 fixed-seed
-mismatch samples where a row asks for them). The column slice
-(`layout/column_slice.tcl`) is drawn and extracted (capacitance only): the
-column, top and ripple testbenches simulate its extracted netlist, so
-clk_to_dout, bitline_differential and clk_to_dout_typical are figures of the
-extracted slice. The other cells (bitcells above the slice, decoder,
-sequencer, loads) are simulated from their schematics. The last column
-says whether the specification's limit is met or still pending. All margins
-are taken before repair.
+mismatch samples where a row asks for them, 100 a corner in the model).
+The column slice (`layout/column_slice.tcl`) is drawn and extracted
+(capacitance only): the column, top, ripple and model testbenches simulate
+its extracted netlist, so clk_to_dout, bitline_differential and
+clk_to_dout_typical are figures of the extracted slice. The other cells
+(bitcells above the slice, decoder, sequencer, loads) are simulated from
+their schematics. All margins are taken before repair.
 
 | Row | Limit | Figure | Corners | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical: top testbench bit errors, repair 0, 5 and 31 | 0 | 0 at each code | tt | extracted slice | met |
 | function: top testbench bit errors, repair 5 | 0 | 0 at every corner | every corner | extracted slice | met |
-| supply_current: alternating read and write at 100 MHz | at most 600 uA | 509 uA (repair 5), 509 uA (0), 507 uA (31) | tt | extracted slice | met |
-| ripple: bit errors under 100 mV, 50 MHz ripple through 2 ohm | 0 | 0 at every corner; lowest VDD from wordline rise to sense resolution 1.147 (tt), 1.032 (slow), 1.266 (fast), 1.029 (sf), 1.031 (fs) V | every corner | extracted slice | met |
+| supply_current: alternating read and write at 100 MHz | at most 600 uA | 482 uA (repair 5), 483 uA (0), 481 uA (31) | tt | extracted slice | met |
+| ripple: bit errors under 100 mV, 50 MHz ripple through 2 ohm | 0 | 0 at every corner; lowest VDD from wordline rise to sense resolution 1.148 (tt), 1.032 (slow), 1.267 (fast), 1.029 (sf), 1.029 (fs) V | every corner | extracted slice | met |
 | clk_to_dout: clock to dout through the spare path | at most 6 ns | 4.23 ns at slow | slow | extracted slice | met |
-| bitline_differential at sense enable | at least 100 mV | 215 mV at slow | slow | extracted slice | met |
-| read_snm: mean minus 3 sigma of 30 samples | at least 80 mV | 280 (tt), 253 (slow), 243 (fast), 254 (sf), 221 (fs) mV | every corner | schematic cell | met |
-| leakage_fast: cell leakage per bit | at most 600 pA | 22.0 pA | fast | schematic cell | met |
-| leakage_reduction against bitcell_reference | at least 35% | 99.82% | tt | schematic cells | met |
-| timing_yield with one spare | at least 99% | none | slow | | pending: the model is not built yet |
-| model_agreement on mean read delay | at most 10% | none | tt | | pending: the model is not built yet |
+| bitline_differential at sense enable | at least 100 mV | 159 mV at slow | slow | extracted slice | met |
+| read_snm: mean minus 3 sigma of 30 samples | at least 80 mV | 308 (tt), 261 (slow), 290 (fast), 272 (sf), 249 (fs) mV | every corner | schematic cell | met |
+| leakage_fast: cell leakage per bit | at most 600 pA | 20.4 pA | fast | schematic cell | met |
+| leakage_reduction against bitcell_reference | at least 35% | 99.83% | tt | schematic cells | met |
+| timing_yield with one spare | at least 99% | 100.00% (cell miss probability 2.4e-22) | slow | model, extracted slice | met |
+| model_agreement on mean read delay | at most 10% | 1.4% (model 0.549 ns, transient reads 0.541 ns) | tt | model, extracted slice | met |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0 and 0 | none (Icarus) | RTL and synthesised netlist | met |
-| flow violations and slack at slow and fast | 0, at least 0 ns | none | | | pending: the flow script is not written yet |
+| flow_violations | 0 | 0 | slow and fast Liberty | routed sequencer | met |
+| flow setup and hold slack, 5% derate | at least 0 ns | setup 0.144 and hold 0.315 ns at slow, setup 0.701 and hold 0.102 ns at fast | slow and fast Liberty | routed sequencer | met |
 | clk_to_dout_typical (stretch) | at most 4 ns | 3.37 ns | tt | extracted slice | met |
-| leakage_reduction_stretch (stretch) | at least 45% | 99.82% | tt | schematic cells | met |
-| access_order (project row): smallest ordering gap | at least 0 ns | 0.52 (tt), 0.82 (slow), 0.38 (fast), 0.66 (sf), 0.68 (fs) ns | every corner | extracted slice | met |
-| address_settle (project row): wordline after the predecoded address | at least 0 ns | 0.38 (tt), 0.62 (slow), 0.28 (fast), 0.50 (sf), 0.52 (fs) ns | every corner | extracted slice | met |
-| bitline_differential_hot (project row): column read at the hot corners | at least 100 mV | 589 (fast), 192 (sf), 246 (fs) mV | fast, sf, fs | extracted slice | met |
+| leakage_reduction_stretch (stretch) | at least 45% | 99.83% | tt | schematic cells | met |
+| access_order (project row): smallest ordering gap | at least 0 ns | 0.52 (tt), 0.84 (slow), 0.39 (fast), 0.66 (sf), 0.69 (fs) ns | every corner | extracted slice | met |
+| address_settle (project row): wordline after the predecoded address | at least 0 ns | 0.36 (tt), 0.61 (slow), 0.28 (fast), 0.47 (sf), 0.52 (fs) ns | every corner | extracted slice | met |
+| bitline_differential_hot (project row): column read at the hot corners | at least 100 mV | 440 (fast), 142 (sf), 171 (fs) mV | fast, sf, fs | extracted slice | met |
+| bitline_differential_ss_hot (project row): column read at ss, 1.08 V, 105 C | at least 100 mV | 108 mV | slow at 105 C | extracted slice | met |
 | write_ability (project row): failed overwrites in 30 samples | 0 | 0 at every corner | every corner | schematic cell | met |
 | sense_offset (project rows): mean plus and minus 3 sigma | within 50 mV | +37.5/-32.6 (tt), +34.8/-30.4 (slow), +42.3/-34.4 (fast), +36.4/-31.2 (sf), +38.0/-32.1 (fs) mV | every corner | schematic | met |
 
-The column testbench at tt gives clock to dout 3.37 ns and a 443 mV
-differential. The column slice alone (`signoff/column_slice.toml`) passes
-the kit's DRC deck and LVS, with 105.6 fF of extracted wiring on
-526.7 um², and its own testbench reads 330 mV (slow) to 708 mV (fast) at
-sense enable with no read errors (SIGNOFF PASS in the same CI run). The
-crossings of corners that the five corners leave out, and the full macro at
-typical, are in `doc/design_notes.rst`.
+The column testbench at tt gives clock to dout 3.37 ns and a 323 mV
+differential. The model at slow puts the sense time D at 1.420 ns after the
+wordline, against a mean model read delay of 0.889 ns with an upper sigma of
+0.032 ns, and the minimum-length reference array and the long-gate array
+without the spare also reach 100.00% there. The column slice alone
+(`signoff/column_slice.toml`) passes the kit's DRC deck and LVS, and its own
+testbench reads at least 100 mV at sense enable with no read errors
+(SIGNOFF PASS in the same CI run). The access-length sizing, the tail
+check, the crossings of corners that the five corners leave out, and the
+full macro at typical are in `doc/design_notes.rst`; the crossings and the
+full macro were run with the 0.6 um access device that the cell had then.
 
 | Supply branch (top testbench, repair 5) | tt | fast |
 |---|---|---|
-| Array and precharge (VDD_ARRAY) | 98 uA | 108 uA |
+| Array and precharge (VDD_ARRAY) | 94 uA | 104 uA |
 | Sense amplifiers (VDD_SENSE) | 77 uA | 100 uA |
-| Write drivers, multiplexers and outputs (VDD_WRITE) | 29 uA | 33 uA |
-| Row decoder and wordlines (VDD_DECODE) | 20 uA | 24 uA |
-| Sequencer and its clock (VDD_LOGIC) | 286 uA | 360 uA |
-| Total, averaged over eight alternating accesses | 509 uA | 625 uA |
+| Write drivers, multiplexers and outputs (VDD_WRITE) | 31 uA | 36 uA |
+| Row decoder and wordlines (VDD_DECODE) | 21 uA | 26 uA |
+| Sequencer and its clock (VDD_LOGIC) | 259 uA | 317 uA |
+| Total, averaged over eight alternating accesses | 482 uA | 583 uA |
 
-The sequencer takes 3.4 pJ an access at typical against the 1.5 pJ of the
-architecture's energy budget, although its phase flip-flops are clocked
-only during an access; the 0.6 mA row holds at typical, where it is stated.
-The budget lines that are still missed stand in `signoff/pending`.
+The sequencer takes 3.1 pJ an access at typical against the 1.5 pJ of the
+architecture's energy budget. Its charge split is in the design notes: the
+array loads, the four flip-flops clocked on every edge and the input
+flip-flops alone take 2.0 pJ. The 0.6 mA row holds at typical, where it is
+stated. The budget lines that are still missed stand in `signoff/pending`.
 
 ### Run time
 
-The clean-clone CI run of 8aab684 took 20 minutes wall on 8 cores (`make
-test` about 1 minute, the slice's sign-off 1 minute, the macro's 18.8
-minutes). Each testbench run is one ngspice thread; its minutes of one core,
-read from the file times of its run folder in that run, are:
+The clean-clone CI run of 5ad0cec took 32 minutes wall on 8 cores, of
+which `make test` took about 1 minute, the slice's sign-off 1 minute and
+the three planted faults of the macro about 8 minutes after its rows. Each
+testbench run is one ngspice thread. Its minutes, read from the file times
+of its run folder in that run, are:
 
 | Testbench | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| top (repair 5) | 10.1 | 7.4 | 8.6 | 7.3 | 7.6 |
-| top, repair 0 and 31 (function_typical) | 10.2 and 8.5 | | | | |
-| ripple | 8.6 | 8.2 | 9.1 | 8.1 | 8.1 |
-| column | 2.1 | 2.5 | 2.4 | 2.0 | 2.1 |
-| sense, 30 samples in all | 3.9 | 4.2 | 3.9 | 3.8 | 3.5 |
-| write, 30 samples in all | 1.3 | 1.3 | 1.2 | 1.3 | 1.1 |
+| top (repair 5) | 10.0 | 9.4 | 10.1 | 8.9 | 8.5 |
+| top, repair 0, 5 and 31 (function_typical) | 10.2, 10.1 and 9.9 | | | | |
+| ripple | 8.3 | 8.0 | 8.4 | 7.6 | 7.5 |
+| column | 2.6 | 2.3 (2.1 at 105 C) | 2.4 | 2.2 | 2.0 |
+| model (100 samples, and 100 reference cells) | 9.8 | 9.9 | | | |
+| sense, 30 samples in all | 3.8 | 4.1 | 3.9 | 4.1 | 4.5 |
+| write, 30 samples in all | 1.5 | 1.4 | 1.3 | 1.4 | 1.3 |
 | snm, 30 samples in all | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
 
-The function_typical row also runs repair 5 at tt a second time (9.4
-minutes), as the sign-off runs each of its codes. Leakage and the logic
-testbench take seconds. The array testbenches start from the cells' initial
-states with no operating-point search (design notes: Operating-point search
-in the array testbenches), which cut a top run at typical from 39 to about
-8 minutes of one core.
+The flow takes 1 minute on 2 cores. Leakage and the logic testbench take
+seconds. The array testbenches start from the cells' initial states with no
+operating-point search (design notes: Operating-point search in the array
+testbenches), which cut a top run at typical from 39 to about 8 minutes of
+one core.
 
 ## Layout
 
