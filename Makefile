@@ -13,6 +13,10 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CTRL_PORTS := clk rst_n ce we addr din repair pre_n wle sae wde shift a d
+# The array-line drivers draw from the supply of the line that they drive
+CTRL_SUPPLIES := VDD_ARRAY=pre_n_driver VDD_SENSE=sae_driver \
+  VDD_WRITE=g_window_*_driver VDD_WRITE=g_wde_*_driver VDD_WRITE=g_data_*_data_driver VDD_WRITE=g_data_*_shift_driver \
+  VDD_DECODE=wle_driver VDD_DECODE=g_address_*_driver
 GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
   benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp
 
@@ -57,9 +61,10 @@ build/rtl/walspar_ctrl.v: rtl/walspar_ctrl.sv rtl/synth.tcl
 	@echo "synthesising walspar_ctrl"
 	@yosys -q -l build/rtl/synth.log -c rtl/synth.tcl >/dev/null
 
-build/rtl/walspar_ctrl.spice: build/rtl/walspar_ctrl.v scripts/netlist_to_spice.py
+build/rtl/walspar_ctrl.spice: build/rtl/walspar_ctrl.v scripts/netlist_to_spice.py Makefile
 	@echo "writing walspar_ctrl as SPICE"
-	@$(PYTHON) scripts/netlist_to_spice.py $< --cells $(STDCELL_SPICE) --top walspar_ctrl --ports $(CTRL_PORTS) -o $@
+	@$(PYTHON) scripts/netlist_to_spice.py $< --cells $(STDCELL_SPICE) --top walspar_ctrl --ports $(CTRL_PORTS) \
+	  --supply $(CTRL_SUPPLIES) -o $@
 
 # Type out the regular netlists and bench stimulus
 netlists:

@@ -20,7 +20,7 @@ xctrl clk rst_n ce we addr0 addr1 addr2 addr3 addr4
 + repair0 repair1 repair2 repair3 repair4
 + pre_n wle sae wde0 wde1 wde2 wde3 wde4 wde5 wde6 wde7 wde8 wde9 wde10 wde11 wde12 wde13 wde14 wde15 wde16
 + shift0 shift1 shift2 shift3 shift4 shift5 shift6 shift7 shift8 shift9 shift10 shift11 shift12 shift13 shift14 shift15
-+ a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd 0 walspar_ctrl
++ a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vdd vdd vdd vdd 0 walspar_ctrl
 xdecoder a0 a1 a2 a3 a4 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 vdd 0 row_decoder
 

@@ -202,15 +202,144 @@ At slow the top testbench (repair 5) gave no errors, an ordering gap of
      - 0
      - 0 (also at repair 0 and 31)
 
-The remaining 3.1 pJ cannot reach 1.5 pJ with the present architecture.
-The outputs' loads take 0.71 pJ, of which sense enable alone takes 0.37 pJ
-(the sense amplifiers' budget line), and the four phase and write
-flip-flops clocked on every edge take 0.64 pJ. The 24 input flip-flops,
-which register addr, we and din on every access, take 0.66 pJ. These three
-add up to 2.0 pJ before any gate or driver is counted. Reaching the budget
-needs either the loads booked to the lines that own them, or fewer
-flip-flops clocked an access (din registered on writes only, for example),
-and both change the architecture.
+The remaining 3.1 pJ could not reach 1.5 pJ with that structure. The
+outputs' loads took 0.71 pJ, of which sense enable alone took 0.37 pJ, the
+four phase and write flip-flops clocked on every edge 0.64 pJ, and the 24
+input flip-flops 0.66 pJ.
+
+Array-line drivers on their own lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture's energy budget books sense enable with the sense
+amplifiers, precharge with the bitlines and the wordline with the decoder,
+but the drivers of those lines drew from the sequencer's supply. Each
+driver that the RTL instantiates now takes its supply from the line that it
+serves: pre_n from VDD_ARRAY, sae from VDD_SENSE, wle and a from VDD_DECODE,
+and wde, d and shift from VDD_WRITE (``netlist_to_spice.py --supply``, set in
+the Makefile). The sequencer branch then holds the registers, the clock
+gates and the decode logic.
+
+In the same change three flip-flop loads were cut. The data registers load
+din on writes only, through a clock gate of their own, so that a read
+leaves d still. ``write_access`` moved to the phase clock and is cleared at
+E4, so it can only rise at E0 together with bit 2 of the phase, and the
+write window is decoded from the two (``phase[2] & write_access``) without a
+fourth phase flip-flop. The window reaches the 17 per-column gates through
+three small buffers, because the kit's Liberty allows a fanout of 8 and the
+flow cannot buffer a net whose loads it must keep.
+
+Precharge against the write drivers at E3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first top testbench run of that netlist at typical gave no errors, but
+the array branch rose from 90 to 121 uA. Its waves showed wde0 falling
+0.24 ns after pre_n had turned precharge on at E3, so for that time every
+written column's precharge devices fought a write driver that held the
+bitline at VSS, about 0.6 pC a write. The decoded write window has one gate
+and one buffer more than the old write flip-flop, which had fallen just
+before pre_n. Precharge is now held off until the buffered window has
+closed (``precharge_off = phase[2] | write_window[0]``), so the order holds
+by construction. The array branch fell to 81 uA, below the 90 uA of the
+earlier netlists, which had overlapped for a shorter time. The extra OR
+gate delays precharge release at E0 as well, and the ordering gap at
+typical fell from 0.53 to 0.42 ns.
+
+Phase flip-flops on the bare clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Because the testbench requests an access every fifth clock, the phase gate
+is open on every edge and only adds its own switching. With the phase
+flip-flops on the bare clock and the data gate behind the address gate the
+sequencer branch at typical fell to 126.0 uA (1.51 pJ), but three faults
+followed, and the change was not kept:
+
+- At slow the column testbench missed its first access. The reset
+  synchroniser, then clocked through two gates, released the phase
+  flip-flops 0.46 ns before their next edge, inside the flip-flops'
+  recovery time with the slow edge of the reset net. A buffer on the
+  reset net mended it.
+- Sense enable moved 0.11 ns closer to the wordline at slow (D from 1.42 to
+  1.31 ns), and the column read at ss, 1.08 V, 105 C fell to 98.8 mV against
+  the 100 mV row. A delay cell in the sae path restored D to 1.49 ns and the
+  read to 113.8 mV.
+- The flow balanced the bare clock against the two gate levels of the data
+  clock with six buf_4 delay cells, which switch on every edge in the routed
+  sequencer and are not in the simulated netlist, and repaired hold on ce
+  with eight buffers, which left the setup slack at slow at -0.171 ns.
+
+The kept netlist puts every register group behind one gate of its own
+(address, data and phase), so the tree reaches them at the same depth and
+the flow inserts no delay cells. The reset synchroniser stays on the
+address gate and sense enable needs no delay cell.
+
+.. list-table:: Sequencer energy an access at typical, standalone run of the kept netlist
+   :header-rows: 1
+
+   * - Cell group
+     - 8584c25
+     - Kept netlist
+   * - Clock gates
+     - 515 fJ
+     - 531 fJ (three gates)
+   * - Phase and write flip-flops
+     - 641 fJ (four)
+     - 624 fJ (three phase, write_access)
+   * - Input flip-flops
+     - 657 fJ (24)
+     - 427 fJ (23, data on writes only)
+   * - Decode and next-state logic
+     - 316 fJ
+     - 291 fJ
+   * - Sequencer branch
+     - 3.06 pJ (255 uA)
+     - 1.87 pJ (156 uA)
+   * - Array-line drivers and their loads, now on the lines' own supplies
+     -
+     - 0.98 pJ
+
+The standalone run was made as before: the synthesised netlist in ngspice
+at typical with the top testbench's stimulus and each cell group on its own
+supply, averaged over the same eight accesses. The script that splits the
+supplies was run from the build folder and is not part of the project.
+
+.. list-table:: Top testbench at typical, repair 5
+   :header-rows: 1
+
+   * - Figure
+     - 8584c25
+     - Bare-clock phase flip-flops
+     - Kept netlist
+   * - Sequencer branch (VDD_LOGIC)
+     - 259.0 uA
+     - 126.0 uA
+     - 159.9 uA
+   * - Array and precharge (VDD_ARRAY)
+     - 94 uA
+     - 120.5 uA
+     - 80.6 uA
+   * - Whole macro
+     - 484.9 uA
+     - 457.5 uA
+     - 425.9 uA
+   * - Ordering gap (access_order)
+     - 0.516 ns
+     - 0.506 ns
+     - 0.420 ns
+   * - Address settling (address_settle)
+     - 0.359 ns
+     - 0.254 ns
+     - 0.382 ns
+
+The kept sequencer takes 1.92 pJ an access in the top testbench against the
+1.5 pJ of the architecture's budget. Three recorded attempts did not reach
+it: the shared gate and sized drivers (3.1 pJ), the drivers on their lines
+with din on writes only (1.92 pJ), and the bare-clock phase flip-flops
+(1.51 pJ simulated, but not routable without delay cells that the
+simulation leaves out). The budget assumed 35 fJ a flip-flop clock and one
+clock gate, and three gates and 27 flip-flops take 1.58 pJ in the run above
+before any decode logic. The line stays open in ``signoff/pending`` until
+the energy budget is re-planned. The whole macro takes 426 uA at typical,
+inside its 0.6 mA row.
 
 Sense and wordline timing at the slow corner
 --------------------------------------------

@@ -209,10 +209,12 @@ that covers it.
      - Clock to wordline is 1.85 ns at slow against 0.8 ns budgeted, E1 to
        sense enable 1.35 ns against 0.4 ns, clock to dout past the 3.1 ns
        budget, and the sequencer takes 3.3 pJ an access against 1.5 pJ.
-     - Still open. The sequencer now takes 3.1 pJ (its data registers share
-       the address clock gate and its per-column drivers are sized to their
-       loads), but 2.0 pJ of that is array loads, phase flops and input
-       flops, so the budget must be re-planned. Clock to dout stays inside
-       its 6 ns row.
+     - Still open. The drivers of the array lines now draw from the lines
+       that they serve, din is registered on writes only and the write
+       flip-flop is decoded away, so the sequencer takes 1.92 pJ. Three
+       recorded attempts (design notes: Sequencer energy against its
+       budget) did not reach 1.5 pJ, and the budget must be re-planned.
+       Clock to wordline is 1.78 ns and E1 to sense enable 1.20 ns at slow.
+       Clock to dout stays inside its 6 ns row.
      - ``clk_to_dout``, ``supply_current`` and the branch currents; the
        open item ``budget_lines`` in ``signoff/pending``.

@@ -31,12 +31,14 @@ module walspar_ctrl (
   logic data_clock;
   logic state_clock;
   logic load_enable;
+  logic data_enable;
   logic state_enable;
   logic reset_meta;
   logic reset_released;
 
   logic [2:0] phase;
   logic       writing;
+  logic [2:0] write_window;
   logic       write_access;
   logic [4:0] address;
   logic [15:0] data;
@@ -47,7 +49,6 @@ module walspar_ctrl (
   logic wordline_enable;
   logic sense_enable;
   logic [16:0] column_enable;
-  logic [16:0] write_enable;
   logic [15:0] shift_select;
 
   // Gate the input registers
@@ -55,23 +56,28 @@ module walspar_ctrl (
   assign idle        = phase == IDLE;
   assign accept      = ce & idle;
   assign load_enable = accept | ~reset_released;
+  assign data_enable = (accept & we) | ~reset_released;
   assign state_enable = ce | ~idle | ~reset_released;
 
-  // The address and the phase flops get gates of their own with light,
-  // similar loads, so that the address settles before wle rises at E0.
-  // The data flops take the address gate's clock through a buffer instead
-  // of a third gate, because a gate's clock inverters switch on every edge
-  // even while it is closed.
+  // Every register group sits behind one gate of its own, so the clock tree
+  // reaches all of them through the same depth and needs no delay cells to
+  // balance them. The address and the phase flops have light, similar loads,
+  // so that the address settles before wle rises at E0.
   sg13g2_lgcp_1 address_clock_gate (
       .CLK (clk),
       .GATE(load_enable),
       .GCLK(address_clock)
   );
 
-  sg13g2_buf_2 data_clock_buffer (.A(address_clock), .X(data_clock));
+  // Load din on writes only, so that reads leave d still
+  sg13g2_lgcp_1 data_clock_gate (
+      .CLK (clk),
+      .GATE(data_enable),
+      .GCLK(data_clock)
+  );
 
   // Clock the phase flops only while a request is pending or running, so
-  // that an idle macro spends its clock power on the two gate latches.
+  // that an idle macro spends its clock power on the gate latches.
   sg13g2_lgcp_1 state_clock_gate (
       .CLK (clk),
       .GATE(state_enable),
@@ -85,17 +91,12 @@ module walspar_ctrl (
 
   // Register the request
   always_ff @(posedge address_clock or negedge reset_released)
-    if (!reset_released) begin
-      address      <= '0;
-      write_access <= 1'b0;
-    end else begin
-      address      <= addr;
-      write_access <= we;
-    end
+    if (!reset_released) address <= '0;
+    else             address <= addr;
 
   always_ff @(posedge data_clock or negedge reset_released)
     if (!reset_released) data <= '0;
-    else                 data <= din;
+    else             data <= din;
 
   // Step the phase
   always_ff @(posedge state_clock or negedge reset_released)
@@ -109,16 +110,23 @@ module walspar_ctrl (
         default: phase <= IDLE;
       endcase
 
-  // Hold the write drivers from E0 to E3
+  // Register we on the phase clock and clear it at E4
+  // Cleared in idle, write_access can only rise at E0 together with bit 2 of
+  // the phase, so the write window that it opens cannot glitch when a read
+  // follows a write.
   always_ff @(posedge state_clock or negedge reset_released)
-    if (!reset_released) writing <= 1'b0;
-    else if (accept)     writing <= we;
-    else                 writing <= writing & (phase == OPEN || phase == SENSE);
+    if (!reset_released)           write_access <= 1'b0;
+    else if (accept)           write_access <= we;
+    else if (phase == RECOVER) write_access <= 1'b0;
 
   // Decode the array controls
-  assign precharge_off   = phase[2];
+  // Hold precharge off until the write window has closed at the drivers,
+  // because precharge and a write driver that are on together short the
+  // bitline to VSS.
+  assign precharge_off   = phase[2] | write_window[0];
   assign wordline_enable = phase[0] & (~phase[1] | write_access);
   assign sense_enable    = phase[2] & phase[1] & ~write_access;
+  assign writing         = phase[2] & write_access;
 
   // Decode the repair code
   for (genvar column = 0; column < 16; column++) begin : g_repair
@@ -127,18 +135,23 @@ module walspar_ctrl (
   end
   assign column_enable[16] = ~repair[4];
 
-  assign write_enable = {17{writing}} & column_enable;
-
   // Drive the array
   // The shared lines keep strong drivers for the phase edges. The per-column
   // lines and the data lines carry one or two gates each and get the
-  // smallest buffer, and the static shift lines never switch.
+  // smallest cells, and the static shift lines never switch. Each column's
+  // write enable is gated in its own driver to save a stage.
   sg13g2_buf_8 pre_n_driver (.A(precharge_off), .X(pre_n));
   sg13g2_buf_8 sae_driver (.A(sense_enable), .X(sae));
   sg13g2_buf_4 wle_driver (.A(wordline_enable), .X(wle));
 
+  // Split the write window in three, because the kit's cells allow a
+  // fanout of 8 and the per-column gates must stay as drawn.
+  for (genvar group = 0; group < 3; group++) begin : g_window
+    sg13g2_buf_1 driver (.A(writing), .X(write_window[group]));
+  end
+
   for (genvar column = 0; column < 17; column++) begin : g_wde
-    sg13g2_buf_1 driver (.A(write_enable[column]), .X(wde[column]));
+    sg13g2_and2_1 driver (.A(write_window[column / 6]), .B(column_enable[column]), .X(wde[column]));
   end
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : g_data

@@ -2,6 +2,7 @@
 """Structural Verilog to SPICE subcircuit of kit cells"""
 
 import argparse
+import fnmatch
 import re
 import sys
 from pathlib import Path
@@ -288,7 +289,7 @@ def port_bits(module, name):
             for index in range(min(high, low), max(high, low) + 1)]
 
 
-def convert(netlist_text, cells, ports, top=None):
+def convert(netlist_text, cells, ports, top=None, supplies=()):
     modules = Parser(tokenize(netlist_text)).modules()
     if not modules:
         raise NetlistError("no module found")
@@ -318,9 +319,17 @@ def convert(netlist_text, cells, ports, top=None):
         for first, second in zip(target_bits, source_bits):
             nets.join(first, second)
 
+    # Check the extra supplies
+    extra_ports = []
+    for port, pattern in supplies:
+        if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", port) or port.upper() in SUPPLIES:
+            raise NetlistError(f"supply port {port} is not a valid name")
+        if port not in extra_ports:
+            extra_ports.append(port)
+
     # Name the nets
     node_of_root = {}
-    taken = {supply.lower() for supply in SUPPLIES}
+    taken = {supply.lower() for supply in SUPPLIES + tuple(extra_ports)}
     subckt_ports = []
     for name in ports:
         for bit, node in port_bits(module, name):
@@ -351,6 +360,7 @@ def convert(netlist_text, cells, ports, top=None):
     # Map the instances
     lines = []
     instance_names = set()
+    matched = set()
     for cell, name, connections, line in module.instances:
         if cell not in cells:
             raise NetlistError(f"line {line}: cell {cell} of instance {name} is not in the kit's SPICE file")
@@ -358,6 +368,13 @@ def convert(netlist_text, cells, ports, top=None):
         if instance.lower() in instance_names:
             raise NetlistError(f"line {line}: instance name {instance} is used twice")
         instance_names.add(instance.lower())
+        supply = "VDD"
+        for port, pattern in supplies:
+            if fnmatch.fnmatchcase(spice_name(name), pattern):
+                if supply != "VDD" and supply != port:
+                    raise NetlistError(f"line {line}: instance {name} matches supplies {supply} and {port}")
+                supply = port
+                matched.add((port, pattern))
         unknown = set(connections) - set(cells[cell])
         if unknown:
             raise NetlistError(f"line {line}: {cell} has no pin {', '.join(sorted(unknown))}")
@@ -372,6 +389,8 @@ def convert(netlist_text, cells, ports, top=None):
                 if len(pin_bits) != 1:
                     raise NetlistError(f"line {line}: pin {pin} of {name} is connected to {len(pin_bits)} bits")
                 nodes.append(node(pin_bits[0]))
+            elif pin.upper() == "VDD":
+                nodes.append(supply)
             elif pin.upper() in SUPPLIES:
                 nodes.append(pin.upper())
             else:
@@ -380,8 +399,11 @@ def convert(netlist_text, cells, ports, top=None):
 
     if not lines:
         raise NetlistError(f"module {top} has no instances")
+    for port, pattern in supplies:
+        if (port, pattern) not in matched:
+            raise NetlistError(f"supply {port}={pattern} matches no instance")
 
-    header = wrap([".subckt", top] + subckt_ports + list(SUPPLIES))
+    header = wrap([".subckt", top] + subckt_ports + ["VDD"] + extra_ports + ["VSS"])
     return "\n".join(header + lines + [f".ends {top}", ""])
 
 
@@ -404,14 +426,25 @@ def main(argv=None):
     parser.add_argument("--cells", required=True, help="the kit's standard-cell SPICE file")
     parser.add_argument("--ports", required=True, nargs="+", help="module ports in subcircuit order")
     parser.add_argument("--top", help="module to write (default: the only one)")
+    parser.add_argument("--supply", nargs="+", default=[], metavar="PORT=PATTERN",
+                        help="give the instances that match PATTERN their own supply port")
     parser.add_argument("--output", "-o", required=True)
     arguments = parser.parse_args(argv)
+
+    supplies = []
+    for item in arguments.supply:
+        port, separator, pattern = item.partition("=")
+        if not separator or not port or not pattern:
+            print(f"netlist_to_spice: supply '{item}' is not PORT=PATTERN", file=sys.stderr)
+            return 1
+        supplies.append((port, pattern))
 
     try:
         print(f"reading {arguments.cells}")
         cells = read_subcircuits(arguments.cells)
         print(f"reading {arguments.netlist}")
-        text = convert(Path(arguments.netlist).read_text(), cells, arguments.ports, arguments.top)
+        text = convert(Path(arguments.netlist).read_text(), cells, arguments.ports, arguments.top,
+                       supplies)
     except (NetlistError, OSError) as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1

@@ -86,7 +86,7 @@ def macro(name, column_cell):
     lines = [f".subckt {name} {ports}", "", "* sequencer and repair decoder",
              f"xctrl CLK RST_N CE WE {names('ADDR', 5)} {names('DIN', BITS)} {names('REPAIR', 5)}",
              f"+ PRE_N WLE SAE {names('WDE', COLUMNS)} {names('SHIFT', BITS)} {names('A', 5)} {names('D', BITS)}",
-             "+ VDD_LOGIC VSS walspar_ctrl", "",
+             "+ VDD_LOGIC VDD_ARRAY VDD_SENSE VDD_WRITE VDD_DECODE VSS walspar_ctrl", "",
              "* row decoder",
              f"xdecoder {names('A', 5)} WLE {names('WL', ROWS)} VDD_DECODE VSS row_decoder", "",
              "* columns, the spare last"]

@@ -63,3 +63,35 @@ def test_port_list_must_match(tmp_path):
 def test_missing_cell_file_fails(tmp_path):
     status, _ = write("logic_tiny.v", tmp_path, cells=tmp_path / "absent.spice")
     assert status != 0
+
+
+def test_supply_ports(tmp_path):
+    output = tmp_path / "out.spice"
+    status = netlist_to_spice.main([
+        str(CASES / "logic_tiny.v"), "--cells", str(KIT_CELLS), "--top", "tiny",
+        "-o", str(output), "--ports", *PORTS,
+        "--supply", "VDD_DRIVE=drive", "VDD_LOGIC=fl*", "VDD_DRIVE=comb*"])
+    assert status == 0
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".subckt tiny CLK ENABLE DATA0 DATA1 GATED Q0 Q1 VDD VDD_DRIVE VDD_LOGIC VSS"
+    assert "Xdrive Q0 GATED VDD_DRIVE VSS sg13g2_buf_4" in lines
+    assert "Xcombine Q1 DATA1 n_select_n ENABLE VDD_DRIVE VSS sg13g2_a21oi_1" in lines
+    assert "Xflop_0 n_held_0 GATED DATA1 n_high VDD_LOGIC VSS sg13g2_dfrbpq_1" in lines
+    assert "Xgate GATED CLK ENABLE VDD VSS sg13g2_lgcp_1" in lines
+    assert "Xtie n_high VDD VSS sg13g2_tiehi" in lines
+
+
+@pytest.mark.parametrize("supplies, reason", [
+    (["VDD_DRIVE=nothing*"], "supply VDD_DRIVE=nothing* matches no instance"),
+    (["VDD_DRIVE=drive", "VDD_OTHER=dr*"], "instance drive matches supplies VDD_DRIVE and VDD_OTHER"),
+    (["VSS=drive"], "supply port VSS is not a valid name"),
+    (["drive"], "supply 'drive' is not PORT=PATTERN"),
+])
+def test_bad_supply_fails(supplies, reason, tmp_path, capsys):
+    output = tmp_path / "out.spice"
+    status = netlist_to_spice.main([
+        str(CASES / "logic_tiny.v"), "--cells", str(KIT_CELLS), "--top", "tiny",
+        "-o", str(output), "--ports", *PORTS, "--supply", *supplies])
+    assert status != 0
+    assert reason in capsys.readouterr().err
+    assert not output.exists()

@@ -39,7 +39,7 @@ module walspar_ctrl_tb;
         step              = 1;
         write_reference   = we;
         address_reference = addr;
-        data_reference    = din;
+        if (we) data_reference = din;
         accesses++;
       end
     end else begin
