@@ -37,6 +37,7 @@ build/.setup:
 	fi
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	@for tool in ngspice xschem yosys magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is missing: it comes with the machine image, see README"; exit 1; }; \
 	done
@@ -99,12 +100,16 @@ sweep: setup cells
 	$(PYTHON) scripts/leakage_sweep.py
 	$(PYTHON) scripts/access_length_sweep.py
 
-# Datasheet curves (the butterfly needs a nominal snm run first)
-plots: sweep
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+# Datasheet curves (the butterfly, read and corner plots need their runs first)
+COLUMN_RUNS := build/signoff/walspar.sim.column/spec/column
+plots: sweep all
 	signoff sim signoff/walspar.toml snm --corner tt --samples 0
+	signoff sim signoff/walspar.toml column --corner tt,slow,fast,sf,fs -j 2
 	$(PYTHON) scripts/plot_leakage.py
 	$(PYTHON) scripts/plot_butterfly.py
+	$(PYTHON) scripts/plot_yield.py
+	$(PYTHON) scripts/plot_read.py --run $(COLUMN_RUNS)/slow
+	$(PYTHON) scripts/plot_corners.py $(addprefix $(COLUMN_RUNS)/,tt slow fast sf fs)
 
 # Draw the column slice in Magic, and its schematic netlist for LVS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

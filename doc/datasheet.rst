@@ -47,7 +47,8 @@ Ports
    * - din
      - in
      - 16
-     - Write data, registered with the request
+     - Write data, registered with a write request only, so d stays still
+       during reads
    * - repair
      - in
      - 5
@@ -81,9 +82,9 @@ be taken on the edge after E4.
      - Read
      - Write
    * - E0
-     - Register addr, we and din, release precharge, assert wordline enable
-     - The same, and enable the write drivers of every column but the
-       retired one
+     - Register addr and we, release precharge, assert wordline enable
+     - The same, register din, and enable the write drivers of every column
+       but the retired one
    * - E1
      - Assert sense enable and drop wordline enable, dout settles
      - No change
@@ -92,7 +93,8 @@ be taken on the edge after E4.
      - Drop wordline enable
    * - E3
      - Drop sense enable, precharge on
-     - Drop the write drivers a full clock after the wordline, precharge on
+     - Drop the write drivers a full clock after the wordline, then
+       precharge on once they are off
    * - E4
      - Idle
      - Idle
@@ -357,9 +359,63 @@ Curves
    signoff/walspar.toml snm --corner tt --samples 0`` on 2026-12-24
    (``make plots`` on 2e73d56), plotted by ``python3 scripts/plot_butterfly.py``.
 
+.. figure:: timing_yield_vs_access_length.png
+
+   Timing miss of the 32 by 16 array, which is 100% minus its timing yield,
+   on a log axis against the access device length, with and without the
+   spare and for the minimum-length reference array at the three sizing
+   corners. The table gives yields to four decimals, so a point that it gives
+   as 100.0000% is drawn at 0.00005% in the grey band. Only ss at 1.08 V and
+   105 C leaves that band. There the drawn 0.9 um access length gives
+   99.9998% with the spare and 99.7836% without, and 1.0 um gives 78.92% and
+   43.66%, against 100.0000% for the reference array. At slow and sf every
+   array stays at 100.0000% up to 1.0 um. The figures come from the
+   timing-yield model, with the bitline capacitance and sense time of the
+   extracted column slice. The table ``doc/access_length_sizing.csv`` was
+   written by ``make size`` (``model/size.py``) and committed with 2e73d56,
+   and was plotted by ``python3 scripts/plot_yield.py`` on 9e34f18,
+   2026-12-24.
+
+.. figure:: read_waveform.png
+
+   One read of the column testbench at slow, the second read of the run,
+   which reads row 5 holding 0 through slice 15's multiplexer after row 2
+   has put a 1 on dout15. The dotted line is sense enable at half the
+   supply, where the bitlines are 158.5 mV apart, and dout15 crosses half
+   the supply 4.19 ns after the clock edge that starts the read. This read
+   sets the testbench's clock to dout (4.188 ns). The testbench's smallest
+   differential, 156.2 mV, comes from the fourth read, of the same row. The
+   column slice is the extracted layout (capacitance only), and the rest of
+   the testbench comes from schematic netlists. The run was ``signoff sim
+   signoff/walspar.toml column --corner tt,slow,fast,sf,fs -j 3`` on
+   9e34f18, 2026-12-24 (run folder
+   ``build/signoff/walspar.sim.column/spec/column/slow``), plotted by
+   ``python3 scripts/plot_read.py``.
+
+.. figure:: clk_to_dout_corners.png
+
+   Clock to dout through the spare path at the five corners, with the 6 ns
+   limit that holds at slow and the 4 ns stretch target that holds at tt.
+   Slow is the slowest corner at 4.19 ns, and tt reads in 3.35 ns. Fast,
+   sf and fs give 2.96, 3.68 and 3.77 ns. The figures come from the same
+   runs of the column testbench as the read waveform, one run folder a
+   corner, on the extracted column slice. The plot is made by
+   ``python3 scripts/plot_corners.py`` with the five run folders as its
+   arguments, run on 9e34f18, 2026-12-24. It also reads a
+   sign-off ``report.json``, which gives clock to dout at tt and slow only.
+
+.. figure:: column_slice_layout.png
+
+   The drawn column slice, which holds eight bitcells, precharge and
+   equaliser, the sense amplifier, the write driver and the shift
+   multiplexer, 81.48 um tall on the 6.04 um column pitch. Seventeen
+   slices abut into the array. The picture was made by ``make layout-plot``
+   on 9e34f18, with the 0.9 um access devices.
+
 To regenerate a curve, run its commands in the order given. The two sweeps
-need ``make cells`` first, and the butterfly plot reads the run folder that
-the nominal snm run leaves under ``build/signoff``.
+need ``make cells`` first, and the butterfly, read waveform and corner plots
+read the run folders that the snm and column runs leave under
+``build/signoff``. ``make plots`` makes every curve but the layout picture.
 
 Read timing
 -----------
@@ -380,27 +436,27 @@ the wire of the other columns is 16 times the slice's extracted figures.
      - sf
      - fs
    * - Clock to dout through the spare path (limit 6 ns at slow, 4 ns at tt)
-     - 3.37 ns
-     - 4.23 ns
-     - 2.99 ns
-     - 3.72 ns
-     - 3.82 ns
+     - 3.35 ns
+     - 4.19 ns
+     - 2.96 ns
+     - 3.68 ns
+     - 3.77 ns
    * - Bitline differential at sense enable (at least 100 mV)
-     - 323 mV
-     - 159 mV
-     - 440 mV
-     - 142 mV
+     - 321 mV
+     - 156 mV
+     - 441 mV
+     - 140 mV
      - 171 mV
    * - Wordline to sense enable (D)
      - 1.64 ns
-     - 1.42 ns
+     - 1.39 ns
      - 1.72 ns
      - 1.51 ns
      - 1.52 ns
 
-Run: the column testbench in the clean-clone CI run of commit 5ad0cec,
-2026-12-24 (``signoff run signoff/walspar.toml``), with the 0.9 um access
-devices. At ss, 1.08 V and 105 C the differential is 108 mV.
+Run: ``signoff sim signoff/walspar.toml column --corner tt,slow,fast,sf,fs
+-j 3`` on commit 9e34f18, 2026-12-24, with the 0.9 um access devices. At
+ss, 1.08 V and 105 C the differential is 105.6 mV.
 
 Top testbench figures: see the README results table.
 

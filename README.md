@@ -120,9 +120,9 @@ one core.
 
 ![Column slice layout](doc/column_slice_layout.png)
 
-The column slice, 6.04 um wide and 79.08 um tall, drawn by
+The column slice, on a 6.04 um column pitch and 81.48 um tall, drawn by
 `layout/column_slice.tcl` in Magic: eight thick-oxide bitcells in mirrored
-pairs (6.04 x 1.91 um each), precharge and equaliser, the StrongARM sense
+pairs (6.04 x 2.21 um each, with the 0.9 um access devices), precharge and equaliser, the StrongARM sense
 amplifier with its input pair in a cross-quad between dummies, the write driver and the
 shift multiplexer, with substrate and well ties. Seventeen slices abut into
 the array. The device sizes are named values at the top of the script. The
