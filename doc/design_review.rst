@@ -218,3 +218,35 @@ that covers it.
        Clock to dout stays inside its 6 ns row.
      - ``clk_to_dout``, ``supply_current`` and the branch currents; the
        open item ``budget_lines`` in ``signoff/pending``.
+
+Changes to the plan since the review
+------------------------------------
+
+Three changes to the sequencer depart from the plan. They came from the
+energy work in the design notes (Sequencer energy against its budget) and
+have not been through a separate review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Test or run that covers it
+   * - din is registered at E0 of a write only, through a clock gate of
+       its own, and d holds the last written word during reads.
+     - The 16 data flip-flops took about 0.2 pJ an access on reads that
+       never use d.
+     - The logic testbench's reference model (d follows din on writes
+       only); ``function`` and ``function_typical``.
+   * - The drivers of pre_n, sae, wle, a, wde, d and shift draw from the
+       supply of the line that they drive.
+     - The energy budget books each line with its block, so the sequencer
+       branch holds only the registers, gates and decode logic.
+     - ``tests/test_netlist_to_spice.py`` (supply ports); the top
+       testbench's branch currents and ``supply_current``.
+   * - Precharge turns on at E3 only after the write window has closed at
+       the drivers.
+     - A decoded write window fell 0.24 ns after precharge had turned on,
+       and every written column shorted its bitline for that time.
+     - ``access_order`` at every corner; the array branch current.
