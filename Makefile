@@ -18,9 +18,10 @@ CTRL_SUPPLIES := VDD_ARRAY=pre_n_driver VDD_SENSE=sae_driver \
   VDD_WRITE=g_window_*_driver VDD_WRITE=g_wde_*_driver VDD_WRITE=g_data_*_data_driver VDD_WRITE=g_data_*_shift_driver \
   VDD_DECODE=wle_driver VDD_DECODE=g_address_*_driver
 GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
-  benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp
+  benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp \
+  benches/standby_stimulus.sp
 
-.PHONY: all setup cells rtl netlists check-generated test top macro sim logic sweep plots signoff clean
+.PHONY: all setup cells rtl netlists check-generated test top macro standby sim logic sweep plots signoff clean
 
 all: cells rtl netlists layout
 
@@ -87,6 +88,10 @@ top: setup all
 # The full macro, every cell real, writing and reading two rows above the slice
 macro: setup all
 	signoff sim signoff/walspar.toml macro --corner tt
+
+# Standby current of the full macro at the five corners, for the datasheet
+standby: setup all
+	signoff sim signoff/walspar.toml standby --corner tt,slow,fast,sf,fs -j 3
 
 # One bench at one corner while designing: make sim BENCH=snm CORNER=slow
 sim: setup all

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Walspar array measurements
 
-Reads the waveforms that the top, ripple and column benches write and prints
-their figures as "name = value". Any missing vector, crossing or undecided
-level stops the script with a non-zero exit, so a broken run never reads as
-a pass.
+Reads the waveforms that the top, ripple, column, macro and standby benches
+write and prints their figures as "name = value". Any missing vector,
+crossing or undecided level stops the script with a non-zero exit, so a
+broken run never reads as a pass.
 """
+import math
 import os
 import pathlib
 import sys
@@ -18,6 +19,8 @@ HIGH = 0.7
 LOW = 0.3
 PULSE_LIMIT = 0.25
 SAMPLE_AFTER_NS = 9.0
+STANDBY_BRANCHES = ("array", "sense", "write", "decode", "logic")
+SETTLED_PCT = 3.0
 
 
 class MeasureError(Exception):
@@ -295,12 +298,60 @@ def column_figures(waves):
             "errors": errors}
 
 
-BENCHES = {"top": top_figures, "ripple": ripple_figures, "column": column_figures, "macro": macro_figures}
+def standby_figures(waves):
+    """Average current of each supply branch with the clock stopped and no request."""
+    supply = waves.at("vdd_nominal", waves.time[0])
+    start, stop = (value * NS for value in plan.STANDBY_WINDOW_NS)
+    if waves.time[0] > start or waves.time[-1] < stop - 1e-3 * NS:
+        raise MeasureError(f"the run covers {waves.time[0] / NS:.4g} to {waves.time[-1] / NS:.4g} ns, "
+                           f"not the window {start / NS:.4g} to {stop / NS:.4g} ns")
+    middle = (start + stop) / 2
+
+    # Check that the macro stands by through the window
+    if waves.extreme("clk", start, stop, True) > LOW * supply:
+        raise MeasureError("the clock is not low through the window")
+    if waves.extreme("xmacro.pre_n", start, stop, True) > LOW * supply:
+        raise MeasureError("precharge is off in the window")
+    for row in range(plan.ROWS):
+        if waves.extreme(f"xmacro.wl{row}", start, stop, True) > PULSE_LIMIT * supply:
+            raise MeasureError(f"wordline {row} rises in the window")
+    lost = [(column, row) for column, row in plan.real_cells(full=True)
+            if level(waves.at(plan.cell_node(column, row), waves.time[-1]), supply) != (column + row) % 2]
+    if lost:
+        raise MeasureError(f"{len(lost)} cells lost the checkerboard, the first at column and row {lost[0]}")
+
+    # Average each branch, and its two halves to show that it has settled
+    figures = {}
+    total = 0.0
+    drift = 0.0
+    for branch in STANDBY_BRANCHES:
+        name = f"v{branch}#branch"
+        if not all(math.isfinite(waves.values(name)[index]) for index in waves.indices(start, stop)):
+            raise MeasureError(f"the {branch} branch is not a number in the window")
+        current = waves.average(name, start, stop)
+        if current <= 0:
+            raise MeasureError(f"the {branch} branch delivers {current:.4g} A, no current into the macro")
+        first, second = waves.average(name, start, middle), waves.average(name, middle, stop)
+        change = 100.0 * abs(second - first) / current
+        if change > SETTLED_PCT:
+            raise MeasureError(f"the {branch} branch has not settled: {first:.4g} A in the first half "
+                               f"of the window and {second:.4g} A in the second")
+        figures[f"standby_{branch}_na"] = current / 1e-9
+        total += current
+        drift = max(drift, change)
+    figures["standby_macro_na"] = total / 1e-9
+    figures["standby_array_cell_pa"] = figures["standby_array_na"] * 1e3 / len(plan.real_cells(full=True))
+    figures["standby_drift_pct"] = drift
+    return figures
+
+
+BENCHES = {"top": top_figures, "ripple": ripple_figures, "column": column_figures, "macro": macro_figures,
+           "standby": standby_figures}
 
 
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print("usage: arraymeasure.py top|ripple|column|macro [waves file]", file=sys.stderr)
+        print("usage: arraymeasure.py top|ripple|column|macro|standby [waves file]", file=sys.stderr)
         return 2
     if len(arguments) == 2:
         path = pathlib.Path(arguments[1])

@@ -63,6 +63,13 @@ MACRO_ACCESSES = [
     ("read", 27, CHECKERBOARD ^ MASK),
 ]
 
+# Standby: reset is released on the clock's first edges, then the clock stops
+# low and no request follows, so precharge stays on and every wordline low.
+# The currents are averaged over the second half of the 100 ms run.
+STANDBY_CLOCK_EDGES = 6
+STANDBY_REPAIR = 31
+STANDBY_WINDOW_NS = (50e6, 100e6)
+
 
 def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index

@@ -328,6 +328,99 @@ Every figure in the table was made on 2026-12-24 at revision f669668, with
    * - Write ability and flip time
      - ``signoff sim signoff/walspar.toml write --corner tt,slow,fast,sf,fs -j 2``
 
+Standby current
+---------------
+
+In standby the clock is stopped low and ce is low. Precharge is then on,
+every wordline is low and the cells hold their data. The table gives the
+current that each supply pin draws in that state, at the corners of
+Electrical characteristics, with a checkerboard stored and the repair pins
+at 31. The sg13_lv periphery draws almost all of it, and VDD_ARRAY takes
+only 2.5 to 6.2% of the whole macro's current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Supply
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - Unit
+   * - VDD_ARRAY
+     - 2.437
+     - 0.1122
+     - 280.2
+     - 42.66
+     - 87.84
+     - nA
+   * - VDD_SENSE
+     - 20.93
+     - 0.1772
+     - 2389
+     - 438.1
+     - 891.9
+     - nA
+   * - VDD_WRITE
+     - 10.93
+     - 0.4486
+     - 1250
+     - 354.7
+     - 146.0
+     - nA
+   * - VDD_DECODE
+     - 9.365
+     - 0.3826
+     - 1166
+     - 378.2
+     - 94.23
+     - nA
+   * - VDD_LOGIC
+     - 15.65
+     - 0.8040
+     - 1662
+     - 474.0
+     - 201.6
+     - nA
+   * - Whole macro
+     - 59.32
+     - 1.925
+     - 6748
+     - 1688
+     - 1422
+     - nA
+   * - VDD_ARRAY per bit (544 cells)
+     - 4.480
+     - 0.2062
+     - 515.1
+     - 78.43
+     - 161.5
+     - pA
+
+VDD_ARRAY feeds the precharge devices and the pre_n driver as well as the
+cells, so its current per bit is far above the cell hold leakage of
+Electrical characteristics (515.1 against 21.98 pA at fast). The 544 cells
+alone, at that hold leakage, draw 0.0166, 0.0018, 11.96, 3.74 and 4.73 nA
+at tt, slow, fast, sf and fs. Current into the input pins is supplied by
+whatever drives them and is not included.
+
+The figures come from the full macro with all 544 cells as transistors. In
+each of the 17 columns the drawn column slice is the Magic extraction
+(capacitance only), and the 24 rows above it are schematic cells with
+estimated wire capacitance. The row decoder is schematic, and the sequencer
+is its synthesised netlist of kit cells. The testbench starts from the
+stored checkerboard with the supplies rising from 0 in 0.2 ns, releases
+reset on the first clock edges and stops the clock after 12 ns. Every input
+is driven by a kit buffer through 100 ohm, and every dout bit carries 10 fF
+and a kit buffer. The currents are averaged from 50 to 100 ms, and the two
+halves of that window agree within 0.002% at every corner.
+
+The figures were made on 2026-12-24 on revision 9e34f18 with the standby
+testbench added, by ``make standby``, which runs ``signoff sim
+signoff/walspar.toml standby --corner tt,slow,fast,sf,fs -j 3``.
+
 Curves
 ------
 
@@ -506,17 +599,3 @@ the yield falls: at ss, 1.08 V and 105 C, 99.9998% with the spare and
 where the model predicts 5% slow cells it counted 1 slow cell in 300
 transient reads against 15 predicted, so the model's yields are lower
 bounds (design notes, Tail check).
-
-Not yet characterised
----------------------
-
-The datasheet does not give the following figures yet.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 35 65
-
-   * - Figure
-     - Status
-   * - Standby leakage of the whole macro
-     - No testbench yet. The sg13_lv periphery is expected to dominate it
