@@ -551,7 +551,72 @@ Run: ``signoff sim signoff/walspar.toml column --corner tt,slow,fast,sf,fs
 -j 3`` on commit 9e34f18, 2026-12-24, with the 0.9 um access devices. At
 ss, 1.08 V and 105 C the differential is 105.6 mV.
 
-Top testbench figures: see the README results table.
+Supply current and energy
+-------------------------
+
+The top testbench alternates reads and writes at 100 MHz with every
+column's periphery and bitlines switching, and averages each supply pin's
+current over eight accesses. The energy an access is that current times
+the corner's supply and the 10 ns access period. Each driver of an array
+line draws from the pin of the line that it drives, so VDD_LOGIC holds
+only the sequencer's registers, clock gates and decode logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - Supply current, whole macro (at most 600 uA at tt)
+     - 425.8 uA
+     - 361.7 uA
+     - 524.4 uA
+     - 381.5 uA
+     - 383.6 uA
+   * - Energy an access, whole macro
+     - 5.11 pJ
+     - 3.91 pJ
+     - 6.92 pJ
+     - 4.12 pJ
+     - 4.14 pJ
+   * - VDD_ARRAY
+     - 80.6 uA
+     - 66.3 uA
+     - 93.2 uA
+     - 66.7 uA
+     - 67.0 uA
+   * - VDD_SENSE
+     - 106.4 uA
+     - 91.6 uA
+     - 135.2 uA
+     - 98.7 uA
+     - 99.8 uA
+   * - VDD_WRITE
+     - 50.4 uA
+     - 42.2 uA
+     - 59.6 uA
+     - 44.0 uA
+     - 45.1 uA
+   * - VDD_DECODE
+     - 28.5 uA
+     - 24.0 uA
+     - 35.3 uA
+     - 25.7 uA
+     - 25.9 uA
+   * - VDD_LOGIC
+     - 159.9 uA
+     - 137.6 uA
+     - 201.1 uA
+     - 146.3 uA
+     - 145.8 uA
+
+Run: the top testbench (repair 5) in the CI run of commit 825d6b6,
+2026-12-24, with the extracted column slice and the rest from schematics.
+At tt the current is 425.9 uA at repair 0 and 425.2 uA at repair 31.
 
 Timing yield
 ------------
@@ -576,8 +641,8 @@ Leakage in Presence of Random Within-Die Delay Variation (Section 4).
      - tt
      - slow
    * - Sense time D
-     - 1.644 ns
-     - 1.420 ns
+     - 1.635 ns
+     - 1.393 ns
    * - Mean read current
      - 10.12 uA
      - 5.99 uA
@@ -591,11 +656,14 @@ Leakage in Presence of Random Within-Die Delay Variation (Section 4).
      - 100.00, 100.00, 100.00%
      - 100.00, 100.00, 100.00%
 
-Run: the model testbench in the clean-clone CI run of commit 5ad0cec,
-2026-12-24. The sizing sweep that set the 0.9 um access length shows where
-the yield falls: at ss, 1.08 V and 105 C, 99.9998% with the spare and
+Run: the model testbench in the CI run of commit 825d6b6, 2026-12-24, in
+a clean clone. The sizing sweep that set the 0.9 um access length shows
+where the yield falls: at ss, 1.08 V and 105 C, 99.9998% with the spare and
 99.78% without at 0.9 um, and 78.9% and 43.7% at 1.0 um
-(``doc/access_length_sizing.csv``). The tail check failed: at a sense time
+(``doc/access_length_sizing.csv``). The sweep ran with the sense times of
+the sequencer before 9e34f18 (1.417 ns at slow and 1.387 ns at ss, 1.08 V,
+105 C), and it has not been rerun with the present ones (1.393 and
+1.356 ns). The tail check failed: at a sense time
 where the model predicts 5% slow cells it counted 1 slow cell in 300
 transient reads against 15 predicted, so the model's yields are lower
 bounds (design notes, Tail check).

@@ -29,8 +29,8 @@ and -40 to 105 C.
 
 ## Results
 
-Figures are from the clean-clone CI run (`.ci/run`) of commit 5ad0cec on
-2026-12-24, which ran every row at all of its corners (30 fixed-seed
+Figures are from the CI run (`.ci/run`) of commit 825d6b6 on 2026-12-24,
+in a clean clone with nothing beside it, which ran every row at all of its corners (30 fixed-seed
 mismatch samples where a row asks for them, 100 a corner in the model).
 The column slice (`layout/column_slice.tcl`) is drawn and extracted
 (capacitance only): the column, top, ripple and model testbenches simulate
@@ -43,29 +43,29 @@ their schematics. All margins are taken before repair.
 |---|---|---|---|---|---|
 | function_typical: top testbench bit errors, repair 0, 5 and 31 | 0 | 0 at each code | tt | extracted slice | met |
 | function: top testbench bit errors, repair 5 | 0 | 0 at every corner | every corner | extracted slice | met |
-| supply_current: alternating read and write at 100 MHz | at most 600 uA | 482 uA (repair 5), 483 uA (0), 481 uA (31) | tt | extracted slice | met |
-| ripple: bit errors under 100 mV, 50 MHz ripple through 2 ohm | 0 | 0 at every corner; lowest VDD from wordline rise to sense resolution 1.148 (tt), 1.032 (slow), 1.267 (fast), 1.029 (sf), 1.029 (fs) V | every corner | extracted slice | met |
-| clk_to_dout: clock to dout through the spare path | at most 6 ns | 4.23 ns at slow | slow | extracted slice | met |
-| bitline_differential at sense enable | at least 100 mV | 159 mV at slow | slow | extracted slice | met |
+| supply_current: alternating read and write at 100 MHz | at most 600 uA | 426 uA (repair 5), 426 uA (0), 425 uA (31) | tt | extracted slice | met |
+| ripple: bit errors under 100 mV, 50 MHz ripple through 2 ohm | 0 | 0 at every corner; lowest VDD from wordline rise to sense resolution 1.148 (tt), 1.032 (slow), 1.267 (fast), 1.030 (sf), 1.031 (fs) V | every corner | extracted slice | met |
+| clk_to_dout: clock to dout through the spare path | at most 6 ns | 4.19 ns at slow | slow | extracted slice | met |
+| bitline_differential at sense enable | at least 100 mV | 156 mV at slow | slow | extracted slice | met |
 | read_snm: mean minus 3 sigma of 30 samples | at least 80 mV | 308 (tt), 261 (slow), 290 (fast), 272 (sf), 249 (fs) mV | every corner | schematic cell | met |
 | leakage_fast: cell leakage per bit | at most 600 pA | 20.4 pA | fast | schematic cell | met |
 | leakage_reduction against bitcell_reference | at least 35% | 99.83% | tt | schematic cells | met |
-| timing_yield with one spare | at least 99% | 100.00% (cell miss probability 2.4e-22) | slow | model, extracted slice | met |
+| timing_yield with one spare | at least 99% | 100.00% (cell miss probability 3.8e-21) | slow | model, extracted slice | met |
 | model_agreement on mean read delay | at most 10% | 1.4% (model 0.549 ns, transient reads 0.541 ns) | tt | model, extracted slice | met |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0 and 0 | none (Icarus) | RTL and synthesised netlist | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed sequencer | met |
-| flow setup and hold slack, 5% derate | at least 0 ns | setup 0.144 and hold 0.315 ns at slow, setup 0.701 and hold 0.102 ns at fast | slow and fast Liberty | routed sequencer | met |
-| clk_to_dout_typical (stretch) | at most 4 ns | 3.37 ns | tt | extracted slice | met |
+| flow setup and hold slack, 5% derate | at least 0 ns | setup 0.105 and hold 0.313 ns at slow, setup 0.685 and hold 0.102 ns at fast | slow and fast Liberty | routed sequencer | met |
+| clk_to_dout_typical (stretch) | at most 4 ns | 3.35 ns | tt | extracted slice | met |
 | leakage_reduction_stretch (stretch) | at least 45% | 99.83% | tt | schematic cells | met |
-| access_order (project row): smallest ordering gap | at least 0 ns | 0.52 (tt), 0.84 (slow), 0.39 (fast), 0.66 (sf), 0.69 (fs) ns | every corner | extracted slice | met |
-| address_settle (project row): wordline after the predecoded address | at least 0 ns | 0.36 (tt), 0.61 (slow), 0.28 (fast), 0.47 (sf), 0.52 (fs) ns | every corner | extracted slice | met |
-| bitline_differential_hot (project row): column read at the hot corners | at least 100 mV | 440 (fast), 142 (sf), 171 (fs) mV | fast, sf, fs | extracted slice | met |
-| bitline_differential_ss_hot (project row): column read at ss, 1.08 V, 105 C | at least 100 mV | 108 mV | slow at 105 C | extracted slice | met |
+| access_order (project row): smallest ordering gap | at least 0 ns | 0.42 (tt), 0.65 (slow), 0.31 (fast), 0.53 (sf), 0.54 (fs) ns | every corner | extracted slice | met |
+| address_settle (project row): wordline after the predecoded address | at least 0 ns | 0.38 (tt), 0.58 (slow), 0.27 (fast), 0.48 (sf), 0.52 (fs) ns | every corner | extracted slice | met |
+| bitline_differential_hot (project row): column read at the hot corners | at least 100 mV | 441 (fast), 140 (sf), 171 (fs) mV | fast, sf, fs | extracted slice | met |
+| bitline_differential_ss_hot (project row): column read at ss, 1.08 V, 105 C | at least 100 mV | 106 mV | slow at 105 C | extracted slice | met |
 | write_ability (project row): failed overwrites in 30 samples | 0 | 0 at every corner | every corner | schematic cell | met |
 | sense_offset (project rows): mean plus and minus 3 sigma | within 50 mV | +37.5/-32.6 (tt), +34.8/-30.4 (slow), +42.3/-34.4 (fast), +36.4/-31.2 (sf), +38.0/-32.1 (fs) mV | every corner | schematic | met |
 
-The column testbench at tt gives clock to dout 3.37 ns and a 323 mV
-differential. The model at slow puts the sense time D at 1.420 ns after the
+The column testbench at tt gives clock to dout 3.35 ns and a 321 mV
+differential. The model at slow puts the sense time D at 1.393 ns after the
 wordline, against a mean model read delay of 0.889 ns with an upper sigma of
 0.032 ns, and the minimum-length reference array and the long-gate array
 without the spare also reach 100.00% there. The column slice alone
@@ -78,23 +78,25 @@ full macro were run with the 0.6 um access device that the cell had then.
 
 | Supply branch (top testbench, repair 5) | tt | fast |
 |---|---|---|
-| Array and precharge (VDD_ARRAY) | 94 uA | 104 uA |
-| Sense amplifiers (VDD_SENSE) | 77 uA | 100 uA |
-| Write drivers, multiplexers and outputs (VDD_WRITE) | 31 uA | 36 uA |
-| Row decoder and wordlines (VDD_DECODE) | 21 uA | 26 uA |
-| Sequencer and its clock (VDD_LOGIC) | 259 uA | 317 uA |
-| Total, averaged over eight alternating accesses | 482 uA | 583 uA |
+| Array and precharge, with the pre_n driver (VDD_ARRAY) | 81 uA | 93 uA |
+| Sense amplifiers, with the sae driver (VDD_SENSE) | 106 uA | 135 uA |
+| Write drivers, multiplexers and outputs, with the wde, d and shift drivers (VDD_WRITE) | 50 uA | 60 uA |
+| Row decoder and wordlines, with the wle and a drivers (VDD_DECODE) | 28 uA | 35 uA |
+| Sequencer registers, clock gates and decode (VDD_LOGIC) | 160 uA | 201 uA |
+| Total, averaged over eight alternating accesses | 426 uA | 524 uA |
 
-The sequencer takes 3.1 pJ an access at typical against the 1.5 pJ of the
-architecture's energy budget. Its charge split is in the design notes: the
-array loads, the four flip-flops clocked on every edge and the input
-flip-flops alone take 2.0 pJ. The 0.6 mA row holds at typical, where it is
-stated. The budget lines that are still missed stand in `signoff/pending`.
+Each driver of an array line draws from the supply of the line that it
+drives, as the architecture's energy budget books it. The sequencer then
+takes 1.92 pJ an access at typical against the 1.5 pJ of that budget. Three
+recorded attempts did not reach it (design notes: Sequencer energy against
+its budget), and the budget lines that are still missed stand in
+`signoff/pending`. The 0.6 mA row holds at typical, where it is stated.
 
 ### Run time
 
-The clean-clone CI run of 5ad0cec took 32 minutes wall on 8 cores, of
-which `make test` took about 1 minute, the slice's sign-off 1 minute and
+The CI run of 825d6b6, in a clean clone with nothing beside it, took 30
+minutes wall on 8 cores. The clean-clone CI run of 5ad0cec took 32 minutes,
+of which `make test` took about 1 minute, the slice's sign-off 1 minute and
 the three planted faults of the macro about 8 minutes after its rows. Each
 testbench run is one ngspice thread. Its minutes, read from the file times
 of its run folder in that run, are:
