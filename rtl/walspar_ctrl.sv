@@ -92,11 +92,11 @@ module walspar_ctrl (
   // Register the request
   always_ff @(posedge address_clock or negedge reset_released)
     if (!reset_released) address <= '0;
-    else             address <= addr;
+    else                 address <= addr;
 
   always_ff @(posedge data_clock or negedge reset_released)
     if (!reset_released) data <= '0;
-    else             data <= din;
+    else                 data <= din;
 
   // Step the phase
   always_ff @(posedge state_clock or negedge reset_released)
@@ -115,7 +115,7 @@ module walspar_ctrl (
   // the phase, so the write window that it opens cannot glitch when a read
   // follows a write.
   always_ff @(posedge state_clock or negedge reset_released)
-    if (!reset_released)           write_access <= 1'b0;
+    if (!reset_released)       write_access <= 1'b0;
     else if (accept)           write_access <= we;
     else if (phase == RECOVER) write_access <= 1'b0;
 
@@ -139,7 +139,7 @@ module walspar_ctrl (
   // The shared lines keep strong drivers for the phase edges. The per-column
   // lines and the data lines carry one or two gates each and get the
   // smallest cells, and the static shift lines never switch. Each column's
-  // write enable is gated in its own driver to save a stage.
+  // write enable is gated in its own driver.
   sg13g2_buf_8 pre_n_driver (.A(precharge_off), .X(pre_n));
   sg13g2_buf_8 sae_driver (.A(sense_enable), .X(sae));
   sg13g2_buf_4 wle_driver (.A(wordline_enable), .X(wle));

@@ -44,7 +44,7 @@ def test_swapped_drivers_fail(tmp_path):
 
 
 def test_unreset_data_is_unknown(tmp_path):
-    netlist = variant(tmp_path, "if (!reset_released) data <= '0;\n    else             data <= din;",
+    netlist = variant(tmp_path, "if (!reset_released) data <= '0;\n    else                 data <= din;",
                       "data <= din;")
     status, figures = run_bench(netlist, tmp_path)
     assert status == 0
