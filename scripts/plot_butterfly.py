@@ -12,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plotting import save_figure  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,11 +144,7 @@ def main():
     axes.set_title(f"Read butterfly, nominal bitcell, {conditions}\nread_snm_mv = {margin:.1f} mV", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7, loc="lower left")
-    figure.text(0.01, 0.01, f"{COMMAND}, {when}", fontsize=6, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.output)
-    plt.close(figure)
+    save_figure(figure, arguments.output, f"{COMMAND}, {when}")
     print(f"wrote {arguments.output}")
     return 0
 

@@ -12,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plotting import save_figure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "walspar.limits.toml"
@@ -156,11 +157,7 @@ def main():
         folders.setdefault(origin.parent, []).append(origin.name)
     sources = ", ".join(f"{parent}/{{{','.join(children)}}}" if len(children) > 1 else str(parent / children[0])
                         for parent, children in folders.items())
-    figure.text(0.01, 0.01, f"data: {sources}", fontsize=5, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.output)
-    plt.close(figure)
+    save_figure(figure, arguments.output, f"data: {sources}", fontsize=5)
     print(f"wrote {arguments.output}")
     return 0
 

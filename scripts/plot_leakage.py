@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plotting import save_figure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE_SWEEP = ROOT / "doc" / "leakage_sweep.csv"
@@ -80,10 +81,7 @@ def plot_devices():
     axes.set_title("Off current against gate length")
     axes.grid(True, which="major", linewidth=0.4)
     axes.legend(fontsize=7, loc="lower left")
-    figure.text(0.01, 0.01, "data: doc/leakage_sweep.csv from scripts/leakage_sweep.py", fontsize=6, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(DEVICE_PLOT)
-    plt.close(figure)
+    save_figure(figure, DEVICE_PLOT, "data: doc/leakage_sweep.csv from scripts/leakage_sweep.py")
     print(f"wrote {DEVICE_PLOT.relative_to(ROOT)} from {len(rows)} rows")
 
 
@@ -120,11 +118,7 @@ def plot_access():
     more = read_axes.get_legend_handles_labels()
     leakage_axes.legend(handles[0] + more[0], handles[1] + more[1], fontsize=7,
                         loc="lower right", bbox_to_anchor=(1, 0.1))
-    figure.text(0.01, 0.01, "data: doc/access_length_leakage.csv from scripts/access_length_sweep.py",
-                fontsize=6, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(ACCESS_PLOT)
-    plt.close(figure)
+    save_figure(figure, ACCESS_PLOT, "data: doc/access_length_leakage.csv from scripts/access_length_sweep.py")
     print(f"wrote {ACCESS_PLOT.relative_to(ROOT)} from {len(rows)} rows")
 
 

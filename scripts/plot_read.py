@@ -11,6 +11,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plotting import save_figure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -149,11 +150,7 @@ def main():
     output_panel.set_xlabel("time (ns)")
     panels[0].set_title(f"Read {read['number']} of the column testbench, row {read['row']} holding "
                         f"{read['value']}\n{conditions}", fontsize=9)
-    figure.text(0.01, 0.01, f"{COMMAND}, {when}", fontsize=6, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.output)
-    plt.close(figure)
+    save_figure(figure, arguments.output, f"{COMMAND}, {when}")
     print(f"wrote {arguments.output}")
     return 0
 

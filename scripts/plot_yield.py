@@ -11,6 +11,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plotting import save_figure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -146,11 +147,7 @@ def main():
     panels[-1].legend(fontsize=7, loc="center left")
     figure.suptitle(f"Timing miss of the 32 x 16 array against access length, worst at {drawn:g} um: "
                     f"{worst}, {worst_yield:.4f}% with the spare", fontsize=10)
-    figure.text(0.01, 0.01, f"data: {arguments.table.name}, {run}", fontsize=6, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.output)
-    plt.close(figure)
+    save_figure(figure, arguments.output, f"data: {arguments.table.name}, {run}")
     print(f"wrote {arguments.output}")
     return 0
 
