@@ -161,3 +161,13 @@ clean:
 .PHONY: flow
 flow: setup
 	bash flow/run.sh
+
+# Datasheet tables from a sign-off run, for example
+# make datasheet RUN="CI run of 1234abc on 2026-12-25"
+SIGNOFF_SPEC ?= build/signoff/walspar/spec
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"CI run of COMMIT on DATE\""; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py collect $(SIGNOFF_SPEC) --run "$(RUN)" -o doc/run_figures.csv
+	$(PYTHON) scripts/datasheet_tables.py render doc/run_figures.csv -o doc/characteristics.rst
+	$(PYTHON) scripts/datasheet_tables.py readme $(SIGNOFF_SPEC)/table.md --run "$(RUN)" -o README.md

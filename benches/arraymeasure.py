@@ -18,7 +18,6 @@ NS = 1e-9
 HIGH = 0.7
 LOW = 0.3
 PULSE_LIMIT = 0.25
-SAMPLE_AFTER_NS = 9.0
 STANDBY_BRANCHES = ("array", "sense", "write", "decode", "logic")
 SETTLED_PCT = 3.0
 
@@ -74,6 +73,18 @@ class Waves:
                 share = (level - before) / (after - before)
                 return self.time[first] + share * (self.time[second] - self.time[first])
         return None
+
+    def last_crossing(self, name, level, rising, start, stop):
+        """Last time in [start, stop] that the vector crosses level in one direction, or None."""
+        values = self.values(name)
+        window = self.indices(start, stop)
+        found = None
+        for first, second in zip(window, window[1:]):
+            before, after = values[first], values[second]
+            if rising and before < level <= after or not rising and before > level >= after:
+                share = (level - before) / (after - before)
+                found = self.time[first] + share * (self.time[second] - self.time[first])
+        return found
 
     def must_cross(self, name, level, rising, start, stop):
         when = self.crossing(name, level, rising, start, stop)
@@ -197,14 +208,40 @@ def sense_window(waves, row, start, supply):
     return wordline_up, min(resolved)
 
 
+def check_reads_alternate(accesses):
+    """Every read must return the inverse of the word before it, from the latches' initial word on."""
+    previous = plan.initial_dout(accesses)
+    for number, value in enumerate(plan.read_words(accesses), start=1):
+        if value != previous ^ plan.MASK:
+            raise MeasureError(f"read {number} expects {value:#06x}, which does not invert {previous:#06x} on every bit")
+        previous = value
+
+
+def dout_moves(waves, clock, start, stop, old, new, supply):
+    """Per bit: when dout leaves the old word's level and when it last enters the new one, in seconds after clock."""
+    moves = []
+    for index in range(plan.BITS):
+        name = f"dout{index}"
+        rising = plan.bit(new, index) == 1
+        leaves = waves.crossing(name, (LOW if rising else HIGH) * supply, rising, clock, stop)
+        enters = waves.last_crossing(name, (HIGH if rising else LOW) * supply, rising, clock, stop)
+        if plan.bit(old, index) == plan.bit(new, index) or leaves is None or enters is None:
+            continue
+        moves.append((leaves - clock, enters - clock))
+    return moves
+
+
 def array_figures(waves, accesses, idle_clocks, full=False):
     supply = waves.at("vdd_nominal", waves.time[0])
     repair = round(waves.at("repair_code", waves.time[0]))
     history = plan.expected_states(accesses, repair, full)
     windows = access_windows(accesses, idle_clocks)
-    figures = {"dout_errors": 0, "cell_errors": 0, "wordline_pulses": 0}
-    gaps, address_gaps, read_supply = [], [], []
+    check_reads_alternate(accesses)
+    figures = {"dout_errors": 0, "dout_kept_errors": 0, "cell_errors": 0, "wordline_pulses": 0}
+    gaps, address_gaps, read_supply, moves = [], [], [], []
     previous_row = None
+    previous_word = plan.initial_dout(accesses)
+    period = plan.PERIOD_NS * NS
     bits = range(plan.BITS)
     for number, (access, (start, length)) in enumerate(zip(accesses, windows)):
         kind, row, value = access
@@ -215,9 +252,13 @@ def array_figures(waves, accesses, idle_clocks, full=False):
                 expected |= history[number][(column, row)] << index
             if expected != value:
                 raise MeasureError(f"schedule expects {value:#06x} from read {number + 1}, the array model {expected:#06x}")
-            figures["dout_errors"] += read_word_errors(waves, lambda index: f"dout{index}",
-                                                       start + SAMPLE_AFTER_NS * NS, value, supply, bits)
+            clock = waves.must_cross("clk", supply / 2, True, start - period / 2, start + period / 2)
+            dout = lambda index: f"dout{index}"  # noqa: E731
+            figures["dout_kept_errors"] += read_word_errors(waves, dout, clock, previous_word, supply, bits)
+            figures["dout_errors"] += read_word_errors(waves, dout, start + plan.DOUT_VALID_NS * NS, value, supply, bits)
+            moves += dout_moves(waves, clock, start, start + length, previous_word, value, supply)
             read_supply.append(waves.extreme("vdd_macro", *sense_window(waves, row, start, supply), False))
+            previous_word = value
         sample = start + length - 0.2 * NS
         for (column, cell_row), stored in history[number].items():
             if level(waves.at(plan.cell_node(column, cell_row), sample), supply) != stored:
@@ -231,17 +272,24 @@ def array_figures(waves, accesses, idle_clocks, full=False):
             if gap is not None:
                 address_gaps.append(gap)
         previous_row = row
-    figures["errors"] = figures["dout_errors"] + figures["cell_errors"] + figures["wordline_pulses"]
+    figures["errors"] = (figures["dout_errors"] + figures["dout_kept_errors"] + figures["cell_errors"]
+                         + figures["wordline_pulses"])
     figures["order_gap_ns"] = min(gaps) / NS
     if address_gaps:
         figures["address_gap_ns"] = min(address_gaps) / NS
+    if not moves:
+        raise MeasureError("no read moved dout")
+    figures["dout_hold_ns"] = min(leaves for leaves, _ in moves) / NS
+    figures["dout_settle_ns"] = max(enters for _, enters in moves) / NS
     first, last = windows[0][0], windows[-1][0] + windows[-1][1]
     total = 0.0
     for branch in ("array", "sense", "write", "decode", "logic"):
         current = waves.average(f"v{branch}#branch", first, last) * 1e6
         figures[f"current_{branch}_ua"] = current
+        figures[f"energy_{branch}_pj"] = current * supply * plan.ACCESS_NS * 1e-3
         total += current
     figures["supply_current_ua"] = total
+    figures["energy_access_pj"] = total * supply * plan.ACCESS_NS * 1e-3
     figures["repair"] = repair
     return figures, read_supply
 
@@ -265,37 +313,57 @@ def ripple_figures(waves):
 
 
 def column_figures(waves):
+    """Read timing of the spare column, each read's differential signed by the stored value."""
     supply = waves.at("vdd_nominal", waves.time[0])
     period = plan.PERIOD_NS * NS
-    delays, differentials, sense_delays, address_gaps, errors = [], [], [], [], 0
-    previous, previous_row = None, None
+    half = supply / 2
+    timing = {name: [] for name in ("clk_to_wordline", "e1_to_sense", "sense_delay", "sense_to_latch", "latch_to_dout",
+                                    "clk_to_dout")}
+    differentials, address_gaps, errors = [], [], 0
+    previous = 1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[0][1]]
+    previous_row = None
     for (kind, row, _), (start, length) in zip(plan.COLUMN_ACCESSES, access_windows(plan.COLUMN_ACCESSES, 0)):
         expected = plan.COLUMN_PRELOAD[row]
+        if expected == previous:
+            raise MeasureError(f"the read of row {row} does not move dout")
         if previous_row is not None:
             gap = address_gap(waves, previous_row, row, start, supply, prefix="")
             if gap is not None:
                 address_gaps.append(gap)
         previous_row = row
-        clock = waves.must_cross("clk", supply / 2, True, start - period / 2, start + period / 2)
-        sense = waves.must_cross("sae", supply / 2, True, start, start + 2 * period + NS)
-        wordline = waves.must_cross(f"wl{row}", supply / 2, True, start, sense)
-        differentials.append(abs(waves.at("bl", sense) - waves.at("blb", sense)))
-        sense_delays.append(sense - wordline)
-        if level(waves.at("dout15", start + SAMPLE_AFTER_NS * NS), supply) != expected:
+        stop = start + length
+        clock = waves.must_cross("clk", half, True, start - period / 2, start + period / 2)
+        second_clock = waves.must_cross("clk", half, True, clock + period / 2, clock + 3 * period / 2)
+        sense = waves.must_cross("sae", half, True, start, start + 2 * period + NS)
+        wordline = waves.must_cross(f"wl{row}", half, True, start, sense)
+        bitlines = waves.at("bl", sense) - waves.at("blb", sense)
+        differentials.append(bitlines if expected == 1 else -bitlines)
+        timing["clk_to_wordline"].append(wordline - clock)
+        timing["e1_to_sense"].append(sense - second_clock)
+        timing["sense_delay"].append(sense - wordline)
+
+        # Time the output only where the read moved it the right way
+        if level(waves.at("dout15", start + plan.DOUT_VALID_NS * NS), supply) != expected:
             errors += 1
-        if previous is not None and previous != expected:
-            output = waves.must_cross("dout15", supply / 2, expected == 1, start, start + length)
-            delays.append(output - clock)
+        latched = waves.crossing(plan.SPARE_LATCH, half, expected == 1, sense, stop)
+        output = waves.crossing("dout15", half, expected == 1, sense, stop)
+        if latched is None or output is None:
+            errors += 1
+        else:
+            timing["sense_to_latch"].append(latched - sense)
+            timing["latch_to_dout"].append(output - latched)
+            timing["clk_to_dout"].append(output - clock)
         previous = expected
-    if not delays:
+    if not timing["clk_to_dout"]:
         raise MeasureError("no read moved dout")
     if not address_gaps:
         raise MeasureError("no read changed the predecoded address")
-    return {"clk_to_dout_ns": max(delays) / NS,
-            "bitline_differential_mv": min(differentials) * 1e3,
-            "sense_delay_ns": min(sense_delays) / NS,
-            "address_gap_ns": min(address_gaps) / NS,
-            "errors": errors}
+    figures = {f"{name}_ns": max(values) / NS for name, values in timing.items() if name != "sense_delay"}
+    figures["sense_delay_ns"] = min(timing["sense_delay"]) / NS
+    figures["bitline_differential_mv"] = min(differentials) * 1e3
+    figures["address_gap_ns"] = min(address_gaps) / NS
+    figures["errors"] = errors
+    return figures
 
 
 def standby_figures(waves):

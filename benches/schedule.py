@@ -14,27 +14,38 @@ SPARE = BITS
 
 PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
+ACCESS_NS = 10.0
 RESET_RELEASE_NS = 4.0
 FIRST_ACCESS_EDGE = 4
 STEPS = 5
 
+# Output window and input timing, as the datasheet gives them
+# dout is sampled at the start of its valid window. Inputs are valid only
+# from their setup time before E0 to their hold time after it, and carry the
+# inverse of the request outside that window.
+DOUT_VALID_NS = 5.0
+INPUT_SETUP_NS = 1.0
+INPUT_HOLD_NS = 1.0
+
 ROW_A = 2
 ROW_B = 5
+ROW_C = 7
 CHECKERBOARD = 0x5555
 MASK = (1 << BITS) - 1
 
-# Each row is written with the inverse of what it holds, and each read
-# follows a write to the other row, so a dead precharge or a dead write
-# cannot pass on data left on the bitlines.
+# Each row is written with the inverse of what it holds, each read follows a
+# write to another row and every read returns the inverse of the read before
+# it, so a dead precharge, a dead write or a stuck output cannot pass on data
+# left on the bitlines or on dout. Three rows are needed for all three.
 ACCESSES = [
     ("write", ROW_A, CHECKERBOARD),
-    ("read", ROW_B, CHECKERBOARD ^ MASK),
-    ("write", ROW_B, CHECKERBOARD),
-    ("read", ROW_A, CHECKERBOARD),
-    ("write", ROW_A, CHECKERBOARD ^ MASK),
     ("read", ROW_B, CHECKERBOARD),
     ("write", ROW_B, CHECKERBOARD ^ MASK),
-    ("read", ROW_A, CHECKERBOARD ^ MASK),
+    ("read", ROW_C, CHECKERBOARD ^ MASK),
+    ("write", ROW_C, CHECKERBOARD),
+    ("read", ROW_A, CHECKERBOARD),
+    ("write", ROW_A, CHECKERBOARD ^ MASK),
+    ("read", ROW_B, CHECKERBOARD ^ MASK),
 ]
 
 # The ripple bench stops after six accesses. With one idle clock after each,
@@ -122,6 +133,27 @@ def first_writes(accesses):
     return data
 
 
+def read_words(accesses):
+    return [value for kind, _, value in accesses if kind == "read"]
+
+
+def initial_dout(accesses):
+    """Word that the output latches hold before the first read: the inverse of that read."""
+    return read_words(accesses)[0] ^ MASK
+
+
+def latch_levels(column, word):
+    """Output latch level of a physical column that puts word on dout: unshifted, and shifted."""
+    own = bit(word, min(column, BITS - 1))
+    return own, bit(word, column - 1) if column else own
+
+
+def latch_preload(column, repair, word):
+    """Output latch level of a physical column for the repair code; columns that feed no bit take either."""
+    own, shifted = latch_levels(column, word)
+    return own if column < repair else shifted
+
+
 def preload(column, row, repair, accesses):
     """Stored bit of a cell before the first access: an accessed row holds the inverse of its first write."""
     first = first_writes(accesses)
@@ -150,6 +182,10 @@ def expected_states(accesses, repair, full=False):
 
 # The slice is simulated extracted and flat, so its inner nets are named x1_n
 SENSE_OUTPUTS = ("xmacro.xcol0.xslice.xsense_out_bl", "xmacro.xcol0.xslice.xsense_out_blb")
+
+
+# The spare's output latch node, whose level is the level of its Q
+SPARE_LATCH = "xspare.xslice.xsense_hold"
 
 
 def cell_node(column, row):

@@ -36,21 +36,25 @@ def driven(pin, source):
 
 
 def input_sources(accesses, idle_clocks, with_data):
+    """Each request is valid from its setup time before E0 to its hold time after it, and inverted outside."""
     edges = plan.access_edges(len(accesses), idle_clocks)
-    setup = plan.PERIOD_NS / 2
-    ce, we = [(0.0, 0)], [(0.0, 0)]
-    address = {index: [(0.0, 0)] for index in range(5)}
+    ce, we = [(0.0, 0)], [(0.0, 1 if accesses[0][0] == "read" else 0)]
+    address = {index: [(0.0, 1 - plan.bit(accesses[0][1], index))] for index in range(5)}
     data = {index: [(0.0, 0)] for index in range(plan.BITS)}
     for (kind, row, value), edge in zip(accesses, edges):
-        start = plan.edge_ns(edge) - setup
-        ce += [(start, 1), (start + plan.PERIOD_NS, 0)]
-        we.append((start, 1 if kind == "write" else 0))
+        valid = plan.edge_ns(edge) - plan.INPUT_SETUP_NS
+        invalid = plan.edge_ns(edge) + plan.INPUT_HOLD_NS
+        writing = 1 if kind == "write" else 0
+        ce += [(valid, 1), (invalid, 0)]
+        we += [(valid, writing), (invalid, 1 - writing)]
         for index in range(5):
-            address[index].append((start, (row >> index) & 1))
+            address_bit = (row >> index) & 1
+            address[index] += [(valid, address_bit), (invalid, 1 - address_bit)]
         # A read carries the inverse of the stored word on din, so a read that writes shows
         word = value if kind == "write" else (value ^ plan.MASK if value is not None else 0)
         for index in range(plan.BITS):
-            data[index].append((start, plan.bit(word, index)))
+            data_bit = plan.bit(word, index)
+            data[index] += [(valid, data_bit), (invalid, 1 - data_bit)]
 
     lines = ["* clock, reset and request"]
     half = plan.PERIOD_NS / 2
@@ -73,7 +77,7 @@ def input_sources(accesses, idle_clocks, with_data):
 
 
 def macro_preload(accesses, full=False):
-    """Initial conditions of every real cell, as a function of the repair parameter."""
+    """Initial conditions of every real cell and output latch, as a function of the repair parameter."""
     lines = ["* initial cell states; accessed rows hold the inverse of their first write"]
     first = plan.first_writes(accesses)
     for column, row in plan.real_cells(full):
@@ -85,7 +89,18 @@ def macro_preload(accesses, full=False):
         else:
             level = str((column + row) % 2)
         lines.append(f".ic v({node})={{vdd*({level})}} v({node}b)={{vdd*(1-({level}))}}")
+    lines.append("* output latches hold the inverse of the first read, so that every read moves dout")
+    word = plan.initial_dout(accesses)
+    for column in range(plan.COLUMNS):
+        own, shifted = plan.latch_levels(column, word)
+        lines += latch_state(f"xmacro.xcol{column}.xslice.xsense_", f"(repair > {column}) ? {own} : {shifted}")
     return lines
+
+
+def latch_state(prefix, level):
+    """A sense amplifier reset, with its output latch at level."""
+    return [f".ic v({prefix}out_bl)={{vdd}} v({prefix}out_blb)={{vdd}} v({prefix}set)=0 v({prefix}reset)=0",
+            f".ic v({prefix}hold)={{vdd*({level})}} v({prefix}hold_n)={{vdd*(1-({level}))}}"]
 
 
 def macro_saves(full=False):
@@ -114,11 +129,13 @@ def column_preload():
         node = f"xspare.xslice.xcell{row}_q" if row < plan.SLICE_ROWS else f"xspare.xcell{row}.q"
         level = plan.COLUMN_PRELOAD.get(row, (plan.SPARE + row) % 2)
         lines.append(f".ic v({node})={{vdd*{level}}} v({node}b)={{vdd*{1 - level}}}")
+    lines.append("* the spare's output latch holds the inverse of the first read")
+    lines += latch_state("xspare.xslice.xsense_", 1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[0][1]])
     return lines
 
 
 def column_saves():
-    vectors = ["v(clk)", "v(vdd_nominal)", "v(sae)", "v(bl)", "v(blb)", "v(dout15)",
+    vectors = ["v(clk)", "v(vdd_nominal)", "v(sae)", "v(bl)", "v(blb)", f"v({plan.SPARE_LATCH})", "v(dout15)",
                f"v(wl{plan.ROW_A})", f"v(wl{plan.ROW_B})"]
     lines = sorted({row // 4 for _, row, _ in plan.COLUMN_ACCESSES})
     vectors += [f"v(xdecoder.pb{line})" for line in lines]

@@ -33,23 +33,24 @@ class PlotError(Exception):
 
 
 def reads(waves):
-    """Edges of each read of the column bench, measured as the bench's post step does, in seconds."""
+    """Edges of each read of the column bench, measured as the bench's post step does, in seconds.
+
+    The differential is signed by the stored value, and a read that leaves dout has no output edge.
+    """
     supply = waves.at("vdd_nominal", waves.time[0])
     period = plan.PERIOD_NS * NS
-    found, previous = [], None
+    found = []
     windows = measure.access_windows(plan.COLUMN_ACCESSES, 0)
     for number, ((_, row, _), (start, length)) in enumerate(zip(plan.COLUMN_ACCESSES, windows), start=1):
         expected = plan.COLUMN_PRELOAD[row]
         clock = waves.must_cross("clk", supply / 2, True, start - period / 2, start + period / 2)
         sense = waves.must_cross("sae", supply / 2, True, start, start + 2 * period + NS)
         wordline = waves.must_cross(f"wl{row}", supply / 2, True, start, sense)
-        output = None
-        if previous is not None and previous != expected:
-            output = waves.must_cross("dout15", supply / 2, expected == 1, start, start + length)
+        output = waves.crossing("dout15", supply / 2, expected == 1, sense, start + length)
+        bitlines = waves.at("bl", sense) - waves.at("blb", sense)
         found.append({"number": number, "row": row, "value": expected, "start": start, "length": length,
                       "clock": clock, "wordline": wordline, "sense": sense, "output": output,
-                      "differential": abs(waves.at("bl", sense) - waves.at("blb", sense))})
-        previous = expected
+                      "differential": bitlines if expected == 1 else -bitlines})
     return found
 
 

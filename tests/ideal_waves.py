@@ -30,7 +30,9 @@ PRECHARGE_ON = 3 * PERIOD + 0.2
 DRIVER_UP = 0.2
 DRIVER_DOWN = 3 * PERIOD + 0.2
 ADDRESS_SETTLED = 0.3
+Q_LATCHED = SENSE_UP + 0.3
 DOUT_SETTLED = PERIOD + 0.8
+BITLINE_SPLIT = 0.15
 CELL_FLIPS = 1.0
 BRANCH_UA = {"array": 200.0, "sense": 60.0, "write": 80.0, "decode": 40.0, "logic": 120.0}
 
@@ -76,7 +78,14 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False, fu
                for column_index in range(plan.COLUMNS)}
     decoder_prefix = "xdecoder.pb" if column else "xmacro.xdecoder.pb"
     predecoded = {line: signals.setdefault(f"{decoder_prefix}{line}", Level(0)) for line in range(8)}
-    douts = {index: signals.setdefault(f"dout{index}", Level(0)) for index in range(plan.BITS)}
+    if column:
+        first = 1 - plan.COLUMN_PRELOAD[accesses[0][1]]
+        douts = {15: signals.setdefault("dout15", Level(first))}
+        latch = signals.setdefault(plan.SPARE_LATCH, Level(first))
+        bitlines = {1: signals.setdefault("bl", Level(1)), 0: signals.setdefault("blb", Level(1))}
+    else:
+        word = plan.initial_dout(accesses)
+        douts = {index: signals.setdefault(f"dout{index}", Level(plan.bit(word, index))) for index in range(plan.BITS)}
     history = plan.expected_states(accesses, repair, full)
     state = {cell: plan.preload(cell[0], cell[1], repair, accesses) for cell in plan.real_cells(full)}
     cells = {cell: signals.setdefault(plan.cell_node(*cell), Level(value)) for cell, value in state.items()}
@@ -99,7 +108,12 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False, fu
             sense_outputs[number % 2].set(start + SENSE_RESOLVED, 0)
             sense_outputs[number % 2].set(start + SENSE_DOWN, 1)
             if column:
-                douts[15].set(start + DOUT_SETTLED, plan.COLUMN_PRELOAD[row])
+                stored = plan.COLUMN_PRELOAD[row]
+                falling = bitlines[1 - stored]
+                falling.set(start + WORDLINE_UP + 0.4, 1 - BITLINE_SPLIT / SUPPLY)
+                falling.set(start + PRECHARGE_ON, 1)
+                latch.set(start + Q_LATCHED, stored)
+                douts[15].set(start + DOUT_SETTLED, stored)
             else:
                 for index in range(plan.BITS):
                     douts[index].set(start + DOUT_SETTLED, plan.bit(value, index))
@@ -122,9 +136,6 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False, fu
         vectors["vdd_macro"] = [SUPPLY] * len(grid)
     for branch, current in BRANCH_UA.items():
         vectors[f"v{branch}#branch"] = [current * 1e-6] * len(grid)
-    if column:
-        vectors["bl"] = [SUPPLY] * len(grid)
-        vectors["blb"] = [SUPPLY] * len(grid)
     return arraymeasure.Waves([when * NS for when in grid], vectors)
 
 

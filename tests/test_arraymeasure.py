@@ -29,29 +29,93 @@ def test_every_repair_code_reads_clean(repair):
     assert figures["repair"] == repair
 
 
+def wrong_dout(waves, number, index, start_ns, stop_ns):
+    """Drive one dout bit to the inverse of what read number returns, over a window after its E0."""
+    start = ideal.access_start(number)
+    value = plan.ACCESSES[number][2]
+    ideal.set_between(waves, f"dout{index}", start + start_ns, start + stop_ns, ideal.SUPPLY * (1 - plan.bit(value, index)))
+
+
 def test_wrong_dout_bit_counts_once():
     waves = ideal.top()
-    start = ideal.access_start(3)
-    ideal.set_between(waves, "dout4", start + 8, start + 10, ideal.SUPPLY * (1 - plan.bit(plan.CHECKERBOARD, 4)))
+    wrong_dout(waves, 3, 4, 4.5, 10)
     figures = measure.top_figures(waves)
     assert figures["dout_errors"] == 1
     assert figures["errors"] == 1
 
 
+def test_dout_late_past_its_window_is_an_error():
+    waves = ideal.top()
+    wrong_dout(waves, 5, 9, ideal.DOUT_SETTLED, plan.DOUT_VALID_NS + 0.1)
+    figures = measure.top_figures(waves)
+    assert figures["dout_errors"] == 1
+    assert figures["dout_settle_ns"] == pytest.approx(plan.DOUT_VALID_NS + 0.1, abs=0.06)
+
+
+def test_dout_settled_inside_its_window_reads_clean():
+    waves = ideal.top()
+    wrong_dout(waves, 5, 9, ideal.DOUT_SETTLED, plan.DOUT_VALID_NS - 0.3)
+    figures = measure.top_figures(waves)
+    assert figures["errors"] == 0
+    assert figures["dout_settle_ns"] == pytest.approx(plan.DOUT_VALID_NS - 0.3, abs=0.06)
+
+
+def test_ideal_dout_window_figures():
+    figures = measure.top_figures(ideal.top())
+    assert figures["dout_hold_ns"] == pytest.approx(ideal.DOUT_SETTLED - 0.02, abs=0.01)
+    assert figures["dout_settle_ns"] == pytest.approx(ideal.DOUT_SETTLED + 0.02, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1, 5), (5, 1)])
+def test_dout_hold_takes_the_earliest_change_in_either_order(first, second):
+    waves = ideal.top()
+    for number, early in ((first, 1.0), (second, 2.0)):
+        start = ideal.access_start(number)
+        new = plan.ACCESSES[number][2]
+        ideal.set_between(waves, "dout3", start + early, start + ideal.DOUT_SETTLED, ideal.SUPPLY * plan.bit(new, 3))
+    assert measure.top_figures(waves)["dout_hold_ns"] == pytest.approx(1.0, abs=0.06)
+
+
+def test_dout_that_changes_before_its_read_is_an_error():
+    waves = ideal.top()
+    start = ideal.access_start(2)
+    value = plan.ACCESSES[3][2]
+    ideal.set_between(waves, "dout6", start, ideal.access_start(3) + 0.5, ideal.SUPPLY * plan.bit(value, 6))
+    figures = measure.top_figures(waves)
+    assert figures["dout_kept_errors"] == 1
+    assert figures["errors"] == 1
+
+
+def test_read_that_repeats_the_last_word_is_refused():
+    accesses = list(plan.ACCESSES)
+    accesses[3] = ("read", plan.ROW_C, plan.ACCESSES[1][2])
+    with pytest.raises(measure.MeasureError):
+        measure.check_reads_alternate(accesses)
+
+
+def test_every_read_of_the_schedules_moves_every_bit():
+    for accesses in (plan.ACCESSES, plan.RIPPLE_ACCESSES, plan.MACRO_ACCESSES):
+        measure.check_reads_alternate(accesses)
+
+
 def test_undecided_dout_is_an_error():
     waves = ideal.top()
     start = ideal.access_start(1)
-    ideal.set_between(waves, "dout0", start + 8, start + 10, ideal.SUPPLY / 2)
+    ideal.set_between(waves, "dout0", start + 4.5, start + 10, ideal.SUPPLY / 2)
     assert measure.top_figures(waves)["dout_errors"] == 1
 
 
 def test_inverted_dout_counts_every_bit():
     waves = ideal.top()
-    start = ideal.access_start(5)
     for index in range(plan.BITS):
-        flipped = ideal.SUPPLY * (1 - plan.bit(plan.CHECKERBOARD, index))
-        ideal.set_between(waves, f"dout{index}", start + 8, start + 10, flipped)
+        wrong_dout(waves, 5, index, 4.5, 10)
     assert measure.top_figures(waves)["dout_errors"] == plan.BITS
+
+
+def test_energy_follows_the_branch_current():
+    figures = measure.top_figures(ideal.top())
+    assert figures["energy_logic_pj"] == pytest.approx(120.0 * 1.2 * 0.01, rel=1e-3)
+    assert figures["energy_access_pj"] == pytest.approx(500.0 * 1.2 * 0.01, rel=1e-3)
 
 
 def test_written_retired_column_loses_its_preload():
@@ -129,7 +193,7 @@ def test_driver_released_before_wordline_falls_gives_a_negative_gap():
 
 def test_late_address_gives_a_negative_address_gap():
     waves = ideal.top()
-    start = ideal.access_start(3)
+    start = ideal.access_start(5)
     ideal.set_between(waves, "xmacro.xdecoder.pb0", start, start + 1.0, 0.0)
     assert measure.top_figures(waves)["address_gap_ns"] < 0
 
@@ -189,6 +253,46 @@ def test_column_figures_of_the_ideal_read():
     assert figures["sense_delay_ns"] == pytest.approx(ideal.SENSE_UP - ideal.WORDLINE_UP, abs=0.01)
     assert figures["address_gap_ns"] == pytest.approx(0.22, abs=0.01)
     assert figures["errors"] == 0
+    assert figures["bitline_differential_mv"] == pytest.approx(ideal.BITLINE_SPLIT * 1e3, abs=0.5)
+    assert figures["clk_to_wordline_ns"] == pytest.approx(ideal.WORDLINE_UP, abs=0.01)
+    assert figures["e1_to_sense_ns"] == pytest.approx(ideal.SENSE_UP - ideal.PERIOD, abs=0.01)
+    assert figures["sense_to_latch_ns"] == pytest.approx(ideal.Q_LATCHED - ideal.SENSE_UP, abs=0.01)
+    assert figures["latch_to_dout_ns"] == pytest.approx(ideal.DOUT_SETTLED - ideal.Q_LATCHED, abs=0.01)
+
+
+@pytest.mark.parametrize("number", [0, 1])
+def test_bitlines_split_the_wrong_way_give_a_negative_differential(number):
+    waves = ideal.column()
+    start = ideal.access_start(number)
+    stored = plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[number][1]]
+    rising, falling = ("bl", "blb") if stored == 1 else ("blb", "bl")
+    ideal.set_between(waves, rising, start + 1.0, start + 3.5, ideal.SUPPLY - 0.03)
+    ideal.set_between(waves, falling, start + 1.0, start + 3.5, ideal.SUPPLY)
+    assert measure.column_figures(waves)["bitline_differential_mv"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_read_that_leaves_dout_counts_an_error_and_times_the_others():
+    waves = ideal.column()
+    start = ideal.access_start(2)
+    held = ideal.SUPPLY * (1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[2][1]])
+    for name in (plan.SPARE_LATCH, "dout15"):
+        ideal.set_between(waves, name, start, start + 10, held)
+    figures = measure.column_figures(waves)
+    assert figures["errors"] == 2
+    assert figures["clk_to_dout_ns"] == pytest.approx(ideal.DOUT_SETTLED, abs=0.01)
+
+
+def test_dout_late_past_its_window_in_the_column_is_an_error():
+    waves = ideal.column()
+    delay_dout(waves, 1, plan.DOUT_VALID_NS - ideal.DOUT_SETTLED + 0.2)
+    assert measure.column_figures(waves)["errors"] == 1
+
+
+def test_column_read_that_moves_no_output_fails():
+    waves = ideal.column()
+    waves.vectors["dout15"] = [0.0] * len(waves.time)
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures(waves)
 
 
 def late_column_address(waves, number, delay_ns, falling=False):

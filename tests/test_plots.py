@@ -133,9 +133,9 @@ def test_read_measures_the_differential_at_sense_enable():
     start = read_start(3)
     ideal.set_between(waves, "bl", start + 1.0, start + 4.0, ideal.SUPPLY - 0.2)
     found = plot.reads(waves)
-    assert found[2]["differential"] == pytest.approx(0.2, abs=1e-6)
-    assert found[1]["differential"] == pytest.approx(0.0, abs=1e-6)
-    assert found[0]["output"] is None
+    assert found[2]["differential"] == pytest.approx(ideal.BITLINE_SPLIT - 0.2, abs=1e-6)
+    assert found[1]["differential"] == pytest.approx(ideal.BITLINE_SPLIT, abs=1e-6)
+    assert (found[0]["output"] - found[0]["clock"]) / plot.NS == pytest.approx(ideal.DOUT_SETTLED, abs=0.01)
     assert (found[2]["output"] - found[2]["clock"]) / plot.NS == pytest.approx(ideal.DOUT_SETTLED, abs=0.01)
 
 

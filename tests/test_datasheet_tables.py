@@ -1,0 +1,183 @@
+"""Datasheet tables from a named run"""
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_tables as tables  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "datasheet_tables.py"
+
+
+def write_run(folder, text, name="post.log"):
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
+def full_figures():
+    """A figure for every cell of every table, each sample bench with three samples."""
+    values = {}
+
+    def put(bench, corner, figure, numbers, at=""):
+        values[(bench, corner, at, figure)] = list(numbers)
+
+    for corner in tables.CORNERS:
+        put("snm", corner, "read_snm_mv", [300, 310, 320])
+        for figure, value in (("cell_pa", 20.0), ("reference_pa", 3000.0), ("reduction_pct", 99.3)):
+            put("leakage", corner, figure, [value])
+        put("sense", corner, "offset_mv", [-10, 0, 10])
+        put("sense", corner, "resolve_ns", [0.2, 0.3, 0.25])
+        put("write", corner, "write_errors", [0, 0, 0])
+        put("write", corner, "write_flip_ns", [0.5, 0.7, 0.6])
+        for figure in ("clk_to_dout_ns", "bitline_differential_mv", "clk_to_wordline_ns", "e1_to_sense_ns",
+                       "sense_delay_ns", "sense_to_latch_ns", "latch_to_dout_ns", "address_gap_ns", "errors"):
+            put("column", corner, figure, [1.0])
+        for figure in ("dout_settle_ns", "dout_hold_ns", "supply_current_ua", "energy_access_pj",
+                       *(f"current_{branch}_ua" for _, branch in tables.BRANCHES),
+                       *(f"energy_{branch}_pj" for _, branch in tables.BRANCHES)):
+            put("top", corner, figure, [1.0])
+    for figure in ("clk_to_dout_ns", "bitline_differential_mv", "clk_to_wordline_ns", "e1_to_sense_ns",
+                   "sense_delay_ns", "sense_to_latch_ns", "latch_to_dout_ns", "address_gap_ns", "errors"):
+        put("column", "slow", figure, [1.0], "temp_105")
+    for code in (0, 31):
+        put("top", "tt", "supply_current_ua", [430.0 + code], f"repair_{code}")
+    for corner in ("tt", "slow"):
+        for figure in ("sense_time_ns", "mean_current_ua", "mean_delay_ns", "sigma_delay_ns", "transient_delay_ns",
+                       "yield_with_spare_pct", "yield_no_spare_pct", "yield_reference_pct"):
+            put("model", corner, figure, [1.0])
+    for figure in ("input_setup_slow_ns", "input_setup_fast_ns"):
+        put("flow", "tt", figure, [0.3])
+    return tables.Figures(values)
+
+
+def test_collect_reads_each_run_folder(tmp_path):
+    write_run(tmp_path / "column" / "slow", "clk_to_dout_ns = 4.19\nerrors = 0\n")
+    write_run(tmp_path / "column" / "slow_temp_105", "clk_to_dout_ns = 4.21\n")
+    write_run(tmp_path / "sense" / "tt_sample_3", "Circuit: x\noffset_mv = -1.5e+01\nbisection step 2 at 3 mV\n",
+              "run.log")
+    rows = tables.collect(tmp_path, ["column", "sense"])
+    found = {(row["bench"], row["corner"], row["at"], row["sample"], row["figure"]): row["value"] for row in rows}
+    assert found[("column", "slow", "", "", "clk_to_dout_ns")] == "4.19"
+    assert found[("column", "slow", "temp_105", "", "clk_to_dout_ns")] == "4.21"
+    assert found[("sense", "tt", "", "3", "offset_mv")] == "-15"
+    assert len(rows) == 4
+
+
+def test_collect_fails_on_a_missing_bench(tmp_path):
+    write_run(tmp_path / "column" / "tt", "errors = 0\n")
+    with pytest.raises(tables.TableError):
+        tables.collect(tmp_path, ["column", "top"])
+
+
+def test_collect_fails_on_a_run_that_printed_nothing(tmp_path):
+    write_run(tmp_path / "column" / "tt", "no figures here\n")
+    with pytest.raises(tables.TableError):
+        tables.collect(tmp_path, ["column"])
+
+
+def test_csv_round_trip_keeps_the_run_name(tmp_path):
+    path = tmp_path / "figures.csv"
+    rows = [{"bench": "column", "corner": "slow", "at": "", "sample": "", "figure": "errors", "value": "0"}]
+    tables.write_csv(path, "CI run of abc1234 on 2026-12-25", rows)
+    run, figures = tables.read_csv(path)
+    assert run == "CI run of abc1234 on 2026-12-25"
+    assert figures.one("column", "slow", "errors") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "bench,corner,at,sample,figure,value\ncolumn,slow,,,errors,0\n",
+    "# run: x\nbench,corner,sample,figure,value\ncolumn,slow,,errors,0\n",
+    "# run: x\nbench,corner,at,sample,figure,value\ncolumn,slow,,,errors,none\n",
+    "# run: x\nbench,corner,at,sample,figure,value\ncolumn,slow,,,errors,nan\n",
+])
+def test_garbled_csv_fails(tmp_path, text):
+    path = tmp_path / "figures.csv"
+    path.write_text(text)
+    with pytest.raises(tables.TableError):
+        tables.read_csv(path)
+
+
+def test_spread_is_three_sigma_about_the_mean():
+    figures = tables.Figures({("sense", "tt", "", "offset_mv"): [1.0, 2.0, 3.0]})
+    assert figures.spread("sense", "tt", "offset_mv", 1) == pytest.approx(5.0)
+    assert figures.spread("sense", "tt", "offset_mv", -1) == pytest.approx(-1.0)
+    assert figures.mean("sense", "tt", "offset_mv") == pytest.approx(2.0)
+
+
+def test_one_refuses_several_values():
+    figures = tables.Figures({("column", "tt", "", "errors"): [0.0, 1.0]})
+    with pytest.raises(tables.TableError):
+        figures.one("column", "tt", "errors")
+
+
+@pytest.mark.parametrize("value, sense, limit, expected", [
+    (1.2, "at most", 1.3, "met"), (1.4, "at most", 1.3, "missed"),
+    (1.4, "at least", 1.35, "met"), (1.3, "at least", 1.35, "missed")])
+def test_budget_verdict_in_both_senses(value, sense, limit, expected):
+    assert tables.verdict(value, sense, limit) == expected
+
+
+def test_render_names_the_run_and_takes_the_worst_sample():
+    text = tables.render("CI run of abc1234 on 2026-12-25", full_figures())
+    assert text.startswith(tables.GENERATED)
+    assert "CI run of abc1234 on 2026-12-25" in text
+    assert "     - 0.700" in text
+    assert "430.0 uA at repair 0 and 461.0 uA at repair 31" in text
+
+
+def test_render_fails_on_a_missing_figure():
+    figures = full_figures()
+    del figures.values[("column", "fs", "", "errors")]
+    with pytest.raises(tables.TableError):
+        tables.render("run", figures)
+
+
+def test_committed_tables_match_their_figures():
+    run, figures = tables.read_csv(ROOT / "doc" / "run_figures.csv")
+    assert (ROOT / "doc" / "characteristics.rst").read_text() == tables.render(run, figures) + "\n"
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "render", str(tmp_path / "none.csv"), "-o",
+                             str(tmp_path / "out.rst")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "does not exist" in result.stderr
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clock edge to data out | at most 6 | 4.19 | ns | slow | 2.9 | 4.19 | met |
+"""
+
+
+def test_readme_block_replaces_only_the_marked_table(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    text = f"# Title\n\n{tables.README_BEGIN}\nold\n{tables.README_END}\n\nAfter.\n"
+    result = tables.replace_block(text, tables.readme_block("CI run of abc1234", tables.signoff_table(path)))
+    assert result.startswith("# Title\n\n")
+    assert result.endswith(f"{tables.README_END}\n\nAfter.\n")
+    assert "| clock edge to data out | at most 6 | 4.19 |" in result
+    assert "old" not in result
+
+
+def test_readme_without_marks_fails():
+    with pytest.raises(tables.TableError):
+        tables.replace_block("# Title\n", ["x"])
+
+
+def test_garbled_signoff_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("row,where,value\n")
+    with pytest.raises(tables.TableError):
+        tables.signoff_table(path)
+
+
+def test_readme_table_names_its_run():
+    text = (ROOT / "README.md").read_text()
+    block = text.split(tables.README_BEGIN)[1].split(tables.README_END)[0]
+    assert "Written by `scripts/datasheet_tables.py` from the sign-off table of the " in block
+    assert "| Row | Limit |" in block
