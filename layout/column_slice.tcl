@@ -193,7 +193,11 @@ set cell_bl_x [expr {($access_x0 + $strip_x1)/2}]
 set mid [expr {$pitch/2}]
 set bl_x 0.75
 set blb_x [expr {$pitch - $bl_x}]
-set sae_x 1.2
+set sae_x 1.5
+# The right-hand sense enable contacts and line sit 45 nm further out. BL's
+# feed to the lower input row runs closer to the tail gate than BLB's, and the
+# shift gives BLB the same coupling to SAE in the extracted slice.
+set sae_trim 0.045
 set wl_x [expr {$strip_x1 + 0.22}]
 
 # Half of a bitcell: pull-down and access device, pull-up, and the gate of the other half
@@ -253,19 +257,18 @@ proc bitcell {x y flip} {
 
 # StrongARM core: tail, two input rows in cross-quad, cross-coupled pair and its precharge
 proc sense_core {} {
-    global pitch mid sae_x bl_x blb_x
+    global pitch mid sae_x sae_trim bl_x blb_x
     # ground rail with substrate ties
     r m1 -0.15 0 [expr {$pitch+0.15}] 0.36
     r psd 0.4 0.03 [expr {$pitch-0.4}] 0.33
     r psc 0.5 0.10 [expr {$pitch-0.5}] 0.26
     v1 0 0.18; v1 $pitch 0.18
 
-    # tail device, two fingers, and its sense enable contact
+    # tail device, two fingers, and its sense enable contacts
     set t [strip ndiff ndc [expr {$mid-1.03}] 2.10 {VSS {2 0.5} TAIL {2 0.5} VSS}]
     foreach g {g0 g1} { lassign [dict get $t $g] a b; r poly $a 0.7 $b 1.2 }
-    r poly [expr {$sae_x-0.15}] 0.7 [lindex [dict get $t g1] 1] 1.0
-    pcon $sae_x 0.85
-    stack $sae_x 0.85 m3
+    r poly [expr {$sae_x-0.15}] 0.7 [expr {$pitch-$sae_x+$sae_trim+0.15}] 1.0
+    foreach x [list $sae_x [expr {$pitch-$sae_x+$sae_trim}]] { pcon $x 0.85; stack $x 0.85 m3 }
     foreach rg {r0 r2} { vw m1 [dict get $t $rg] 0.2 2.0 0.16 }
     hw m3 0.85 0 $pitch 0.3
 
@@ -364,11 +367,14 @@ proc sense_core {} {
     v1 $out_bl 15.85
 
     # sense enable gates of the pmos precharge devices
+    # SAE is contacted and run on both sides, so that it couples to BL and BLB alike.
     foreach g {g0 g2 g3 g5} { lassign [dict get $pm $g] a b; r poly $a 17.4 $b 19.05 }
-    r poly [expr {$sae_x-0.15}] 18.75 [lindex [dict get $pm g5] 1] 19.05
-    pcon $sae_x 18.9
-    stack $sae_x 18.9 m3
-    vw m3 $sae_x 0.85 18.9 0.3
+    r poly [expr {$sae_x-0.15}] 18.75 [expr {$pitch-$sae_x+$sae_trim+0.15}] 19.05
+    foreach x [list $sae_x [expr {$pitch-$sae_x+$sae_trim}]] {
+        pcon $x 18.9
+        stack $x 18.9 m3
+        vw m3 $x 0.85 18.9 0.3
+    }
 
     # supply rail with well ties
     r m1 -0.15 19.5 [expr {$pitch+0.15}] 19.86
@@ -411,7 +417,8 @@ proc sense_latch {} {
         v1 $x 20.8; v1 [dict get $a nr$c] 23.05
         vw m2 $x 20.6 25.9
     }
-    vw m2 $out_bl 21.0 21.95; v1 $out_bl 21.95; track 21.95 $out_bl $g0
+    # OUT_BL's Metal2 runs on past its via, so that both outputs carry the same wire.
+    vw m2 $out_bl 21.0 22.75; v1 $out_bl 21.95; track 21.95 $out_bl $g0
     r m2 [expr {$out_blb-0.1}] 21.0 [expr {$out_blb+0.1}] 22.6; v1 $out_blb 22.5; track 22.5 $out_blb $g1
     rail 23.5 VSS 0
 
@@ -438,9 +445,9 @@ proc sense_latch {} {
     rail 29.25 VDD 1
     r nwell -0.31 27.24 [expr {$pitch+0.31}] 29.92
 
-    # join the two sense supply rails
-    vw m2 4.3 19.5 29.6
-    v1 4.3 19.68; v1 4.3 29.43
+    # join the two sense supply rails on Metal3, away from OUT_BLB
+    stack 4.3 19.68 m3; stack 4.3 29.43 m3
+    vw m3 4.3 19.68 29.43
 }
 
 # Read or write multiplexer row, pmos at the bottom: one channel level for each net
@@ -525,9 +532,9 @@ proc precharge {} {
     global pitch mid bl_x blb_x
     set p [strip pdiff pdc [expr {$mid-0.945}] 31.7 {VDD {1 0.13} BL {0.5 0.13} BLB {1 0.13} VDD}]
     foreach g {g0 g1 g2} { lassign [dict get $p $g] a b; r poly $a 30.7 $b 31.7 }
-    r poly 1.45 30.7 [lindex [dict get $p g2] 1] 31.0
-    pcon 1.6 30.85
-    stack 1.6 30.85 m3
+    # PRE_N is contacted on both sides, so that it couples to BL and BLB alike.
+    r poly 1.45 30.7 [expr {$pitch-1.45}] 31.0
+    foreach x [list 1.6 [expr {$pitch-1.6}]] { pcon $x 30.85; stack $x 30.85 m3 }
     hw m3 30.85 0 $pitch 0.3
     foreach {rg x} [list r1 $bl_x r2 $blb_x] {
         set xc [dict get $p $rg]
@@ -550,6 +557,8 @@ set array_y [expr {$sense_y + 34.6}]
 set q_y 9.1
 set shift_y 9.8
 set data_y 10.5
+# Q rises in the middle, clear of both sense enable lines
+set q_line_x $mid
 
 # read multiplexer
 place 0 $read_y 1 1
@@ -594,7 +603,7 @@ sense_core
 sense_latch
 precharge
 stack $q_x 28.25 m4
-hw m4 28.25 4.1 $q_x 0.3
+hw m4 28.25 $q_line_x $q_x 0.3
 place 0 0 1 1
 set q_top [expr {$sense_y + 28.4}]
 
@@ -604,12 +613,12 @@ proc edge_pair {y left_x right_x} {
     hw m3 $y 0 [expr {$left_x + 0.28}] 0.3
     hw m3 $y [expr {$right_x - 0.28}] $pitch 0.3
 }
-edge_pair $q_y 4.1 $qnext_x
+edge_pair $q_y $q_line_x $qnext_x
 edge_pair $shift_y $sp_x $shift_x
 edge_pair $data_y $dprev_x $down_x
-vw m4 4.1 [expr {$q_y - 0.15}] $q_top 0.3
-via via3 4.1 $q_y
-r m3 3.97 [expr {$q_y-0.15}] 4.23 [expr {$q_y+0.15}]
+vw m4 $q_line_x [expr {$q_y - 0.15}] $q_top 0.3
+via via3 $q_line_x $q_y
+r m3 [expr {$q_line_x-0.13}] [expr {$q_y-0.15}] [expr {$q_line_x+0.13}] [expr {$q_y+0.15}]
 foreach {x y} [list $qown_x $q_y $qnext_x $q_y $shift_x $shift_y $sp_x $shift_y $dprev_x $data_y $down_x $data_y] {
     via via2 $x $y
     r m2 [expr {$x-0.1}] [expr {$y-0.25}] [expr {$x+0.1}] [expr {$y+0.25}]
