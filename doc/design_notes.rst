@@ -607,3 +607,140 @@ the same run finished in 6.5 minutes with no errors and a lowest supply of
 1.029 V in a read window (``signoff sim signoff/walspar.toml ripple
 --corner fs``). The same run with reltol 1e-4 instead had not finished
 after 10 minutes and was stopped.
+
+Coupling of the drawn slice to its bitlines
+-------------------------------------------
+
+The first drawn slice ran SAE on Metal3 beside BL only and contacted PRE_N
+on the BL side only. Its extraction coupled BL to SAE by 0.73 fF against
+0.11 fF on BLB, and BL to PRE_N by 0.20 fF against 0.11 fF. SAE and PRE_N
+are now contacted and run on both sides of the column. The right-hand SAE
+contacts and line sit 45 nm further out, because BL's feed to the lower input
+row passes closer to the tail gate than BLB's feed. Q now rises in the
+middle of the slice, clear of both SAE lines. The table gives the coupling
+in fF (``signoff extract signoff/column_slice.toml column_slice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - BL before
+     - BLB before
+     - BL after
+     - BLB after
+   * - SAE
+     - 0.733
+     - 0.109
+     - 0.524
+     - 0.524
+   * - PRE_N
+     - 0.199
+     - 0.106
+     - 0.200
+     - 0.200
+   * - each wordline
+     - 0.155 to 0.160
+     - 0.155 to 0.160
+     - 0.155 to 0.160
+     - 0.155 to 0.160
+   * - WDE
+     - 0.157
+     - 0.022
+     - 0.155
+     - 0.021
+   * - Q
+     - 0.054
+     - 0.749
+     - 0.081
+     - 0.654
+   * - VDD_SENSE
+     - 0.433
+     - 0.723
+     - 0.432
+     - 0.522
+
+WDE, the write data and Q are still unequal, but none of them moves between
+precharge release and the sense amplifier's decision. The slice's SAE wire
+grew from 4.85 to 6.58 fF and its PRE_N wire from 1.22 to 1.51 fF.
+
+Sense amplifier offset on the drawn slice
+-----------------------------------------
+
+The sense testbench now searches the offset on the extracted slice with its
+24 load rows. Precharge is released and SAE rises through kit buffers, the
+bitlines then float, and a charge packet lowers BL for a read of 0 or BLB
+for a read of 1. The testbench measures the differential that the packet
+delivers at the sense amplifier's inputs and bisects on the packet. The
+offset is BL minus BLB where the read turns, so the coupling of the
+controls and the kickback stay in it. The positive row takes the higher of
+the two reads of each sample, the negative row the lower, and
+``sense_offset_systematic`` takes their mean without mismatch.
+
+On the first drawn slice the systematic offset was -23.3 mV at tt, toward
+reading 1, and balancing SAE and PRE_N brought it to -7.6 mV (``signoff
+sim`` of the testbench below with ``--samples 0`` on each layout). The rest
+came from the StrongARM's outputs. OUT_BLB carried 0.27 fF more wire than
+OUT_BL, because the join of the two sense supply rails ran on Metal2 beside
+it and its latch input ran further. With 0.27 fF added to OUT_BL in the
+extracted netlist, an earlier version of the testbench went from -8.5 to
+-2.1 mV. The join now runs on Metal3 and OUT_BL's Metal2 rises as high as
+OUT_BLB's, which leaves 3.55 against 3.56 fF. The systematic offset is now
+within 1.1 mV at every corner, and the schematic slice gives -0.51 mV at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Systematic
+     - Higher read, mean
+     - Sigma
+     - Mean plus 3 sigma
+     - Lower read, mean
+     - Sigma
+     - Mean minus 3 sigma
+   * - tt
+     - -0.34
+     - 2.78
+     - 12.64
+     - 40.70
+     - 2.24
+     - 12.38
+     - -34.90
+   * - slow
+     - -1.01
+     - 1.42
+     - 11.65
+     - 36.38
+     - 0.90
+     - 11.54
+     - -33.71
+   * - fast
+     - 0.80
+     - 4.36
+     - 13.29
+     - 44.23
+     - 3.71
+     - 12.86
+     - -34.86
+   * - sf
+     - -0.11
+     - 2.85
+     - 12.28
+     - 39.70
+     - 2.31
+     - 12.01
+     - -33.73
+   * - fs
+     - -0.11
+     - 2.93
+     - 12.62
+     - 40.80
+     - 2.38
+     - 12.34
+     - -34.63
+
+All figures are in mV, from ``signoff sim signoff/walspar.toml sense
+--corner C -j 1`` with 30 fixed-seed samples. A corner took 170 to 230 s of
+one core. The bracket after bisection is 0.5 mV wide. The resolve time is
+now taken on both reads, and at slow the read of 0, where Q falls, is the
+slower one (0.75 ns without mismatch).
