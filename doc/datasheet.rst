@@ -57,7 +57,8 @@ Ports
    * - dout
      - out
      - 16
-     - Read data, valid after the read and held until the next read
+     - Read data, valid in the output window of each read (see Output
+       timing) and held until the next read changes it
    * - VDD_ARRAY, VDD_SENSE, VDD_WRITE, VDD_DECODE, VDD_LOGIC
      - supply
      -
@@ -86,10 +87,11 @@ be taken on the edge after E4.
      - The same, register din, and enable the write drivers of every column
        but the retired one
    * - E1
-     - Assert sense enable and drop wordline enable, dout settles
+     - Assert sense enable and drop wordline enable
      - No change
    * - E2
-     - The sense amplifier's latch holds dout
+     - The sense amplifier's latch holds its result, and dout settles after
+       E2 at the slow corners
      - Drop wordline enable
    * - E3
      - Drop sense enable, precharge on

@@ -95,9 +95,12 @@ def read_csv(path):
             raise TableError(f"{path} line {number} has no numeric value") from None
         if not math.isfinite(value):
             raise TableError(f"{path} line {number} is not finite")
-        key = (row["bench"], row["corner"], row["at"], row["figure"])
-        figures.setdefault(key, []).append(value)
+        at = row["at"] + (SAMPLES if row["sample"] else "")
+        figures.setdefault((row["bench"], row["corner"], at, row["figure"]), []).append(value)
     return lines[0][7:].strip(), Figures(figures)
+
+
+SAMPLES = "#samples"
 
 
 class Figures:
@@ -117,12 +120,15 @@ class Figures:
             raise TableError(f"{bench}.{figure} at {corner} has {len(values)} values, not one")
         return values[0]
 
+    def samples(self, bench, corner, figure):
+        return self.all(bench, corner, figure, SAMPLES)
+
     def mean(self, bench, corner, figure):
-        return statistics.fmean(self.all(bench, corner, figure))
+        return statistics.fmean(self.samples(bench, corner, figure))
 
     def spread(self, bench, corner, figure, sign):
-        """Mean plus (sign 1) or minus (sign -1) three sigma of the samples."""
-        values = self.all(bench, corner, figure)
+        """Mean plus (sign 1) or minus (sign -1) three sigma of the mismatch samples."""
+        values = self.samples(bench, corner, figure)
         if len(values) < 2:
             raise TableError(f"{bench}.{figure} at {corner} has fewer than two samples")
         return statistics.fmean(values) + sign * 3 * statistics.stdev(values)
@@ -166,17 +172,20 @@ def cell_table(figures):
                    each(lambda corner: figures.one("leakage", corner, "reference_pa"))),
         corner_row("Leakage reduction against the reference cell", "percent",
                    each(lambda corner: figures.one("leakage", corner, "reduction_pct")), "at least 35 at tt"),
-        corner_row("Sense amplifier offset, mean plus 3 sigma", "mV",
-                   each(lambda corner: figures.spread("sense", corner, "offset_mv", 1)), "at most 50"),
-        corner_row("Sense amplifier offset, mean minus 3 sigma", "mV",
-                   each(lambda corner: figures.spread("sense", corner, "offset_mv", -1)), "at least -50"),
-        corner_row("Sense amplifier offset, mean", "mV", each(lambda corner: figures.mean("sense", corner, "offset_mv"))),
+        corner_row("Sense amplifier offset, mean plus 3 sigma, worse read", "mV",
+                   each(lambda corner: figures.spread("sense", corner, "offset_high_mv", 1)), "at most 50"),
+        corner_row("Sense amplifier offset, mean minus 3 sigma, worse read", "mV",
+                   each(lambda corner: figures.spread("sense", corner, "offset_low_mv", -1)), "at least -50"),
+        corner_row("Sense amplifier offset without mismatch (systematic)", "mV",
+                   each(lambda corner: figures.one("sense", corner, "offset_mean_mv")), "within 50"),
+        corner_row("Sense amplifier offset, sigma of the read of 0", "mV",
+                   each(lambda corner: statistics.stdev(figures.samples("sense", corner, "offset_read0_mv")))),
         corner_row("Sense amplifier resolve time, slowest sample", "ns",
-                   each(lambda corner: max(figures.all("sense", corner, "resolve_ns")))),
+                   each(lambda corner: max(figures.samples("sense", corner, "resolve_ns")))),
         corner_row("Failed writes of 30 samples in both directions", "cells",
-                   each(lambda corner: sum(figures.all("write", corner, "write_errors"))), "0"),
+                   each(lambda corner: sum(figures.samples("write", corner, "write_errors"))), "0"),
         corner_row("Write flip time after the wordline, slowest sample", "ns",
-                   each(lambda corner: max(figures.all("write", corner, "write_flip_ns")))),
+                   each(lambda corner: max(figures.samples("write", corner, "write_flip_ns")))),
     ]
     return list_table("", header, rows, [28, 9, 9, 9, 9, 9, 8, 14])
 

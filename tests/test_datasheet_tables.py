@@ -24,14 +24,19 @@ def full_figures():
     def put(bench, corner, figure, numbers, at=""):
         values[(bench, corner, at, figure)] = list(numbers)
 
+    def samples(bench, corner, figure, numbers):
+        put(bench, corner, figure, numbers, tables.SAMPLES)
+
     for corner in tables.CORNERS:
-        put("snm", corner, "read_snm_mv", [300, 310, 320])
+        samples("snm", corner, "read_snm_mv", [300, 310, 320])
         for figure, value in (("cell_pa", 20.0), ("reference_pa", 3000.0), ("reduction_pct", 99.3)):
             put("leakage", corner, figure, [value])
-        put("sense", corner, "offset_mv", [-10, 0, 10])
-        put("sense", corner, "resolve_ns", [0.2, 0.3, 0.25])
-        put("write", corner, "write_errors", [0, 0, 0])
-        put("write", corner, "write_flip_ns", [0.5, 0.7, 0.6])
+        for figure in ("offset_high_mv", "offset_low_mv", "offset_read0_mv"):
+            samples("sense", corner, figure, [-10, 0, 10])
+        put("sense", corner, "offset_mean_mv", [0.5])
+        samples("sense", corner, "resolve_ns", [0.2, 0.3, 0.25])
+        samples("write", corner, "write_errors", [0, 0, 0])
+        samples("write", corner, "write_flip_ns", [0.5, 0.7, 0.6])
         for figure in ("clk_to_dout_ns", "bitline_differential_mv", "clk_to_wordline_ns", "e1_to_sense_ns",
                        "sense_delay_ns", "sense_to_latch_ns", "latch_to_dout_ns", "address_gap_ns", "errors"):
             put("column", corner, figure, [1.0])
@@ -101,10 +106,20 @@ def test_garbled_csv_fails(tmp_path, text):
 
 
 def test_spread_is_three_sigma_about_the_mean():
-    figures = tables.Figures({("sense", "tt", "", "offset_mv"): [1.0, 2.0, 3.0]})
-    assert figures.spread("sense", "tt", "offset_mv", 1) == pytest.approx(5.0)
-    assert figures.spread("sense", "tt", "offset_mv", -1) == pytest.approx(-1.0)
-    assert figures.mean("sense", "tt", "offset_mv") == pytest.approx(2.0)
+    figures = tables.Figures({("sense", "tt", tables.SAMPLES, "offset_high_mv"): [1.0, 2.0, 3.0]})
+    assert figures.spread("sense", "tt", "offset_high_mv", 1) == pytest.approx(5.0)
+    assert figures.spread("sense", "tt", "offset_high_mv", -1) == pytest.approx(-1.0)
+    assert figures.mean("sense", "tt", "offset_high_mv") == pytest.approx(2.0)
+
+
+def test_samples_and_the_nominal_run_stay_apart(tmp_path):
+    path = tmp_path / "figures.csv"
+    rows = [{"bench": "sense", "corner": "tt", "at": "", "sample": sample, "figure": "offset_mean_mv", "value": value}
+            for sample, value in (("", "0.5"), ("1", "10"), ("2", "-10"))]
+    tables.write_csv(path, "run", rows)
+    _, figures = tables.read_csv(path)
+    assert figures.one("sense", "tt", "offset_mean_mv") == 0.5
+    assert figures.mean("sense", "tt", "offset_mean_mv") == 0.0
 
 
 def test_one_refuses_several_values():
