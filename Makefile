@@ -12,18 +12,15 @@ CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
-CTRL_PORTS := clk rst_n ce we addr din repair pre_n wle sae wde shift a d
-# The array-line drivers draw from the supply of the line that they drive
-CTRL_SUPPLIES := VDD_ARRAY=pre_n_driver VDD_SENSE=sae_driver \
-  VDD_WRITE=g_window_*_driver VDD_WRITE=g_wde_*_driver VDD_WRITE=g_data_*_data_driver VDD_WRITE=g_data_*_shift_driver \
-  VDD_DECODE=wle_driver VDD_DECODE=g_address_*_driver
+FLOW_SOURCES := rtl/walspar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) \
+  flow/report.py scripts/netlist_to_spice.py
 GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
   benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp \
   benches/standby_stimulus.sp
 
-.PHONY: all setup cells rtl netlists check-generated test top macro standby sim logic sweep plots signoff clean
+.PHONY: all setup cells rtl sequencer netlists check-generated test top macro standby sim logic sweep plots signoff clean
 
-all: cells rtl netlists layout
+all: cells rtl sequencer netlists layout
 
 # Install what the build uses
 setup: build/.setup
@@ -55,18 +52,22 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/cells $< >build/cells/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/cells/$*.log; exit 1; }
 
-# Synthesise the sequencer and write it as kit cells
-rtl: build/rtl/walspar_ctrl.spice
+# Synthesise the sequencer for the logic bench
+rtl: build/rtl/walspar_ctrl.v
 
 build/rtl/walspar_ctrl.v: rtl/walspar_ctrl.sv rtl/synth.tcl
 	@mkdir -p build/rtl
 	@echo "synthesising walspar_ctrl"
 	@yosys -q -l build/rtl/synth.log -c rtl/synth.tcl >/dev/null
 
-build/rtl/walspar_ctrl.spice: build/rtl/walspar_ctrl.v scripts/netlist_to_spice.py Makefile
-	@echo "writing walspar_ctrl as SPICE"
-	@$(PYTHON) scripts/netlist_to_spice.py $< --cells $(STDCELL_SPICE) --top walspar_ctrl --ports $(CTRL_PORTS) \
-	  --supply $(CTRL_SUPPLIES) -o $@
+# Place and route the sequencer and write it with its wire load for the testbenches
+sequencer: build/rtl/walspar_ctrl.spice
+
+build/rtl/walspar_ctrl.spice: $(FLOW_SOURCES)
+	@mkdir -p build/rtl
+	@echo "placing and routing walspar_ctrl"
+	@FLOW_BUILD=$(CURDIR)/build/flow FLOW_SIMULATED= bash flow/run.sh
+	@cp build/flow/walspar_ctrl.spice $@
 
 # Type out the regular netlists and bench stimulus
 netlists:
@@ -157,7 +158,7 @@ signoff: setup all
 clean:
 	rm -rf build
 
-# Place and route the sequencer with the stock OpenROAD flow
+# Place and route the sequencer again with the stock OpenROAD flow
 .PHONY: flow
 flow: setup
-	bash flow/run.sh
+	$(MAKE) -B sequencer

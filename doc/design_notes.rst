@@ -216,7 +216,7 @@ but the drivers of those lines drew from the sequencer's supply. Each
 driver that the RTL instantiates now takes its supply from the line that it
 serves: pre_n from VDD_ARRAY, sae from VDD_SENSE, wle and a from VDD_DECODE,
 and wde, d and shift from VDD_WRITE (``netlist_to_spice.py --supply``, set in
-the Makefile). The sequencer branch then holds the registers, the clock
+``flow/run.sh``). The sequencer branch then holds the registers, the clock
 gates and the decode logic.
 
 In the same change three flip-flop loads were cut. The data registers load

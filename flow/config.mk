@@ -46,6 +46,14 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WALSPAR_FLOW)/post_cts.tcl
 export WALSPAR_SDC = $(SDC_FILE)
 
+# Keep timing buffers off the array lines
+# The array times a, wle, sae, pre_n and wde by its own phases, so the
+# paths from the registers to them keep the cells that the RTL gives them.
+# Setup is repaired by sizing and pin swaps only, and the placer's timing
+# buffers stay virtual. Buffers for fanout and slew are still inserted.
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
+export GPL_KEEP_OVERFLOW = 0
+
 # Repair margins
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1

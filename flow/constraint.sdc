@@ -18,8 +18,13 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 0.4 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
+
+# Leave the outputs without a hold check
+# Every output goes to the array, which times these lines by its own
+# phases. A -min output delay makes the flow put delay cells on the
+# address and phase drivers to meet a hold check that the array does not
+# have.
 set_output_delay {*}$outside -max 0.4 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # Derate cells and wires
 set_timing_derate -early 0.95

@@ -3,6 +3,12 @@
 read_liberty $::env(SLACK_LIBERTY)
 read_db $::env(FLOW_RESULTS)/6_final.odb
 
+# Check that the flow kept every driver that the RTL instantiates
+set kept [llength [get_cells *driver]]
+if {$kept != 60} {
+  error "expected 60 drivers, found $kept"
+}
+
 # Constrain against the built tree
 # The SPEF is read after the SDC because a load set after the SPEF is timed
 # wrongly until the SPEF is read again.

@@ -9,6 +9,10 @@ from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
 LINE_LIMIT = 100
+# The kit's output pin names, the only pins that a load cell may leave open
+OUTPUT_PINS = {"X", "Y", "Z", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}
+CAPACITANCE_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+SPEF_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 TOKEN = re.compile(
     r"""
@@ -256,6 +260,89 @@ def read_subcircuits(path):
     return pins
 
 
+def spef_key(name):
+    """Netlist bit of a SPEF net name: a bus bit, or a scalar that may hold escaped brackets."""
+    match = re.fullmatch(r"(.*[^\\])\[(\d+)\]", name)
+    if match:
+        return (match.group(1).replace("\\", ""), int(match.group(2)))
+    return (name.replace("\\", ""), None)
+
+
+def read_spef(text):
+    """Total capacitance in farads of every net in a SPEF file.
+
+    The total of each *D_NET holds its ground and coupling capacitance, and
+    must equal the sum of its *CAP section, so a cut or garbled file fails.
+    """
+    lines = [line.split("//", 1)[0].strip() for line in text.splitlines()]
+    if not lines or not lines[0].startswith("*SPEF"):
+        raise NetlistError("SPEF: no *SPEF header")
+    unit = None
+    names = {}
+    totals = {}
+    index = 0
+    section = None
+    while index < len(lines):
+        words = lines[index].split()
+        index += 1
+        if not words:
+            continue
+        keyword = words[0]
+        if keyword == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in CAPACITANCE_UNITS or not SPEF_NUMBER.match(words[1]):
+                raise NetlistError(f"SPEF: cannot read '{' '.join(words)}'")
+            unit = float(words[1]) * CAPACITANCE_UNITS[words[2].upper()]
+        elif keyword == "*NAME_MAP":
+            section = "names"
+        elif keyword in ("*PORTS", "*POWER_NETS", "*GROUND_NETS"):
+            section = None
+        elif section == "names" and keyword.startswith("*") and keyword[1:].isdigit():
+            if len(words) != 2:
+                raise NetlistError(f"SPEF: cannot read name map line '{' '.join(words)}'")
+            names[keyword] = words[1]
+        elif keyword == "*D_NET":
+            section = None
+            if unit is None:
+                raise NetlistError("SPEF: *D_NET before *C_UNIT")
+            if len(words) != 3 or not SPEF_NUMBER.match(words[2]):
+                raise NetlistError(f"SPEF: cannot read '{' '.join(words)}'")
+            name = names.get(words[1], words[1]) if words[1].startswith("*") else words[1]
+            if words[1].startswith("*") and words[1] not in names:
+                raise NetlistError(f"SPEF: {words[1]} is not in the name map")
+            total = float(words[2])
+            part = None
+            summed = 0.0
+            while True:
+                if index >= len(lines):
+                    raise NetlistError(f"SPEF: net {name} has no *END")
+                inner = lines[index].split()
+                index += 1
+                if not inner:
+                    continue
+                if inner[0] == "*END":
+                    break
+                if inner[0] in ("*CONN", "*CAP", "*RES", "*INDUC"):
+                    part = inner[0]
+                    continue
+                if part is None or inner[0] == "*D_NET":
+                    raise NetlistError(f"SPEF: cannot read '{' '.join(inner)}' in net {name}")
+                if part == "*CAP":
+                    if len(inner) not in (3, 4) or not SPEF_NUMBER.match(inner[-1]):
+                        raise NetlistError(f"SPEF: cannot read capacitance '{' '.join(inner)}' of net {name}")
+                    summed += float(inner[-1])
+            if abs(summed - total) > 1e-3 * abs(total) + 1e-9:
+                raise NetlistError(f"SPEF: net {name} totals {total:g} but its capacitances sum to {summed:g}")
+            key = spef_key(name)
+            if key in totals:
+                raise NetlistError(f"SPEF: net {name} is listed twice")
+            totals[key] = total * unit
+        elif keyword == "*END":
+            raise NetlistError("SPEF: *END outside a net")
+    if not totals:
+        raise NetlistError("SPEF: no *D_NET found")
+    return totals
+
+
 def spice_name(text):
     cleaned = re.sub(r"[^A-Za-z0-9_]+", "_", text)
     cleaned = re.sub(r"_+", "_", cleaned).strip("_")
@@ -289,7 +376,7 @@ def port_bits(module, name):
             for index in range(min(high, low), max(high, low) + 1)]
 
 
-def convert(netlist_text, cells, ports, top=None, supplies=()):
+def convert(netlist_text, cells, ports, top=None, supplies=(), load_cells=(), wire_load=None):
     modules = Parser(tokenize(netlist_text)).modules()
     if not modules:
         raise NetlistError("no module found")
@@ -359,6 +446,7 @@ def convert(netlist_text, cells, ports, top=None, supplies=()):
 
     # Map the instances
     lines = []
+    used = set()
     instance_names = set()
     matched = set()
     for cell, name, connections, line in module.instances:
@@ -389,10 +477,13 @@ def convert(netlist_text, cells, ports, top=None, supplies=()):
                 if len(pin_bits) != 1:
                     raise NetlistError(f"line {line}: pin {pin} of {name} is connected to {len(pin_bits)} bits")
                 nodes.append(node(pin_bits[0]))
+                used.add(nets.find(pin_bits[0]))
             elif pin.upper() == "VDD":
                 nodes.append(supply)
             elif pin.upper() in SUPPLIES:
                 nodes.append(pin.upper())
+            elif pin in OUTPUT_PINS and any(fnmatch.fnmatchcase(name, pattern) for pattern in load_cells):
+                nodes.append(f"nc_{spice_name(name)}_{pin}")
             else:
                 raise NetlistError(f"line {line}: pin {pin} of {name} ({cell}) is not connected")
         lines.append(" ".join([instance] + nodes + [cell]))
@@ -402,6 +493,34 @@ def convert(netlist_text, cells, ports, top=None, supplies=()):
     for port, pattern in supplies:
         if (port, pattern) not in matched:
             raise NetlistError(f"supply {port}={pattern} matches no instance")
+
+    # Load each net with its wire capacitance
+    # The extraction's total of a net (to ground and to its neighbours) goes
+    # to VSS as one capacitor, and wire resistance is left out. A net of the
+    # netlist that the extraction does not list fails, and so does the
+    # reverse, because both files must come from one run.
+    if wire_load is not None:
+        members = {}
+        for bit in list(nets.parent):
+            members.setdefault(nets.find(bit), []).append(bit)
+        for name in ports:
+            for bit, _ in port_bits(module, name):
+                used.add(nets.find(bit))
+        loaded = set()
+        for root in sorted(used, key=lambda root: node_of_root[root]):
+            listed = [bit for bit in members.get(root, [root]) if bit in wire_load]
+            if not listed:
+                raise NetlistError(f"net {node_of_root[root]} is not in the SPEF")
+            if len(listed) > 1:
+                raise NetlistError(f"net {node_of_root[root]} is listed in the SPEF under several names")
+            loaded.add(listed[0])
+            farads = wire_load[listed[0]]
+            lines.append(f"Cwire_{node_of_root[root]} {node_of_root[root]} VSS {farads * 1e15:.5g}f")
+        extra = sorted(set(wire_load) - loaded, key=str)
+        if extra:
+            base, index = extra[0]
+            label = base if index is None else f"{base}[{index}]"
+            raise NetlistError(f"SPEF net {label} is not in the netlist ({len(extra)} such nets)")
 
     header = wrap([".subckt", top] + subckt_ports + ["VDD"] + extra_ports + ["VSS"])
     return "\n".join(header + lines + [f".ends {top}", ""])
@@ -428,6 +547,9 @@ def main(argv=None):
     parser.add_argument("--top", help="module to write (default: the only one)")
     parser.add_argument("--supply", nargs="+", default=[], metavar="PORT=PATTERN",
                         help="give the instances that match PATTERN their own supply port")
+    parser.add_argument("--load-cells", nargs="+", default=[], metavar="PATTERN",
+                        help="instances that may leave their outputs open, such as the clock tree's load cells")
+    parser.add_argument("--spef", help="wire capacitance of every net, from the layout's extraction")
     parser.add_argument("--output", "-o", required=True)
     arguments = parser.parse_args(argv)
 
@@ -442,14 +564,21 @@ def main(argv=None):
     try:
         print(f"reading {arguments.cells}")
         cells = read_subcircuits(arguments.cells)
+        wire_load = None
+        if arguments.spef is not None:
+            print(f"reading {arguments.spef}")
+            wire_load = read_spef(Path(arguments.spef).read_text())
         print(f"reading {arguments.netlist}")
         text = convert(Path(arguments.netlist).read_text(), cells, arguments.ports, arguments.top,
-                       supplies)
+                       supplies, arguments.load_cells, wire_load)
     except (NetlistError, OSError) as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1
 
     title = f"* {arguments.top or 'subcircuit'} from {Path(arguments.netlist).name}\n"
+    if arguments.spef is not None:
+        title += (f"* Wire load from {Path(arguments.spef).name}: each net's total capacitance, to ground and"
+                  " to its neighbours, as one capacitor to VSS, without wire resistance\n")
     Path(arguments.output).write_text(title + text)
     print(f"wrote {arguments.output}")
     return 0

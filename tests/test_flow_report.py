@@ -1,5 +1,6 @@
 """Flow report figures"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,13 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
 import report  # noqa: E402
+
+LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+           / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib")
+FIGURE_INPUTS = ["--slow", str(CASES / "flow_slack_slow.log"), "--fast", str(CASES / "flow_slack_fast.log"),
+                 "--ports-slow", str(CASES / "flow_ports_slow.log"),
+                 "--ports-fast", str(CASES / "flow_ports_fast.log"),
+                 "--netlist", str(CASES / "flow_paths_clean.v"), "--liberty", str(LIBERTY)]
 
 
 def case(name):
@@ -64,29 +72,119 @@ def test_bad_slack_log_fails(name):
         report.worst_slacks(case(name))
 
 
+@pytest.fixture(scope="module")
+def kit_cells():
+    return report.read_liberty(LIBERTY.read_text())
+
+
+def test_liberty_cells(kit_cells):
+    flop = kit_cells["sg13g2_dfrbpq_1"]
+    assert flop.sequential and flop.clocks == {"CLK"}
+    assert flop.directions == {"Q": "output", "CLK": "input", "D": "input", "RESET_B": "input"}
+    gate = kit_cells["sg13g2_lgcp_1"]
+    assert gate.sequential and gate.clocks == {"CLK"} and gate.directions["GCLK"] == "output"
+    assert kit_cells["sg13g2_dllrq_1"].clocks == {"GATE_N"}
+    delay = kit_cells["sg13g2_dlygate4sd3_1"]
+    assert not delay.sequential and delay.directions == {"X": "output", "A": "input"}
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(report.ReportError):
+        report.read_liberty(case("flow_liberty_garbled.lib"))
+    with pytest.raises(report.ReportError):
+        report.read_liberty(case("flow_ports_slow.log"))
+
+
+def test_no_flow_cells_on_clean_paths(kit_cells):
+    # The input hold cell, the repair code's buffer and the hold cell before shift lie off the paths
+    assert report.driver_path_cells(case("flow_paths_clean.v"), kit_cells) == []
+
+
+def test_flow_cells_on_one_path_count(kit_cells):
+    # A buffer before wle alone and a delay cell of any name before a[1] count; the clock buffer does not
+    assert report.driver_path_cells(case("flow_paths_one.v"), kit_cells) == ["_020_", "rebuffer12"]
+    assert report.driver_path_cells(case("flow_paths_one.v"), kit_cells, ports=["sae", "pre_n"]) == []
+    assert report.driver_path_cells(case("flow_paths_one.v"), kit_cells, ports=["a"]) == ["_020_"]
+    assert report.driver_path_cells(case("flow_paths_clean.v"), kit_cells, ports=["shift"]) == ["hold7"]
+
+
+@pytest.mark.parametrize("name", ["flow_paths_garbled.v", "flow_paths_undriven.v", "flow_paths_unknown_cell.v"])
+def test_bad_netlist_fails(name, kit_cells):
+    with pytest.raises(report.ReportError):
+        report.driver_path_cells(case(name), kit_cells)
+
+
+def test_port_must_be_an_output(kit_cells):
+    with pytest.raises(report.ReportError):
+        report.driver_path_cells(case("flow_paths_clean.v"), kit_cells, ports=["din"])
+
+
+def test_port_times_known_answer():
+    times = report.port_times(case("flow_ports_slow.log"))
+    # addr[4] has the least setup slack and addr[3] the least hold slack
+    assert times[("addr", "setup")] == pytest.approx(2.0 - 1.6381)
+    assert times[("addr", "hold")] == pytest.approx(0.1106)
+    assert times[("ce", "setup")] == pytest.approx(2.0 - 1.3537)
+    assert times[("ce", "hold")] == pytest.approx(0.4788)
+    assert times[("din", "hold")] == pytest.approx(0.1246)
+    assert times[("rst_n", "recovery")] == pytest.approx(2.0 - 1.6061)
+    assert times[("rst_n", "removal")] == pytest.approx(-0.0349)
+
+
+def test_port_times_in_either_order():
+    assert report.port_times(case("flow_ports_reversed.log")) == report.port_times(case("flow_ports_slow.log"))
+
+
+@pytest.mark.parametrize("name", ["flow_ports_no_removal.log", "flow_ports_missing_bit.log",
+                                  "flow_ports_garbled.log", "flow_ports_no_period.log",
+                                  "flow_slack_slow.log"])
+def test_bad_port_log_fails(name):
+    with pytest.raises(report.ReportError):
+        report.port_times(case(name))
+
+
 def test_printed_figures():
-    status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"),
-                                "--slow", str(CASES / "flow_slack_slow.log"),
-                                "--fast", str(CASES / "flow_slack_fast.log"))
+    status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *FIGURE_INPUTS)
     assert status == 0
-    assert output.splitlines() == [
+    lines = output.splitlines()
+    assert lines[:6] == [
         "violations = 0",
         "setup_slack_slow_ns = -0.1015",
         "hold_slack_slow_ns = 0.3208",
         "setup_slack_fast_ns = 0.7035",
         "hold_slack_fast_ns = 0.1045",
+        "driver_path_cells = 0",
     ]
+    assert "addr_hold_slow_ns = 0.1106" in lines
+    assert "rst_n_removal_fast_ns = 0.0189" in lines
+    assert "we_setup_fast_ns = 0.2859" in lines
+    assert len(lines) == 26
+
+
+def test_flow_cells_are_counted_in_the_figure():
+    inputs = list(FIGURE_INPUTS)
+    inputs[inputs.index("--netlist") + 1] = str(CASES / "flow_paths_one.v")
+    status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *inputs)
+    assert status == 0
+    assert "driver_path_cells = 2" in output.splitlines()
+
+
+@pytest.mark.parametrize("flag, name", [("--netlist", "flow_paths_garbled.v"), ("--netlist", "absent.v"),
+                                        ("--ports-fast", "flow_ports_garbled.log"),
+                                        ("--liberty", "flow_liberty_garbled.lib")])
+def test_bad_input_prints_nothing(flag, name):
+    inputs = list(FIGURE_INPUTS)
+    inputs[inputs.index(flag) + 1] = str(CASES / name)
+    status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *inputs)
+    assert status != 0
+    assert output == ""
 
 
 def test_missing_report_prints_nothing(tmp_path):
     status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"),
-                                "--drc-report", str(tmp_path / "5_route_drc.rpt"),
-                                "--slow", str(CASES / "flow_slack_slow.log"),
-                                "--fast", str(CASES / "flow_slack_fast.log"))
+                                "--drc-report", str(tmp_path / "5_route_drc.rpt"), *FIGURE_INPUTS)
     assert status != 0
     assert output == ""
-    status, output = run_report("--route-log", str(tmp_path / "5_2_route.log"),
-                                "--slow", str(CASES / "flow_slack_slow.log"),
-                                "--fast", str(CASES / "flow_slack_fast.log"))
+    status, output = run_report("--route-log", str(tmp_path / "5_2_route.log"), *FIGURE_INPUTS)
     assert status != 0
     assert output == ""

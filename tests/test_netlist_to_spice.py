@@ -95,3 +95,76 @@ def test_bad_supply_fails(supplies, reason, tmp_path, capsys):
     assert status != 0
     assert reason in capsys.readouterr().err
     assert not output.exists()
+
+
+def write_routed(case, tmp_path, spef=None, load_cells=()):
+    output = tmp_path / "out.spice"
+    arguments = [str(CASES / case), "--cells", str(KIT_CELLS), "--top", "tiny",
+                 "-o", str(output), "--ports", *PORTS]
+    if spef is not None:
+        arguments += ["--spef", str(CASES / spef)]
+    if load_cells:
+        arguments += ["--load-cells", *load_cells]
+    return netlist_to_spice.main(arguments), output
+
+
+def test_spef_known_capacitance():
+    text = (CASES / "logic_tiny.spef").read_text()
+    totals = netlist_to_spice.read_spef(text)
+    assert totals[("q", 0)] == pytest.approx(4.5e-15)
+    assert totals[("held[0]", None)] == pytest.approx(0.2e-15)
+    assert totals[("gated", None)] == pytest.approx(8.1e-15)
+    assert len(totals) == 10
+
+
+def test_spef_unit():
+    text = (CASES / "logic_tiny.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert netlist_to_spice.read_spef(text)[("q", 0)] == pytest.approx(4.5e-18)
+
+
+def test_wire_load_known_answer(tmp_path):
+    status, output = write_routed("logic_tiny.v", tmp_path, spef="logic_tiny.spef")
+    assert status == 0
+    assert output.read_text() == (CASES / "logic_tiny_wired.spice").read_text()
+
+
+def test_wire_load_joins_assigned_nets(tmp_path):
+    status, output = write_routed("logic_tiny.v", tmp_path, spef="logic_tiny.spef")
+    assert status == 0
+    lines = output.read_text().splitlines()
+    assert "Cwire_GATED GATED VSS 8.1f" in lines
+    assert sum(line.startswith("Cwire_") for line in lines) == 10
+
+
+@pytest.mark.parametrize("spef, reason", [
+    ("logic_tiny_missing_net.spef", "net n_select_n is not in the SPEF"),
+    ("logic_tiny_extra_net.spef", "SPEF net spare is not in the netlist"),
+    ("logic_tiny_garbled.spef", "net q[0] totals 0.0054 but its capacitances sum to 0.0045"),
+    ("logic_tiny_cut.spef", "SPEF: cannot read"),
+    ("logic_tiny_absent.spef", "No such file"),
+    ("logic_tiny.v", "no *SPEF header"),
+])
+def test_bad_spef_fails(spef, reason, tmp_path, capsys):
+    status, output = write_routed("logic_tiny.v", tmp_path, spef=spef)
+    assert status != 0
+    assert reason in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_clock_load_cell_may_leave_its_output_open(tmp_path):
+    status, output = write_routed("logic_clock_load.v", tmp_path, load_cells=["clkload*"])
+    assert status == 0
+    assert "Xclkload0 nc_clkload0_Y GATED VDD VSS sg13g2_inv_2" in output.read_text().splitlines()
+
+
+@pytest.mark.parametrize("case, load_cells, reason", [
+    ("logic_clock_load.v", [], "pin Y of clkload0 (sg13g2_inv_2) is not connected"),
+    ("logic_clock_load.v", ["load*"], "pin Y of clkload0 (sg13g2_inv_2) is not connected"),
+    ("logic_clock_load_open_input.v", ["clkload*"], "pin A of clkload0 (sg13g2_inv_2) is not connected"),
+    ("logic_open_pin.v", ["drive"], "pin A of drive (sg13g2_buf_4) is not connected"),
+])
+def test_other_open_pins_fail(case, load_cells, reason, tmp_path, capsys):
+    status, output = write_routed(case, tmp_path, load_cells=load_cells)
+    assert status != 0
+    assert reason in capsys.readouterr().err
+    assert not output.exists()
