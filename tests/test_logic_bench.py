@@ -51,6 +51,15 @@ def test_unreset_data_is_unknown(tmp_path):
     assert figures["unknown_outputs"] > 0
 
 
+def test_short_reset_synchroniser_fails(tmp_path):
+    # With one stage, a request on the second edge after release is taken
+    netlist = variant(tmp_path, "{reset_released, reset_meta} <= {reset_meta, 1'b1};",
+                      "{reset_released, reset_meta} <= 2'b11;")
+    status, figures = run_bench(netlist, tmp_path)
+    assert status == 0
+    assert figures["failures"] > 0
+
+
 def test_missing_netlist_fails(tmp_path):
     status, figures = run_bench(CASES / "logic_absent.v", tmp_path)
     assert status != 0

@@ -22,6 +22,9 @@ module reset_tb;
 
   always #1 clk = ~clk;
 
+  // The first rising edge after release that takes a request
+  localparam int RECOVERY_EDGES = 3;
+
   int unknown_outputs = 0;
   int failures = 0;
 
@@ -95,6 +98,39 @@ module reset_tb;
     repeat (6) @(negedge clk);
     check_known("after the access");
     expect_idle("after the access");
+
+    // Request on one edge after release only
+    // A request on an edge before RECOVERY_EDGES must be dropped, and one on
+    // that edge must start the access.
+    for (int request_edge = 1; request_edge <= RECOVERY_EDGES; request_edge++) begin
+      $display("reset_tb: request on edge %0d after release", request_edge);
+      rst_n = 1'b0;
+      repeat (2) @(negedge clk);
+      we    = 1'b0;
+      addr  = 5'd9;
+      rst_n = 1'b1;
+      for (int edge_count = 1; edge_count <= RECOVERY_EDGES + 4; edge_count++) begin
+        ce = edge_count == request_edge;
+        @(posedge clk);
+        #0.5;
+        check_known($sformatf("edge %0d after release", edge_count));
+        if (edge_count <= request_edge || request_edge != RECOVERY_EDGES)
+          if (pre_n !== (request_edge == RECOVERY_EDGES && edge_count == request_edge)) begin
+            failures++;
+            $display("FAIL request on edge %0d, edge %0d after release: pre_n %b",
+                     request_edge, edge_count, pre_n);
+          end
+        if (wle !== 1'b0 && request_edge != RECOVERY_EDGES) begin
+          failures++;
+          $display("FAIL request on edge %0d, edge %0d after release: wle %b",
+                   request_edge, edge_count, wle);
+        end
+        @(negedge clk);
+      end
+      ce = 1'b0;
+      repeat (6) @(negedge clk);
+      expect_idle($sformatf("after the request on edge %0d", request_edge));
+    end
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
