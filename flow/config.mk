@@ -33,11 +33,14 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(WALSPAR_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(WALSPAR_FLOW)/fastroute.tcl
 
-# Clock tree
-# Liberty allows a fanout of 8, clock nets included, so leaf clusters stay
-# at 8 sinks and the root gets buffers every 100 um.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock tree on the data clock only
+# Liberty allows a fanout of 8, clock nets included, and only the data gate
+# drives more (16 flip-flops), so its tree gets leaf clusters of 8. The clk
+# port and the other two gates drive 3, 4 and 7 pins unbuffered, because a
+# tree on them switches on nearly every edge and drew 148 uA at typical,
+# more than the registers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -clk_nets data_clock
 
 # Repair timing once the ports count from the tree
 # The flow unsets SDC_FILE before this step, so the path goes under a name

@@ -175,8 +175,10 @@ the leakage sweep of both device families to `doc/leakage_sweep.csv`.
 `make layout` draws the column slice and writes its GDS and schematic
 netlist under `build/`, `make layout-rules` measures two of the kit's rules
 on it, and `make macro` runs the full macro (all 544 cells real) at typical,
-outside CI. `make flow` places and routes the sequencer with the stock
-OpenROAD flow. `make size` sweeps the access length with the timing-yield
+outside CI. `make all` places and routes the sequencer with the stock
+OpenROAD flow whenever the RTL or the flow's settings change (`make flow`
+runs it again), and the testbenches simulate that routed netlist with its
+extracted wire capacitance. `make size` sweeps the access length with the timing-yield
 model and writes `doc/access_length_sizing.csv`, and `make tail-check`
 counts slow cells in 300 transient reads against the model's prediction.
 Both run outside CI, and their results are in `doc/design_notes.rst`.
