@@ -516,6 +516,62 @@ Both corners are timed with the flow's one nominal-RC SPEF, and the outputs
 carry 20 fF each, not the array's loads. The fast-corner hold slack of
 0.066 ns is small beside the difference that separate RC corners could make.
 
+Routed sequencer in the testbenches
+-----------------------------------
+
+The testbenches simulate the sequencer as the flow builds it. ``make all``
+runs the flow (about a minute on two cores) and writes
+``build/rtl/walspar_ctrl.spice`` from its final netlist, with each net's
+total extracted capacitance, to ground and to its neighbours, as one
+capacitor to VSS and no wire resistance. Under signoff the flow bench runs
+in its own folder, writes the same file from its own run and fails when
+the two differ, so the simulated netlist is the one that the flow rows
+judge. The logic bench still runs on the Yosys netlist.
+
+The routed sequencer holds 22 delay cells (on din, on addr and between the
+two synchroniser flip-flops), 5 clock buffers on the data clock, 7 fanout
+buffers on the reset and repair nets and 29 input buffers. None of them
+lies on a path from a register to a, wle, sae, pre_n or wde, which the row
+``flow_driver_paths`` holds at zero.
+
+Seven faults were met on the way:
+
+- With ``set_output_delay -min 0.0`` on every output and the 0.1 ns hold
+  margin, the flow put 26 delay cells into the sequencer, one of them
+  between the address[2] flip-flop and its driver. The outputs now have no
+  hold check, because the array times these lines by its own phases.
+- Without that check the setup repair after global routing still put a
+  buffer between phase[2] and the write window gate, and the timing-driven
+  placer a buf_8 on phase[2]. Setup is now repaired by sizing and pin swaps
+  only, and the placer's buffers stay virtual (``GPL_KEEP_OVERFLOW = 0``).
+- Marking the nets from the registers to the array lines dont_touch was
+  tried first. The repair after the tree then stopped with ODB-0373,
+  because its pin swaps reconnect such a net, and the mark hid the planted
+  output hold check from the new row, so it was dropped.
+- With the routed netlist the top testbench at typical drew 613.4 uA
+  against the 600 uA row, VDD_LOGIC alone 336.5 uA. The sequencer run alone
+  with each cell group on its own supply put 148 uA of its 325 uA into the
+  14 clock buffers and two dummy loads, which switch on nearly every edge.
+  Only the data gate drives more than the Liberty's fanout of 8, so the tree
+  is now built on the data clock alone. The clock buffers then draw 10 uA
+  and the sequencer 191 uA in the same run.
+- The SPICE writer stopped at the open output of the tree's load cell
+  clkload0. Instances named by ``--load-cells`` may now leave an output pin
+  open, and any other open pin still fails.
+- With 14 clock buffers the planted ``-min 0.0`` output delay put no cell on
+  these paths, because their hold slack at fast was 0.10 ns, right at the
+  margin. Without the tree on the phase and address gates it puts six there
+  and the row catches it.
+- Two ``signoff sim`` runs of one bench at once stop with "another run is
+  using build/signoff/walspar.sim.column". Give each run its own ``--out``.
+
+In the column testbench on the routed sequencer of 50fae4b, run with
+``signoff sim`` at each corner, clock to dout was 3.433 ns at typical,
+4.323 ns at slow, 3.024 ns at fast and 4.353 ns at ss, 1.08 V, 105 C, and
+the address gap 0.392, 0.627, 0.296 and 0.674 ns.
+With the Yosys netlist the address gap was 0.39, 0.58 and 0.27 ns and clock
+to dout 3.35 and 4.19 ns at typical and slow.
+
 Timing-yield model
 ------------------
 
