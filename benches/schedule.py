@@ -15,17 +15,20 @@ SPARE = BITS
 PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
 ACCESS_NS = 10.0
-RESET_RELEASE_NS = 4.0
 FIRST_ACCESS_EDGE = 4
 STEPS = 5
 
 # Output window and input timing, as the datasheet gives them
 # dout is sampled at the start of its valid window. Inputs are valid only
 # from their setup time before E0 to their hold time after it, and carry the
-# inverse of the request outside that window.
+# inverse of the request outside that window. rst_n rises its recovery time
+# before the edge two clocks ahead of the first request, the first edge on
+# which the sequencer takes one.
 DOUT_VALID_NS = 5.0
-INPUT_SETUP_NS = 1.0
-INPUT_HOLD_NS = 1.0
+INPUT_SETUP_NS = 0.9
+INPUT_HOLD_NS = 0.1
+RESET_RECOVERY_NS = 0.2
+RESET_RELEASE_NS = FIRST_EDGE_NS + PERIOD_NS * (FIRST_ACCESS_EDGE - 2) - RESET_RECOVERY_NS
 
 ROW_A = 2
 ROW_B = 5
