@@ -36,25 +36,42 @@ def driven(pin, source):
 
 
 def input_sources(accesses, idle_clocks, with_data):
-    """Each request is valid from its setup time before E0 to its hold time after it, and inverted outside."""
+    """ce is high from its setup time before E0 to its hold time after it.
+
+    Every other input changes at most once an access, to its next request's
+    value, either its hold time after the last E0 or its setup time before
+    the next. The limits take turns from one change of an input to its next
+    and start on alternate limits in neighbouring inputs.
+    """
     edges = plan.access_edges(len(accesses), idle_clocks)
-    ce, we = [(0.0, 0)], [(0.0, 1 if accesses[0][0] == "read" else 0)]
-    address = {index: [(0.0, 1 - plan.bit(accesses[0][1], index))] for index in range(5)}
-    data = {index: [(0.0, 0)] for index in range(plan.BITS)}
-    for (kind, row, value), edge in zip(accesses, edges):
-        valid = plan.edge_ns(edge) - plan.INPUT_SETUP_NS
-        invalid = plan.edge_ns(edge) + plan.INPUT_HOLD_NS
-        writing = 1 if kind == "write" else 0
-        ce += [(valid, 1), (invalid, 0)]
-        we += [(valid, writing), (invalid, 1 - writing)]
-        for index in range(5):
-            address_bit = (row >> index) & 1
-            address[index] += [(valid, address_bit), (invalid, 1 - address_bit)]
+    ce = [(0.0, 0)]
+    for edge in edges:
+        ce += [(plan.edge_ns(edge) - plan.INPUT_SETUP_NS, 1), (plan.edge_ns(edge) + plan.INPUT_HOLD_NS, 0)]
+
+    # Request words, one list of levels a request for each input
+    levels = {"we": [1 if kind == "write" else 0 for kind, _, _ in accesses]}
+    for index in range(5):
+        levels[f"addr{index}"] = [(row >> index) & 1 for _, row, _ in accesses]
+    for index in range(plan.BITS):
         # A read carries the inverse of the stored word on din, so a read that writes shows
-        word = value if kind == "write" else (value ^ plan.MASK if value is not None else 0)
-        for index in range(plan.BITS):
-            data_bit = plan.bit(word, index)
-            data[index] += [(valid, data_bit), (invalid, 1 - data_bit)]
+        words = [value if kind == "write" else (value ^ plan.MASK if value is not None else 0)
+                 for kind, _, value in accesses]
+        levels[f"din{index}"] = [plan.bit(word, index) for word in words]
+
+    # Change each input at the setup or the hold limit, in turn
+    changes = {}
+    for number, (name, values) in enumerate(levels.items()):
+        points = [(0.0, 1 - values[0]), (plan.edge_ns(edges[0]) - plan.INPUT_SETUP_NS, values[0])]
+        turn = number
+        for access in range(1, len(values)):
+            if values[access] == values[access - 1]:
+                continue
+            turn += 1
+            if turn % 2:
+                points.append((plan.edge_ns(edges[access - 1]) + plan.INPUT_HOLD_NS, values[access]))
+            else:
+                points.append((plan.edge_ns(edges[access]) - plan.INPUT_SETUP_NS, values[access]))
+        changes[name] = points
 
     lines = ["* clock, reset and request"]
     half = plan.PERIOD_NS / 2
@@ -62,13 +79,13 @@ def input_sources(accesses, idle_clocks, with_data):
                            f"{half - EDGE_NS:.3f}n {plan.PERIOD_NS}n)")
     lines += driven("rst_n", pwl([(0.0, 0), (plan.RESET_RELEASE_NS, 1)]))
     lines += driven("ce", pwl(ce))
-    lines += driven("we", pwl(we))
+    lines += driven("we", pwl(changes["we"]))
     lines.append("* address")
     for index in range(5):
-        lines += driven(f"addr{index}", pwl(address[index]))
+        lines += driven(f"addr{index}", pwl(changes[f"addr{index}"]))
     lines.append("* write data")
     for index in range(plan.BITS):
-        lines += driven(f"din{index}", pwl(data[index]) if with_data else "DC 0")
+        lines += driven(f"din{index}", pwl(changes[f"din{index}"]) if with_data else "DC 0")
     lines.append("* repair pins, static")
     for index in range(5):
         bit = f"(floor(repair/{2 ** index})-2*floor(repair/{2 ** (index + 1)}))"
