@@ -90,9 +90,13 @@ top: setup all
 macro: setup all
 	signoff sim signoff/walspar.toml macro --corner tt
 
-# Standby current of the full macro at the five corners, for the datasheet
+# Standby current of the full macro at the five corners, and its datasheet table
+STANDBY_RUN = make standby on $(shell git rev-parse --short HEAD) on $(shell date -u +%F)
 standby: setup all
-	signoff sim signoff/walspar.toml standby --corner tt,slow,fast,sf,fs -j 3
+	signoff sim signoff/walspar.toml standby --corner tt,slow,fast,sf,fs -j 3 --out build/standby
+	$(PYTHON) scripts/datasheet_tables.py collect build/standby/spec --benches standby --run "$(STANDBY_RUN)" \
+	  -o doc/standby_figures.csv
+	$(PYTHON) scripts/datasheet_tables.py render --standby doc/standby_figures.csv -o doc/standby.rst
 
 # One bench at one corner while designing: make sim BENCH=snm CORNER=slow
 sim: setup all

@@ -31,11 +31,14 @@ Ports
    * - rst_n
      - in
      - 1
-     - Reset, active low, asserted asynchronously and released synchronously
+     - Reset, active low, asserted asynchronously and released
+       synchronously. Recovery 0.2 ns and removal 0.1 ns, and a request is
+       taken from the third rising edge after rst_n rises (see Input timing)
    * - ce
      - in
      - 1
-     - Access request, sampled on a rising edge while the macro is idle
+     - Access request, sampled on a rising edge while the macro is idle.
+       Setup 0.9 ns, hold 0.1 ns, as for we, addr and din (see Input timing)
    * - we
      - in
      - 1
@@ -90,8 +93,8 @@ be taken on the edge after E4.
      - Assert sense enable and drop wordline enable
      - No change
    * - E2
-     - The sense amplifier's latch holds its result, and dout settles after
-       E2 at the slow corners
+     - The sense amplifier's latch holds its result, and dout settles in
+       the output window (see Output timing)
      - Drop wordline enable
    * - E3
      - Drop sense enable, precharge on
@@ -100,6 +103,74 @@ be taken on the edge after E4.
    * - E4
      - Idle
      - Idle
+
+Output timing
+-------------
+
+dout changes only on reads. It is valid from 5.0 ns after E0 of a read
+until 2.0 ns after E0 of the next read, and you can capture it on any edge
+in that window. A capture on E2 of the same read, 4 ns after E0, can miss
+the new word at the slow corners, where clock to dout is above 4 ns. With
+reads back to back the window is 7 ns long.
+
+The window's start is the slowest E0 to the last dout bit settled at any
+corner, and its end the fastest E0 of the next read to the first dout bit
+leaving the old word. The top testbench measures both on every read at
+every corner, and the rows ``dout_settle`` (at most 5.0 ns) and
+``dout_hold`` (at least 2.0 ns) hold them to the window. The figures of
+each corner are in the output window table of Measured figures. The top
+and ripple testbenches read dout at the window's start, and every read
+moves each dout bit, so a word that is still the last one counts as an
+error.
+
+Input timing
+------------
+
+The inputs are registered on the rising edge of clk. Each must be stable
+from its setup time before the edge to its hold time after it. The limits
+below cover the worst input of each group in the flow's timing of the
+routed sequencer at the kit's slow (1.08 V, 125 C) and fast Liberty
+corners, with the 5% derate and the clock uncertainty of the sequencer's
+constraints. The figures at each corner are in the sequencer timing table
+of Measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Input
+     - Check
+     - Limit
+     - Meaning
+   * - ce, we, addr, din
+     - Setup
+     - 0.9 ns
+     - Stable before each rising edge of clk
+   * - ce, we, addr, din
+     - Hold
+     - 0.1 ns
+     - Stable after each rising edge of clk
+   * - rst_n, rising
+     - Recovery
+     - 0.2 ns
+     - Released before the next rising edge
+   * - rst_n, rising
+     - Removal
+     - 0.1 ns
+     - Released after the last rising edge
+
+rst_n passes through two synchronising flip-flops. If it rises at least
+its recovery time before edge n, the sequencer drops requests on edges n
+and n+1 and takes one on edge n+2 at the earliest. The logic testbench's
+reset test checks that requests on the first two edges are dropped and one
+on the third is taken.
+
+The top, ripple and column testbenches drive the inputs at these limits.
+ce is high only from its setup time before E0 to its hold time after it,
+and every other input changes at most once an access, either its hold
+time after one E0 or its setup time before the next, the two limits taking
+turns. rst_n rises its recovery time before the edge two clocks ahead of
+the first request.
 
 Repair
 ------
@@ -154,7 +225,7 @@ currents are per device at the fast corner.
      - 0.6/0.9
      - The longest gate that the timing-yield model keeps at 99% with one
        spare at the worst read corner (ss, 1.08 V, 105 C), where the column
-       still reads 108 mV at sense enable
+       must still read 100 mV at sense enable
    * - Pull-down (M3, M4)
      - sg13_hv_nmos
      - 0.9/0.55
@@ -213,122 +284,16 @@ here.
 Statistical rows use 30 fixed-seed mismatch samples a corner, with sigma
 taken over those samples. Leakage is taken without mismatch, as the worse of
 the two stored states, with VDD and both bitlines at the supply and the
-wordline at VSS.
+wordline at VSS. The read noise margin and the write figures come from the
+cell's schematic. The sense amplifier's offset is taken on the extracted column
+slice with its 24 load rows. It is found by bisection on the charge that a
+cell would take from one bitline, reading a stored 0 and a stored 1, so the
+coupling of the drawn slice's wires is in it, and its systematic part is
+the mean of the two reads without mismatch. The write flip time is measured
+within a 3.5 ns wordline pulse.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 10 10 10 10 10 10 12
-
-   * - Parameter
-     - tt
-     - slow
-     - fast
-     - sf
-     - fs
-     - Unit
-     - Limit
-   * - Read SNM, mean minus 3 sigma
-     - 280.4
-     - 253.3
-     - 243.0
-     - 254.0
-     - 221.3
-     - mV
-     - at least 80 at every corner
-   * - Read SNM, mean
-     - 298.1
-     - 272.1
-     - 260.2
-     - 271.8
-     - 238.7
-     - mV
-     -
-   * - Cell hold leakage per bit
-     - 0.0305
-     - 0.0033
-     - 21.98
-     - 6.87
-     - 8.70
-     - pA
-     - at most 600 at fast
-   * - Reference cell hold leakage per bit
-     - 17.12
-     - 0.660
-     - 3455
-     - 427.5
-     - 748.8
-     - pA
-     -
-   * - Leakage reduction against the reference cell
-     - 99.82
-     - 99.50
-     - 99.36
-     - 98.39
-     - 98.84
-     - percent
-     - at least 35 at tt (45 stretch)
-   * - Sense amplifier offset, mean plus 3 sigma
-     - 37.5
-     - 34.8
-     - 42.3
-     - 36.4
-     - 38.0
-     - mV
-     - at most 50
-   * - Sense amplifier offset, mean minus 3 sigma
-     - -32.6
-     - -30.4
-     - -34.4
-     - -31.2
-     - -32.1
-     - mV
-     - at least -50
-   * - Sense amplifier resolve time, slowest sample
-     - 0.238
-     - 0.394
-     - 0.180
-     - 0.309
-     - 0.311
-     - ns
-     -
-   * - Write ability, failed writes of 30 samples in both directions
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - cells
-     - 0
-   * - Write flip time after the wordline, slowest sample
-     - 0.478
-     - 0.731
-     - 0.375
-     - 0.765
-     - 0.669
-     - ns
-     -
-
-The write flip time is measured within a 3.5 ns wordline pulse. The offset is
-found by bisection on a bitline differential around a common level 50 mV below
-VDD, and the resolve time is taken with a 100 mV differential.
-
-Every figure in the table was made on 2026-12-24 at revision f669668, with
-``PDK=ihp-sg13g2`` in the environment, by these runs:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Figures
-     - Command
-   * - Read SNM
-     - ``signoff sim signoff/walspar.toml snm --corner tt,slow,fast,sf,fs -j 2``
-   * - Hold leakage and reduction
-     - ``signoff sim signoff/walspar.toml leakage --corner tt,slow,fast,sf,fs -j 2``
-   * - Sense amplifier offset and resolve time
-     - ``signoff sim signoff/walspar.toml sense --corner tt,slow,fast,sf,fs -j 2``
-   * - Write ability and flip time
-     - ``signoff sim signoff/walspar.toml write --corner tt,slow,fast,sf,fs -j 2``
+The figures of every corner are in the cell and sense amplifier table of
+Measured figures, written from the sign-off run that it names.
 
 Standby current
 ---------------
@@ -337,91 +302,27 @@ In standby the clock is stopped low and ce is low. Precharge is then on,
 every wordline is low and the cells hold their data. The table gives the
 current that each supply pin draws in that state, at the corners of
 Electrical characteristics, with a checkerboard stored and the repair pins
-at 31. The sg13_lv periphery draws almost all of it, and VDD_ARRAY takes
-only 2.5 to 6.2% of the whole macro's current.
+at 31. The sg13_lv periphery draws almost all of it. VDD_ARRAY feeds the
+precharge devices and the pre_n driver as well as the cells, so its current
+per bit is far above the cell hold leakage of Electrical characteristics.
+Current into the input pins is supplied by whatever drives them and is not
+included.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 12 12 12 12 10
-
-   * - Supply
-     - tt
-     - slow
-     - fast
-     - sf
-     - fs
-     - Unit
-   * - VDD_ARRAY
-     - 2.437
-     - 0.1122
-     - 280.2
-     - 42.66
-     - 87.84
-     - nA
-   * - VDD_SENSE
-     - 20.93
-     - 0.1772
-     - 2389
-     - 438.1
-     - 891.9
-     - nA
-   * - VDD_WRITE
-     - 10.93
-     - 0.4486
-     - 1250
-     - 354.7
-     - 146.0
-     - nA
-   * - VDD_DECODE
-     - 9.365
-     - 0.3826
-     - 1166
-     - 378.2
-     - 94.23
-     - nA
-   * - VDD_LOGIC
-     - 15.65
-     - 0.8040
-     - 1662
-     - 474.0
-     - 201.6
-     - nA
-   * - Whole macro
-     - 59.32
-     - 1.925
-     - 6748
-     - 1688
-     - 1422
-     - nA
-   * - VDD_ARRAY per bit (544 cells)
-     - 4.480
-     - 0.2062
-     - 515.1
-     - 78.43
-     - 161.5
-     - pA
-
-VDD_ARRAY feeds the precharge devices and the pre_n driver as well as the
-cells, so its current per bit is far above the cell hold leakage of
-Electrical characteristics (515.1 against 21.98 pA at fast). The 544 cells
-alone, at that hold leakage, draw 0.0166, 0.0018, 11.96, 3.74 and 4.73 nA
-at tt, slow, fast, sf and fs. Current into the input pins is supplied by
-whatever drives them and is not included.
+.. include:: standby.rst
 
 The figures come from the full macro with all 544 cells as transistors. In
 each of the 17 columns the drawn column slice is the Magic extraction
 (capacitance only), and the 24 rows above it are schematic cells with
 estimated wire capacitance. The row decoder is schematic, and the sequencer
-is its synthesised netlist of kit cells. The testbench starts from the
-stored checkerboard with the supplies rising from 0 in 0.2 ns, releases
-reset on the first clock edges and stops the clock after 12 ns. Every input
-is driven by a kit buffer through 100 ohm, and every dout bit carries 10 fF
-and a kit buffer. The currents are averaged from 50 to 100 ms, and the two
-halves of that window agree within 0.002% at every corner.
-
-The figures were made on 2026-12-24 on revision 9e34f18 with the standby
-testbench added, by ``make standby``, which runs ``signoff sim
-signoff/walspar.toml standby --corner tt,slow,fast,sf,fs -j 3``.
+is the flow's routed netlist with its extracted wire capacitance. The
+testbench starts from the stored checkerboard with the supplies rising from
+0 in 0.2 ns, releases reset on the first clock edges and stops the clock
+after 12 ns. Every input is driven by a kit buffer through 100 ohm, and
+every dout bit carries 10 fF and a kit buffer. The currents are averaged
+from 50 to 100 ms, and the last row gives how far the two halves of that
+window differ. ``make standby`` runs ``signoff sim signoff/walspar.toml
+standby --corner tt,slow,fast,sf,fs -j 3`` and writes the table from that
+run.
 
 Curves
 ------
@@ -517,41 +418,17 @@ Read timing
 
 The column testbench reads the spare column through slice 15's multiplexer,
 with the other 16 columns as loads on the wordline, precharge and sense
-enable. The column slice is the extracted drawn slice (capacitance only);
-the wire of the other columns is 16 times the slice's extracted figures.
+enable. The column slice is the extracted drawn slice (capacitance only),
+the wire of the other columns is 16 times the slice's extracted figures,
+and the sequencer is the flow's routed netlist with its extracted wire
+capacitance.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 10 10 10 10
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - sf
-     - fs
-   * - Clock to dout through the spare path (limit 6 ns at slow, 4 ns at tt)
-     - 3.35 ns
-     - 4.19 ns
-     - 2.96 ns
-     - 3.68 ns
-     - 3.77 ns
-   * - Bitline differential at sense enable (at least 100 mV)
-     - 321 mV
-     - 156 mV
-     - 441 mV
-     - 140 mV
-     - 171 mV
-   * - Wordline to sense enable (D)
-     - 1.64 ns
-     - 1.39 ns
-     - 1.72 ns
-     - 1.51 ns
-     - 1.52 ns
-
-Run: ``signoff sim signoff/walspar.toml column --corner tt,slow,fast,sf,fs
--j 3`` on commit 9e34f18, 2026-12-24, with the 0.9 um access devices. At
-ss, 1.08 V and 105 C the differential is 105.6 mV.
+Each figure is taken at VDD/2. The read timing table of Measured figures
+gives them at the five corners and at ss, 1.08 V, 105 C, where the column
+reads slowest. The bitline differential is signed by the stored value, so a
+read that would resolve the wrong way gives a negative figure, and the
+read errors count every read whose dout is wrong at the start of the
+output window or never moves.
 
 Supply current and energy
 -------------------------
@@ -563,62 +440,10 @@ the corner's supply and the 10 ns access period. Each driver of an array
 line draws from the pin of the line that it drives, so VDD_LOGIC holds
 only the sequencer's registers, clock gates and decode logic.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 12 12 12 12
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - sf
-     - fs
-   * - Supply current, whole macro (at most 600 uA at tt)
-     - 425.8 uA
-     - 361.7 uA
-     - 524.4 uA
-     - 381.5 uA
-     - 383.6 uA
-   * - Energy an access, whole macro
-     - 5.11 pJ
-     - 3.91 pJ
-     - 6.92 pJ
-     - 4.12 pJ
-     - 4.14 pJ
-   * - VDD_ARRAY
-     - 80.6 uA
-     - 66.3 uA
-     - 93.2 uA
-     - 66.7 uA
-     - 67.0 uA
-   * - VDD_SENSE
-     - 106.4 uA
-     - 91.6 uA
-     - 135.2 uA
-     - 98.7 uA
-     - 99.8 uA
-   * - VDD_WRITE
-     - 50.4 uA
-     - 42.2 uA
-     - 59.6 uA
-     - 44.0 uA
-     - 45.1 uA
-   * - VDD_DECODE
-     - 28.5 uA
-     - 24.0 uA
-     - 35.3 uA
-     - 25.7 uA
-     - 25.9 uA
-   * - VDD_LOGIC
-     - 159.9 uA
-     - 137.6 uA
-     - 201.1 uA
-     - 146.3 uA
-     - 145.8 uA
-
-Run: the top testbench (repair 5) in the CI run of commit 825d6b6,
-2026-12-24, with the extracted column slice and the rest from schematics.
-At tt the current is 425.9 uA at repair 0 and 425.2 uA at repair 31.
+The supply current and energy table of Measured figures gives each pin's
+current at the five corners, and the current at typical with repair codes 0
+and 31. The sequencer's branch holds its routed clock buffers and the input
+buffers and delay cells that the flow added.
 
 Timing yield
 ------------
@@ -669,3 +494,8 @@ the sequencer before 9e34f18 (1.417 ns at slow and 1.387 ns at ss, 1.08 V,
 where the model predicts 5% slow cells it counted 1 slow cell in 300
 transient reads against 15 predicted, so the model's yields are lower
 bounds (design notes, Tail check).
+
+Measured figures
+----------------
+
+.. include:: characteristics.rst

@@ -800,3 +800,75 @@ All figures are in mV, from ``signoff sim signoff/walspar.toml sense
 one core. The bracket after bisection is 0.5 mV wide. The resolve time is
 now taken on both reads, and at slow the read of 0, where Q falls, is the
 slower one (0.75 ns without mismatch).
+
+Output window and the reads of the testbenches
+----------------------------------------------
+
+The datasheet put dout at E1 and E2, while clock to dout is above 4 ns at
+slow, and the top and ripple testbenches read dout 9 ns after E0, so a
+capture on E2 could take the previous word and no testbench would see it.
+Read 3 of the top testbench also expected the word of read 2, and read 1
+took the output latch's power-up state. dout is now read at the start of
+the output window, 5.0 ns after E0, and every read returns the inverse of
+the read before it from a third row, with the output latches started at
+the inverse of the first read. The top testbench measures the window on
+every dout bit (rows ``dout_settle`` and ``dout_hold``), and a read that
+leaves any bit at its last level counts as an error. The column
+testbench's differential is now signed by the stored value, and its error
+count is a row, so a read that resolves the wrong way or never moves dout
+fails instead of giving no figure.
+
+Input changes in the testbenches
+--------------------------------
+
+The first testbench stimulus at the published setup and hold times held
+each input at the inverse of its request outside the window from setup to
+hold, so every input changed twice an access. The top testbench at typical
+then drew 593.6 uA against the 600 uA row, 295.7 uA of it on VDD_LOGIC
+(``signoff sim signoff/walspar.toml top --corner tt`` on 091a3f1), because
+each change switches the routed sequencer's 29 input buffers and its delay
+cells on din and addr. No input of a synchronous host changes twice an
+access, so the stimulus overstated the row. Each input now changes at most
+once an access, at its setup limit before one E0 or its hold limit after
+the last, the two limits taking turns, and ce is high only from setup to
+hold. The same run on 088f77f drew 522.2 uA, 224.0 uA of it on VDD_LOGIC,
+with no errors.
+
+Budget lines on the routed sequencer
+------------------------------------
+
+The architecture's re-planned budget lines are project rows at slow and at
+typical. On the routed sequencer the column testbench on 091a3f1
+(``signoff sim signoff/walspar.toml column --corner tt,slow``) met the sense
+time D (1.667 ns at typical, 1.495 ns at slow, 1.433 ns at ss, 1.08 V,
+105 C), the output line at slow (0.592 ns) and clock to dout (3.439 and
+4.368 ns), and missed these lines:
+
+- Clock to wordline, 1.905 ns at slow against 1.9 ns and 1.202 ns at
+  typical against 1.1 ns. At slow the clock pin to wle takes 1.00 ns,
+  wle to the predecoded line 0.61 ns and the wordline driver 0.29 ns
+  (the same testbench with the decoder's nodes saved). Of the 0.61 ns,
+  0.36 ns is the predecoder's delay chain, which holds the address gap
+  (0.30 ns at fast). A wle driver of sg13g2_buf_8 in place of buf_4 gained
+  7 ps at slow and cost 11 ps on sense enable, so it was not kept.
+- E1 to sense enable, 1.400 ns at slow against 1.3 ns and 0.869 ns at
+  typical against 0.8 ns. An sg13g2_buf_16 sae driver left the flow with
+  -0.005 ns of setup slack at slow, and a faster sense enable alone only
+  moves the same time out of D, whose line at ss, 1.08 V, 105 C has 0.08 ns
+  to spare.
+- Sense enable to the output latch, 0.487 ns at slow against 0.4 ns and
+  0.289 ns at typical against 0.25 ns, and the latch to dout at typical,
+  0.364 ns against 0.35 ns. Both sit in the drawn slice's sense amplifier
+  and output stage. Wider latch devices did not help at slow (see Sense and
+  wordline timing at the slow corner).
+
+In the top testbench at typical on 088f77f the sequencer took 2.69 pJ an
+access against 2.0 pJ and VDD_WRITE 0.87 pJ against 0.7 pJ. The sequencer's
+figure holds the routed netlist's clock buffers, 29 input buffers and 22
+delay cells, which the Yosys netlist of the three earlier attempts (see
+Sequencer energy against its budget) did not have. VDD_WRITE rose from
+50.4 uA in the CI run of 825d6b6 to 72.5 uA. That run had the Yosys netlist
+and a read that repeated the last word, while every read now moves all 16
+dout bits into their loads, and the flow has sized 12 of the 17 write
+enable gates and six of the buffers on VDD_WRITE up a step. The two causes have not been split. These lines stay in
+``signoff/pending`` with their figures.

@@ -250,3 +250,112 @@ have not been through a separate review of the plan.
      - A decoded write window fell 0.24 ns after precharge had turned on,
        and every written column shorted its bitline for that time.
      - ``access_order`` at every corner; the array branch current.
+
+Third review
+------------
+
+The landed design was read again as a designer reads it. The routed
+sequencer was compared with the simulated one, the column testbench was run
+again with the routed netlist in place, a column whose cells were weakened
+was read on the extracted slice, and the plan's budgets were held against
+the measured design. The table keeps each finding (R3-1 to R3-6 and B1),
+the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R3-1
+     - high
+     - The testbenches simulated the Yosys netlist, while the flow had put
+       26 hold delay cells and 14 clock buffers into the sequencer, one
+       delay cell between the address[2] flip-flop and its a[2] driver.
+       With the routed netlist the address gap before the wordline fell to
+       0.07 ns at typical and 0.03 ns at fast, where a wordline that the
+       predecoders pick in passing already pulsed.
+     - The outputs have no hold check, since the array times them by its
+       own phases. Setup is repaired by sizing and pin swaps only, and the
+       clock tree is built on the data clock alone. The testbenches
+       simulate the flow's final netlist with each net's extracted
+       capacitance, and the flow bench fails when its netlist differs from
+       the simulated one (design notes: Routed sequencer in the
+       testbenches).
+     - ``flow_driver_paths`` (0 delay cells or repair buffers on the paths
+       to a, wle, sae, pre_n and wde), with the planted output hold check
+       ``tests/faults/output_hold_check.patch`` that it catches;
+       ``access_order`` and ``address_settle`` at every corner on the
+       routed netlist.
+   * - R3-2
+     - high
+     - The documents put dout at E1 and E2, while clock to dout is above
+       4 ns at slow, and the testbenches read dout 9 ns after E0.
+     - The datasheet and README state the output window, from 5.0 ns
+       after E0 of a read to 2.0 ns after E0 of the next read. The top and
+       ripple testbenches read dout at the window's start.
+     - ``dout_settle`` (at most 5.0 ns) and ``dout_hold`` (at least
+       2.0 ns) at every corner; ``function``, ``function_typical`` and
+       ``ripple``, read at the window's start.
+   * - R3-3
+     - medium
+     - The datasheet's electrical characteristics came from the cell with
+       0.6 um access devices, and the standby text repeated its leakage.
+     - ``make datasheet`` writes every table of measured figures from the
+       folder of a named sign-off run, and ``make standby`` writes the
+       standby table from its own run. The datasheet includes both.
+     - ``tests/test_datasheet_tables.py`` in ``make test``: the committed
+       tables must equal what the script writes from the committed
+       figures, and a missing or garbled figure fails.
+   * - R3-4
+     - medium
+     - The column testbench took the bitline differential without its
+       sign and counted no errors, and a read that did not move dout gave
+       no figure. In the top testbench read 3 expected the word of read 2,
+       and read 1 relied on the output latch's power-up state.
+     - The differential is signed by the stored value, and the column's
+       error count is a row. The top and ripple accesses read three rows
+       so that every read returns the inverse of the read before it, and
+       the output latches start at the inverse of the first read.
+     - ``column_read_errors`` at the five corners and
+       ``column_read_errors_ss_hot``; ``function`` and ``ripple``, whose
+       check fails a read that keeps any dout bit;
+       ``tests/test_arraymeasure.py``.
+   * - R3-5
+     - low
+     - Requests on the first two edges after reset are dropped, and the
+       inputs' setup and hold were not published, while every testbench
+       changed its inputs 1 ns before the edge.
+     - The datasheet gives setup 0.9 ns, hold 0.1 ns, recovery 0.2 ns and
+       removal 0.1 ns, covering the flow's timing of every input at the
+       slow and fast Liberty corners, and the first edge that takes a
+       request. The testbenches drive the inputs at these limits.
+     - The logic testbench's reset test; the flow's port timing in every
+       CI run; ``tests/test_stimulus.py``; ``function`` at every corner.
+   * - R3-6
+     - medium
+     - The drawn slice coupled SAE 0.73 fF to BL against 0.11 fF to BLB
+       and PRE_N 0.20 against 0.11 fF, which pushed a weak read about 8 mV
+       toward 1. The offset rows were taken on the schematic.
+     - SAE and PRE_N are drawn to couple equally to both bitlines, and the
+       sense amplifier's offset is searched on the extracted slice reading
+       a stored 0 and a stored 1 (design notes: Coupling of the drawn slice
+       to its bitlines).
+     - ``sense_offset_positive``, ``sense_offset_negative`` and
+       ``sense_offset_systematic`` at the five corners on the extracted
+       slice.
+   * - B1
+     - medium
+     - The plan's budget lines left out the clock gate, the phase
+       flip-flop, the predecode and the wordline's own rise, and the load
+       of 17 sense-amplifier tails, and gave the sequencer 1.5 pJ where it
+       needs three clock gates and 27 flip-flops.
+     - The architecture's budgets were re-planned from the measured
+       design. Each line is a project row at slow and at typical. The lines
+       that the routed design still misses stand in ``signoff/pending``
+       with their figures (design notes: Budget lines on the routed
+       sequencer).
+     - The ``budget_*`` rows in every CI run.

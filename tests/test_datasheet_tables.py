@@ -137,10 +137,37 @@ def test_budget_verdict_in_both_senses(value, sense, limit, expected):
 
 def test_render_names_the_run_and_takes_the_worst_sample():
     text = tables.render("CI run of abc1234 on 2026-12-25", full_figures())
-    assert text.startswith(tables.GENERATED)
+    assert text.startswith(tables.GENERATED.format(source="doc/run_figures.csv"))
     assert "CI run of abc1234 on 2026-12-25" in text
     assert "     - 0.700" in text
     assert "430.0 uA at repair 0 and 461.0 uA at repair 31" in text
+
+
+def standby_figures():
+    values = {}
+    for number, corner in enumerate(tables.CORNERS):
+        for _, branch in tables.STANDBY_BRANCHES:
+            values[("standby", corner, "", f"standby_{branch}_na")] = [10.0 + number]
+        values[("standby", corner, "", "standby_array_cell_pa")] = [4.5]
+        values[("standby", corner, "", "standby_drift_pct")] = [0.001]
+    return tables.Figures(values)
+
+
+def test_render_standby_names_its_source_and_every_branch():
+    text = tables.render("make standby on abc1234", standby_figures(), tables.STANDBY_SECTIONS)
+    assert text.startswith(tables.GENERATED.format(source="doc/standby_figures.csv"))
+    assert "make standby on abc1234" in text
+    for pin, _ in tables.STANDBY_BRANCHES:
+        assert f"   * - {pin}" in text
+    assert "     - 14.0" in text
+    assert "Cell and sense amplifier" not in text
+
+
+def test_render_standby_fails_on_a_missing_corner():
+    figures = standby_figures()
+    del figures.values[("standby", "sf", "", "standby_logic_na")]
+    with pytest.raises(tables.TableError):
+        tables.render("run", figures, tables.STANDBY_SECTIONS)
 
 
 def test_render_fails_on_a_missing_figure():
@@ -153,6 +180,11 @@ def test_render_fails_on_a_missing_figure():
 def test_committed_tables_match_their_figures():
     run, figures = tables.read_csv(ROOT / "doc" / "run_figures.csv")
     assert (ROOT / "doc" / "characteristics.rst").read_text() == tables.render(run, figures) + "\n"
+
+
+def test_committed_standby_table_matches_its_figures():
+    run, figures = tables.read_csv(ROOT / "doc" / "standby_figures.csv")
+    assert (ROOT / "doc" / "standby.rst").read_text() == tables.render(run, figures, tables.STANDBY_SECTIONS) + "\n"
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
