@@ -16,6 +16,9 @@ import re
 import statistics
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import schedule as plan  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FOLDER = re.compile(r"^(tt|slow|fast|sf|fs)((?:_(?!sample_)[a-z]+_-?[0-9.]+)*)(?:_sample_(\d+))?$")
@@ -30,17 +33,21 @@ class TableError(Exception):
 # Collect the figures of a run
 
 def run_figures(folder):
-    """Figures printed as "name = value" by one run: its post script's output, else its own log."""
-    for name in ("post.log", "run.log"):
-        path = folder / name
-        if path.is_file():
-            figures = {}
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-            return figures
-    raise TableError(f"{folder} holds neither post.log nor run.log")
+    """Figures printed as "name = value" by one run: its deck or command and its post script."""
+    logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise TableError(f"{folder} holds no run.log, command.log or post.log")
+    figures = {}
+    for path in logs:
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, value = match.group(1), float(match.group(2))
+            if name in figures and figures[name] != value:
+                raise TableError(f"{folder} prints {name} twice, as {figures[name]:g} and {value:g}")
+            figures[name] = value
+    return figures
 
 
 def collect(spec, benches):
@@ -258,6 +265,13 @@ def window_table(figures):
     return list_table("", header, rows, [40, 9, 9, 9, 9, 9, 8])
 
 
+def window_line(figures):
+    settle = max((figures.one("top", corner, "dout_settle_ns"), corner) for corner in CORNERS)
+    hold = min((figures.one("top", corner, "dout_hold_ns"), corner) for corner in CORNERS)
+    return (f"In this run dout settled at most {number(settle[0])} ns after E0 (at {settle[1]}) and held the "
+            f"last word at least {number(hold[0])} ns after the next E0 (at {hold[1]}).")
+
+
 BRANCHES = (("VDD_ARRAY", "array"), ("VDD_SENSE", "sense"), ("VDD_WRITE", "write"), ("VDD_DECODE", "decode"),
             ("VDD_LOGIC", "logic"))
 
@@ -293,17 +307,28 @@ def yield_table(figures):
     return list_table("", header, rows, [40, 20, 20])
 
 
+# Input checks of the datasheet, against the flow's worst bit of each group
+INPUT_LIMITS = (("ce", "setup", plan.INPUT_SETUP_NS), ("we", "setup", plan.INPUT_SETUP_NS),
+                ("addr", "setup", plan.INPUT_SETUP_NS), ("din", "setup", plan.INPUT_SETUP_NS),
+                ("ce", "hold", plan.INPUT_HOLD_NS), ("we", "hold", plan.INPUT_HOLD_NS),
+                ("addr", "hold", plan.INPUT_HOLD_NS), ("din", "hold", plan.INPUT_HOLD_NS),
+                ("rst_n", "recovery", plan.RESET_RECOVERY_NS), ("rst_n", "removal", plan.RESET_REMOVAL_NS))
+
+
 def flow_table(figures):
-    header = ["Figure", "Slow Liberty", "Fast Liberty"]
-    names = sorted({key[3] for key in figures.values if key[0] == "flow"})
+    header = ["Figure", "Slow Liberty", "Fast Liberty", "Datasheet limit"]
     rows = []
-    for stem in sorted({name[:-len("_slow_ns")] for name in names if name.endswith("_slow_ns")}):
-        slow = figures.one("flow", "tt", f"{stem}_slow_ns")
-        fast = figures.one("flow", "tt", f"{stem}_fast_ns")
-        rows.append([stem.replace("_", " "), f"{number(slow)} ns", f"{number(fast)} ns"])
-    if not rows:
-        raise TableError("the run has no flow figures at slow and fast")
-    return list_table("", header, rows, [40, 20, 20])
+    for port, check, limit in INPUT_LIMITS:
+        slow = figures.one("flow", "tt", f"{port}_{check}_slow_ns")
+        fast = figures.one("flow", "tt", f"{port}_{check}_fast_ns")
+        rows.append([f"{port} {check}", f"{number(slow)} ns", f"{number(fast)} ns",
+                     f"{limit} ns ({verdict(max(slow, fast), 'at most', limit)})"])
+    for check in ("setup", "hold"):
+        slow = figures.one("flow", "tt", f"{check}_slack_slow_ns")
+        fast = figures.one("flow", "tt", f"{check}_slack_fast_ns")
+        rows.append([f"Worst internal {check} slack", f"{number(slow)} ns", f"{number(fast)} ns",
+                     f"0 ns ({verdict(min(slow, fast), 'at least', 0.0)})"])
+    return list_table("", header, rows, [30, 20, 20, 30])
 
 
 STANDBY_BRANCHES = BRANCHES + (("Whole macro", "macro"),)
@@ -338,6 +363,8 @@ def render(run, figures, sections=SECTIONS):
         lines += table(figures)
         if key == "supply":
             lines += [repair_line(figures), ""]
+        if key == "window":
+            lines += [window_line(figures), ""]
     return "\n".join(lines)
 
 

@@ -53,8 +53,12 @@ def full_figures():
         for figure in ("sense_time_ns", "mean_current_ua", "mean_delay_ns", "sigma_delay_ns", "transient_delay_ns",
                        "yield_with_spare_pct", "yield_no_spare_pct", "yield_reference_pct"):
             put("model", corner, figure, [1.0])
-    for figure in ("input_setup_slow_ns", "input_setup_fast_ns"):
-        put("flow", "tt", figure, [0.3])
+    for port, check, _ in tables.INPUT_LIMITS:
+        for corner in ("slow", "fast"):
+            put("flow", "tt", f"{port}_{check}_{corner}_ns", [0.05])
+    for check in ("setup", "hold"):
+        for corner in ("slow", "fast"):
+            put("flow", "tt", f"{check}_slack_{corner}_ns", [0.1])
     return tables.Figures(values)
 
 
@@ -170,6 +174,19 @@ def test_render_standby_fails_on_a_missing_corner():
         tables.render("run", figures, tables.STANDBY_SECTIONS)
 
 
+def test_flow_table_judges_the_worse_liberty_corner_against_the_datasheet():
+    figures = full_figures()
+    figures.values[("flow", "tt", "", "din_setup_fast_ns")] = [0.95]
+    figures.values[("flow", "tt", "", "ce_hold_slow_ns")] = [0.15]
+    text = "\n".join(tables.flow_table(figures))
+    assert text.count("(missed)") == 2
+    assert "0.950 ns" in text
+    figures.values[("flow", "tt", "", "din_setup_fast_ns")] = [0.05]
+    figures.values[("flow", "tt", "", "ce_hold_slow_ns")] = [0.05]
+    figures.values[("flow", "tt", "", "hold_slack_fast_ns")] = [-0.01]
+    assert "\n".join(tables.flow_table(figures)).count("(missed)") == 1
+
+
 def test_render_fails_on_a_missing_figure():
     figures = full_figures()
     del figures.values[("column", "fs", "", "errors")]
@@ -228,3 +245,36 @@ def test_readme_table_names_its_run():
     block = text.split(tables.README_BEGIN)[1].split(tables.README_END)[0]
     assert "Written by `scripts/datasheet_tables.py` from the sign-off table of the " in block
     assert "| Row | Limit |" in block
+
+
+def test_collect_reads_a_command_and_joins_a_post_script(tmp_path):
+    write_run(tmp_path / "flow" / "tt", "violations = 0\nce_setup_slow_ns = 0.8489\n", "command.log")
+    write_run(tmp_path / "top" / "tt", "Circuit: x\n", "run.log")
+    (tmp_path / "top" / "tt" / "post.log").write_text("errors = 0\nsupply_current_ua = 522.2\n")
+    rows = tables.collect(tmp_path, ["flow", "top"])
+    found = {(row["bench"], row["figure"]): row["value"] for row in rows}
+    assert found[("flow", "ce_setup_slow_ns")] == "0.8489"
+    assert found[("top", "supply_current_ua")] == "522.2"
+
+
+def test_collect_fails_on_a_figure_printed_twice_with_two_values(tmp_path):
+    write_run(tmp_path / "top" / "tt", "errors = 0\n", "run.log")
+    (tmp_path / "top" / "tt" / "post.log").write_text("errors = 3\n")
+    with pytest.raises(tables.TableError):
+        tables.collect(tmp_path, ["top"])
+
+
+def test_window_line_takes_the_slowest_settle_and_the_fastest_hold_in_either_order():
+    figures = full_figures()
+    for corner in ("tt", "sf", "fs"):
+        figures.values[("top", corner, "", "dout_hold_ns")] = [5.0]
+    for slow, fast in ((4.4, 3.0), (3.0, 4.4)):
+        figures.values[("top", "slow", "", "dout_settle_ns")] = [slow]
+        figures.values[("top", "fast", "", "dout_settle_ns")] = [fast]
+        figures.values[("top", "slow", "", "dout_hold_ns")] = [fast - 0.4]
+        figures.values[("top", "fast", "", "dout_hold_ns")] = [slow - 0.4]
+        line = tables.window_line(figures)
+        later = "slow" if slow > fast else "fast"
+        sooner = "slow" if fast < slow else "fast"
+        assert f"at most 4.40 ns after E0 (at {later})" in line
+        assert f"at least 2.60 ns after the next E0 (at {sooner})" in line
