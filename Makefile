@@ -152,6 +152,11 @@ size: setup all
 tail-check: setup all
 	$(PYTHON) model/tail_check.py
 
+# Write, sense, snm and column testbenches at the four corner crossings, outside CI
+.PHONY: crossings
+crossings: setup all
+	$(PYTHON) scripts/crossings.py
+
 signoff: setup all
 	signoff run signoff/walspar.toml
 
