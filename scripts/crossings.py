@@ -239,10 +239,10 @@ def read_commit(runs):
     return path.read_text().strip()
 
 
-def collect(runs, config):
+def collect(runs, config, crossings=CROSSINGS):
     samples = samples_of(config)
     rows, missed = [], {}
-    for name, label, corner, at in CROSSINGS:
+    for name, label, corner, at in crossings:
         for bench in BENCHES:
             missed[(name, bench)] = check_log(runs / name / f"{bench}.log")
         figures = crossing_figures(runs / name, corner, at, samples)
