@@ -428,55 +428,47 @@ Corner crossings
 ----------------
 
 The five corners leave out four combinations that the specification's
-ranges allow. Each block's shortest testbench ran once at each of them,
-outside CI, through ``signoff sim signoff/walspar.toml BENCH --corner C --at
-X`` on db19adf (write, sense and snm with 30 fixed-seed mismatch samples,
-column nominal, with the extracted slice). No block stopped working and no
-row was missed, so no project row was added for them.
+ranges allow: ss at 1.08 V and 105 C, sf at 1.08 V and -40 C, and ff at
+1.08 V and 105 C and at 1.32 V and -40 C. ``make crossings``
+(``scripts/crossings.py``) runs the write, sense, snm and column testbenches
+at each of them, outside CI, through ``signoff sim signoff/walspar.toml BENCH
+--corner C --at X -j 1``, four runs at a time. Write, sense and snm take the
+30 fixed-seed mismatch samples that their rows set, and sense adds its run
+without mismatch. The column testbench runs once, with the extracted slice
+and the routed sequencer. The script reads every figure from the run
+folders, writes ``doc/crossings.csv`` and the table below, and fails on a
+missing run, sample or figure. The ff crossing at 1.08 V is given as
+``--at vdd=1.08 --at temp=105``, the fast corner's own temperature, so that
+the rows that set 105 C of their own run on the same point.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings.rst
 
-   * - Crossing (corner, --at)
-     - write errors (flip time)
-     - sense offset, mean -/+ 3 sigma
-     - read SNM, mean - 3 sigma
-     - column: clock to dout, differential, address gap
-   * - ss, 1.08 V, 105 C (slow, temp=105)
-     - 0 (0.79 to 0.90 ns)
-     - -30.4 / +35.0 mV
-     - 247.5 mV
-     - 4.24 ns, 147.5 mV, 0.65 ns
-   * - sf, 1.08 V, -40 C (sf, temp=-40)
-     - 0 (0.52 to 0.60 ns)
-     - -31.4 / +36.0 mV
-     - 270.1 mV
-     - 3.70 ns, 285.9 mV, 0.49 ns
-   * - ff, 1.08 V, 105 C (fast, vdd=1.08)
-     - 0 (0.51 to 0.57 ns)
-     - -32.7 / +40.0 mV
-     - 222.7 mV
-     - 3.39 ns, 301.2 mV, 0.39 ns
-   * - ff, 1.32 V, -40 C (fast, temp=-40)
-     - 0 (0.24 to 0.26 ns)
-     - -35.3 / +40.5 mV
-     - 299.6 mV
-     - 2.89 ns, 951.6 mV, 0.25 ns
+All figures are from ``make crossings`` on aefcbe7, the cell with 0.9 um
+access devices. No block stopped working at any crossing: no write failed,
+no column read was wrong, and every binding row that reads these
+testbenches was met, so no project row was added for them. The
+narrowest margins are the sense offset at ff, 1.32 V, -40 C, where the mean
+plus 3 sigma reaches +44.5 mV against the 50 mV row, and the bitline
+differential at ss, 1.08 V, 105 C, 120.6 mV against 100 mV, which the project
+row ``bitline_differential_ss_hot`` already holds in every CI run. Clock to
+dout is slowest at that crossing too, 4.38 ns against 6 ns, and the slowest
+write flips in 1.23 ns there. The read noise margin is lowest at ff, 1.08 V,
+105 C (253.8 mV against 80 mV).
 
-The narrowest margins are the bitline differential at ss, 1.08 V, 105 C
-(147.5 mV against 100 mV; the review of the first design reports 175 mV
-there on the schematic, with the lighter estimated wire loads) and the
-read noise margin at ff, 1.08 V, 105 C (222.7 mV against 80 mV). Each run
-took 2 to 3 minutes of one core for the column testbench and under 5 CPU
-minutes for the 30 samples of the others.
+The column testbench at ss, 1.08 V, 105 C also misses four of the slow
+corner's budget lines, which the architecture states at ss, 1.08 V, -40 C
+only: clock to wordline 1.93 ns (1.9 ns), E1 to sense enable 1.37 ns
+(1.3 ns), sense enable to latch 0.53 ns (0.4 ns) and latch to dout 0.61 ns
+(0.6 ns). Their sum, clock to dout, stays inside its 4.5 ns slow budget.
+The stretch row of 4 ns clock to dout, which is stated at typical, reads
+4.38 ns there. The other crossings miss only the typical corner's budget
+lines, which do not apply there.
 
-The crossings were run again with the 1.0 um access devices of 5e4d11e.
-Write, sense and read noise margin were met at all four (slowest flip 1.34
-ns at ss, 1.08 V, 105 C; read margin at least 260.6 mV), and the column
-read at ss, 1.08 V, 105 C fell to 99.4 mV at sense enable, which led to the
-0.9 um access (see Access length from the model). That crossing is now the project
-row ``bitline_differential_ss_hot`` in every CI run. The other crossings
-were not run again at 0.9 um.
+Against the 0.6 um access device of db19adf, the bitline differential at
+ss, 1.08 V, 105 C fell from 147.5 to 120.6 mV, and the slowest write flip
+there rose from 0.90 to 1.23 ns. The sense testbench has since moved to the
+extracted slice with its load rows, and the mean plus and minus 3 sigma
+offsets moved by at most 4 mV.
 
 Full macro at typical
 ---------------------
