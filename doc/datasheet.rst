@@ -462,14 +462,13 @@ Curves
    corners. The table gives yields to four decimals, so a point that it gives
    as 100.0000% is drawn at 0.00005% in the grey band. Only ss at 1.08 V and
    105 C leaves that band. There the drawn 0.9 um access length gives
-   99.9998% with the spare and 99.7836% without, and 1.0 um gives 78.92% and
-   43.66%, against 100.0000% for the reference array. At slow and sf every
-   array stays at 100.0000% up to 1.0 um. The figures come from the
+   100.0000% with the spare and 99.9997% without, and 1.0 um gives 99.9994%
+   and 99.6530%, against 100.0000% for the reference array. At slow and sf
+   every array stays at 100.0000% up to 1.0 um. The figures come from the
    timing-yield model, with the bitline capacitance and sense time of the
    extracted column slice. The table ``doc/access_length_sizing.csv`` was
-   written by ``make size`` (``model/size.py``) and committed with 2e73d56,
-   and was plotted by ``python3 scripts/plot_yield.py`` on 9e34f18,
-   2026-12-24.
+   written by ``make size`` (``model/size.py``) on 091a3f1 and plotted by
+   ``python3 scripts/plot_yield.py``.
 
 .. figure:: read_waveform.png
 
@@ -659,13 +658,15 @@ Leakage in Presence of Random Within-Die Delay Variation (Section 4).
      - 100.00, 100.00, 100.00%
 
 Run: the model testbench in the CI run of commit 825d6b6, 2026-12-24, in
-a clean clone. The sizing sweep that set the 0.9 um access length shows
-where the yield falls: at ss, 1.08 V and 105 C, 99.9998% with the spare and
-99.78% without at 0.9 um, and 78.9% and 43.7% at 1.0 um
-(``doc/access_length_sizing.csv``). The sweep ran with the sense times of
-the sequencer before 9e34f18 (1.417 ns at slow and 1.387 ns at ss, 1.08 V,
-105 C), and it has not been rerun with the present ones (1.393 and
-1.356 ns). The tail check failed: at a sense time
+a clean clone. The sizing sweep (``make size`` on 091a3f1,
+``doc/access_length_sizing.csv``) shows where the yield falls. It takes the
+sense times of the present column testbench circuit, 1.495 ns at slow,
+1.535 ns at sf and 1.433 ns at ss, 1.08 V, 105 C. Only ss, 1.08 V, 105 C
+falls below 100.00%: at 0.9 um the yield is 100.00% with the spare and
+99.9997% without, and at 1.0 um 99.9994% and 99.65%. The model therefore
+allows 1.0 um, the longest length drawn, and the cell keeps 0.9 um, which
+reads 120.6 mV at sense enable in the column testbench at that crossing
+(design notes, Corner crossings). The tail check failed: at a sense time
 where the model predicts 5% slow cells it counted 1 slow cell in 300
 transient reads against 15 predicted, so the model's yields are lower
 bounds (design notes, Tail check).

@@ -629,6 +629,22 @@ from 99.78% to 99.9998%. The minimum-length reference array gives 100.00%
 at every point. Lengths above 1.0 um were not swept, because the slice then
 needs a second n-well tie.
 
+``make size`` was run again on 091a3f1, whose column testbench circuit has
+the redrawn slice and the routed sequencer. Its sense times are 1.495 ns at
+slow, 1.535 ns at sf and 1.433 ns at ss, 1.08 V, 105 C, against 1.417,
+1.506 and 1.387 ns in the sweep of fb9f5a1. At ss and 105 C and 0.9 um the
+model gives a mean delay of 1.190 ns with an upper sigma of 0.035 ns, and a
+yield of 100.00% with the spare and 99.9997% without. At 1.0 um it gives
+1.256 ns and 0.035 ns, 99.9994% with the spare and 99.65% without. Slow and
+sf stay at 100.00% at every length, as does the reference array.
+
+With the longer sense time the model now picks 1.0 um, the longest length
+drawn, and no longer 0.9 um. The cell keeps 0.9 um. The column testbench has
+not been run at 1.0 um on the present design, and on 5e4d11e it read
+99.4 mV at sense enable at ss, 1.08 V, 105 C against the 100 mV of the
+project row ``bitline_differential_ss_hot``. At 0.9 um that read is now
+120.6 mV (Corner crossings).
+
 Tail check
 ----------
 

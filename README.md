@@ -143,7 +143,7 @@ chosen device by device:
 | Device | W/L (um) | Reason |
 |---|---|---|
 | Pull-up | 0.3/0.8 | Off current at fast falls from 38 pA at 0.45 um to 8 pA at 0.8 um, and little more beyond. A weak load also eases writes |
-| Access | 0.6/0.9 | The longest gate that the timing-yield model (`make size`) keeps at 99% with one spare at slow, sf and ss at 105 C. At 1.0 um the yield at ss and 105 C falls to 79%. Cell leakage at fast 20.4 pA against 22.0 pA at 0.6 um |
+| Access | 0.6/0.9 | The timing-yield model (`make size`) keeps 99% with one spare at slow, sf and ss at 105 C up to 1.0 um, the longest length drawn (99.9994% at ss and 105 C). At 1.0 um an earlier column testbench read 99.4 mV at sense enable at ss, 1.08 V, 105 C, and at 0.9 um the present one reads 120.6 mV. Cell leakage at fast 20.4 pA against 22.0 pA at 0.6 um |
 | Pull-down | 0.9/0.55 | Off current 5 pA for each 0.3 um of width at fast. The width keeps the cell ratio at 1.64 for read stability |
 
 The reference cell keeps the conventional sg13_lv sizes (access 0.20/0.13,
