@@ -477,11 +477,18 @@ The shipped ``walspar`` subcircuit had held real cells in eight rows only.
 It now holds all 544 cells, and the full macro testbench (``make macro``,
 outside CI: no row reads it) writes rows 20 and 27 with a checkerboard and
 its inverse and reads them back, with every cell real and the slices
-extracted. At typical it gave no dout, cell or wordline errors, order gap
-0.52 ns and address gap 0.38 ns, in 7.2 minutes of one core (``signoff sim
-signoff/walspar.toml macro --corner tt`` on fc141fc). Its supply current,
-558 uA, is the average of its own four accesses and is not the
-supply_current row, which the top testbench measures.
+extracted. On the present design, with the 0.9 um access devices and the
+routed sequencer, it gave no dout, cell or wordline errors at typical
+(repair 5), an order gap of 0.39 ns and an address gap of 0.37 ns (``make
+macro`` on 536edd4). The run took 10.1 minutes wall on one ngspice thread,
+read from the file times of its run folder, while other simulations shared
+the machine. Its supply current, 587 uA, of which the sequencer branch
+(VDD_LOGIC) drew 281 uA, is the average of its own four accesses and is not
+the supply_current row, which the top testbench measures.
+
+The same testbench on fc141fc, with the 0.6 um access devices and the Yosys
+netlist of the sequencer, had given order gap 0.52 ns, address gap 0.38 ns
+and 558 uA in 7.2 minutes of one core.
 
 Sequencer through the stock flow
 --------------------------------

@@ -73,8 +73,9 @@ without the spare also reach 100.00% there. The column slice alone
 testbench reads at least 100 mV at sense enable with no read errors
 (SIGNOFF PASS in the same CI run). The access-length sizing, the tail
 check, the crossings of corners that the five corners leave out, and the
-full macro at typical are in `doc/design_notes.rst`; the crossings and the
-full macro were run with the 0.6 um access device that the cell had then.
+full macro at typical are in `doc/design_notes.rst`. The crossings and the
+full macro were run on the present design, with the 0.9 um access devices and
+the routed sequencer (`make crossings` on aefcbe7, `make macro` on 536edd4).
 
 | Supply branch (top testbench, repair 5) | tt | fast |
 |---|---|---|
@@ -181,7 +182,10 @@ runs it again), and the testbenches simulate that routed netlist with its
 extracted wire capacitance. `make size` sweeps the access length with the timing-yield
 model and writes `doc/access_length_sizing.csv`, and `make tail-check`
 counts slow cells in 300 transient reads against the model's prediction.
-Both run outside CI, and their results are in `doc/design_notes.rst`.
+`make crossings` runs the write, sense, snm and column testbenches at the
+four corner crossings that the five corners leave out, four runs at a time,
+and writes `doc/crossings.csv` and `doc/crossings.rst`. All three run
+outside CI, and their results are in `doc/design_notes.rst`.
 
 ## Ports
 
