@@ -405,7 +405,8 @@ Curves
    equaliser, the sense amplifier, the write driver and the shift
    multiplexer, 81.48 um tall on the 6.04 um column pitch. Seventeen
    slices abut into the array. The picture was made by ``make layout-plot``
-   on 9e34f18, with the 0.9 um access devices.
+   on 1aaa5fe, the slice drawn so that SAE and PRE_N couple equally to
+   both bitlines.
 
 To regenerate a curve, run its commands in the order given. The two sweeps
 need ``make cells`` first, and the butterfly, read waveform and corner plots
@@ -459,31 +460,8 @@ tails, with sigma at its 95% upper bound, and the array's yield with one
 spare column follows equation 4 of Row/Column Redundancy to Reduce SRAM
 Leakage in Presence of Random Within-Die Delay Variation (Section 4).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - Figure
-     - tt
-     - slow
-   * - Sense time D
-     - 1.635 ns
-     - 1.393 ns
-   * - Mean read current
-     - 10.12 uA
-     - 5.99 uA
-   * - Mean model read delay, upper sigma
-     - 0.549, 0.013 ns
-     - 0.889, 0.032 ns
-   * - Mean of the transient reads
-     - 0.541 ns
-     - 0.875 ns
-   * - Yield with one spare, without, reference array
-     - 100.00, 100.00, 100.00%
-     - 100.00, 100.00, 100.00%
-
-Run: the model testbench in the CI run of commit 825d6b6, 2026-12-24, in
-a clean clone. The sizing sweep (``make size`` on 091a3f1,
+The timing yield table of Measured figures gives the model's figures at
+tt and slow from the sign-off run that it names. The sizing sweep (``make size`` on 091a3f1,
 ``doc/access_length_sizing.csv``) shows where the yield falls. It takes the
 sense times of the present column testbench circuit, 1.495 ns at slow,
 1.535 ns at sf and 1.433 ns at ss, 1.08 V, 105 C. Only ss, 1.08 V, 105 C
