@@ -146,6 +146,8 @@ class Figures:
 def number(value, digits=3):
     if value == 0:
         return "0"
+    if abs(value) < 1e-3:
+        return f"{value:.{digits - 1}e}"
     places = max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{places}f}"
 

@@ -278,3 +278,9 @@ def test_window_line_takes_the_slowest_settle_and_the_fastest_hold_in_either_ord
         sooner = "slow" if fast < slow else "fast"
         assert f"at most 4.40 ns after E0 (at {later})" in line
         assert f"at least 2.60 ns after the next E0 (at {sooner})" in line
+
+
+@pytest.mark.parametrize("value, text", [(0.0, "0"), (4.476, "4.48"), (515.1, "515"), (0.00123, "0.00123"),
+                                         (8.15e-7, "8.15e-07"), (-0.287, "-0.287")])
+def test_number_keeps_three_significant_digits(value, text):
+    assert tables.number(value) == text
