@@ -477,14 +477,18 @@ The shipped ``walspar`` subcircuit had held real cells in eight rows only.
 It now holds all 544 cells, and the full macro testbench (``make macro``,
 outside CI: no row reads it) writes rows 20 and 27 with a checkerboard and
 its inverse and reads them back, with every cell real and the slices
-extracted. On the present design, with the 0.9 um access devices and the
-routed sequencer, it gave no dout, cell or wordline errors at typical
-(repair 5), an order gap of 0.39 ns and an address gap of 0.37 ns (``make
-macro`` on 536edd4). The run took 10.1 minutes wall on one ngspice thread,
-read from the file times of its run folder, while other simulations shared
-the machine. Its supply current, 587 uA, of which the sequencer branch
-(VDD_LOGIC) drew 281 uA, is the average of its own four accesses and is not
-the supply_current row, which the top testbench measures.
+extracted. On the present design, with the 0.9 um access devices, the
+routed sequencer and the inputs changed at their setup and hold limits, it
+gave no dout, cell or wordline errors at typical (repair 5), an order gap
+of 0.390 ns and an address gap of 0.373 ns (``signoff sim
+signoff/walspar.toml macro --corner tt`` on 4a9fe57). The run took 10.5
+minutes wall on one ngspice thread, read from the file times of its run
+folder, while other simulations shared the machine. Its supply current,
+536.6 uA, of which the sequencer branch (VDD_LOGIC) drew 230.7 uA, is the
+average of its own four accesses and is not the supply_current row, which
+the top testbench measures. An earlier run on 536edd4, whose inputs still
+changed twice an access (see Input changes in the testbenches), drew
+587 uA with 281 uA on VDD_LOGIC.
 
 The same testbench on fc141fc, with the 0.6 um access devices and the Yosys
 netlist of the sequencer, had given order gap 0.52 ns, address gap 0.38 ns
