@@ -87,6 +87,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="run folder of the column bench")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--source", default=None,
+                        help="name of the run, for example 'CI run of 1234abc'; by default the sim command")
     arguments = parser.parse_args()
     folder = arguments.run
 
@@ -151,7 +153,7 @@ def main():
     output_panel.set_xlabel("time (ns)")
     panels[0].set_title(f"Read {read['number']} of the column testbench, row {read['row']} holding "
                         f"{read['value']}\n{conditions}", fontsize=9)
-    save_figure(figure, arguments.output, f"{COMMAND}, {when}")
+    save_figure(figure, arguments.output, f"{arguments.source or COMMAND}, {when}")
     print(f"wrote {arguments.output}")
     return 0
 
