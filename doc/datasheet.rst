@@ -376,28 +376,25 @@ Curves
    One read of the column testbench at slow, the second read of the run,
    which reads row 5 holding 0 through slice 15's multiplexer after row 2
    has put a 1 on dout15. The dotted line is sense enable at half the
-   supply, where the bitlines are 158.5 mV apart, and dout15 crosses half
-   the supply 4.19 ns after the clock edge that starts the read. This read
-   sets the testbench's clock to dout (4.188 ns). The testbench's smallest
-   differential, 156.2 mV, comes from the fourth read, of the same row. The
-   column slice is the extracted layout (capacitance only), and the rest of
-   the testbench comes from schematic netlists. The run was ``signoff sim
-   signoff/walspar.toml column --corner tt,slow,fast,sf,fs -j 3`` on
-   9e34f18, 2026-12-24 (run folder
-   ``build/signoff/walspar.sim.column/spec/column/slow``), plotted by
-   ``python3 scripts/plot_read.py``.
+   supply, where the bitlines are 176.8 mV apart, and dout15 crosses half
+   the supply 4.367 ns after the clock edge that starts the read. This read
+   sets the testbench's clock to dout. The testbench's smallest
+   differential, 175.7 mV, comes from the fourth read, of the same row. The
+   column slice is the extracted layout (capacitance only), the sequencer
+   is the flow's routed netlist, and the rest of the testbench comes from
+   schematic netlists. The run is the column testbench at slow in the
+   sign-off run of f5ddd83 in a clean clone (run folder ``build/signoff/walspar/spec/column/slow``),
+   plotted by ``python3 scripts/plot_read.py --run`` with that folder.
 
 .. figure:: clk_to_dout_corners.png
 
    Clock to dout through the spare path at the five corners, with the 6 ns
    limit that holds at slow and the 4 ns stretch target that holds at tt.
-   Slow is the slowest corner at 4.19 ns, and tt reads in 3.35 ns. Fast,
-   sf and fs give 2.96, 3.68 and 3.77 ns. The figures come from the same
-   runs of the column testbench as the read waveform, one run folder a
-   corner, on the extracted column slice. The plot is made by
-   ``python3 scripts/plot_corners.py`` with the five run folders as its
-   arguments, run on 9e34f18, 2026-12-24. It also reads a
-   sign-off ``report.json``, which gives clock to dout at tt and slow only.
+   Slow is the slowest corner at 4.367 ns, and tt reads in 3.438 ns. Fast,
+   sf and fs give 3.019, 3.803 and 3.903 ns. The figures come from the same
+   run as the read waveform, one run folder a corner, on the extracted
+   column slice, plotted by ``python3 scripts/plot_corners.py`` with the
+   five run folders as its arguments.
 
 .. figure:: column_slice_layout.png
 

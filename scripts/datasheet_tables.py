@@ -33,11 +33,15 @@ class TableError(Exception):
 # Collect the figures of a run
 
 def run_figures(folder):
-    """Figures printed as "name = value" by one run: its deck or command and its post script."""
+    """Figures printed as "name = value" by one run: its deck or command and its post script.
+
+    A name printed with two different values, such as a search's steps, is
+    left out, so a table that needs it fails rather than pick one.
+    """
     logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).is_file()]
     if not logs:
         raise TableError(f"{folder} holds no run.log, command.log or post.log")
-    figures = {}
+    figures, ambiguous = {}, set()
     for path in logs:
         for line in path.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
@@ -45,9 +49,9 @@ def run_figures(folder):
                 continue
             name, value = match.group(1), float(match.group(2))
             if name in figures and figures[name] != value:
-                raise TableError(f"{folder} prints {name} twice, as {figures[name]:g} and {value:g}")
+                ambiguous.add(name)
             figures[name] = value
-    return figures
+    return {name: value for name, value in figures.items() if name not in ambiguous}
 
 
 def collect(spec, benches):
@@ -164,8 +168,21 @@ def list_table(title, header, rows, widths=None):
     return lines + [""]
 
 
+NOT_RUN = "not run"
+
+# Corners at which sign-off runs the leakage testbench, for its rows at tt and fast
+LEAKAGE_CORNERS = ("tt", "fast")
+
+
 def corner_row(label, unit, values, limit=""):
-    return [label] + [number(value) for value in values] + [unit, limit]
+    return [label] + [value if value == NOT_RUN else number(value) for value in values] + [unit, limit]
+
+
+def leakage(figures, corner, name):
+    """A leakage figure, which the run holds only at the corners of the leakage rows."""
+    if corner not in LEAKAGE_CORNERS:
+        return NOT_RUN
+    return figures.one("leakage", corner, name)
 
 
 def cell_table(figures):
@@ -175,12 +192,12 @@ def cell_table(figures):
         corner_row("Read SNM, mean minus 3 sigma", "mV",
                    each(lambda corner: figures.spread("snm", corner, "read_snm_mv", -1)), "at least 80"),
         corner_row("Read SNM, mean", "mV", each(lambda corner: figures.mean("snm", corner, "read_snm_mv"))),
-        corner_row("Cell hold leakage per bit", "pA", each(lambda corner: figures.one("leakage", corner, "cell_pa")),
+        corner_row("Cell hold leakage per bit", "pA", each(lambda corner: leakage(figures, corner, "cell_pa")),
                    "at most 600 at fast"),
         corner_row("Reference cell hold leakage per bit", "pA",
-                   each(lambda corner: figures.one("leakage", corner, "reference_pa"))),
+                   each(lambda corner: leakage(figures, corner, "reference_pa"))),
         corner_row("Leakage reduction against the reference cell", "percent",
-                   each(lambda corner: figures.one("leakage", corner, "reduction_pct")), "at least 35 at tt"),
+                   each(lambda corner: leakage(figures, corner, "reduction_pct")), "at least 35 at tt"),
         corner_row("Sense amplifier offset, mean plus 3 sigma, worse read", "mV",
                    each(lambda corner: figures.spread("sense", corner, "offset_high_mv", 1)), "at most 50"),
         corner_row("Sense amplifier offset, mean minus 3 sigma, worse read", "mV",

@@ -187,6 +187,18 @@ def test_flow_table_judges_the_worse_liberty_corner_against_the_datasheet():
     assert "\n".join(tables.flow_table(figures)).count("(missed)") == 1
 
 
+def test_leakage_reads_not_run_only_where_sign_off_leaves_it_out():
+    figures = full_figures()
+    for corner in ("slow", "sf", "fs"):
+        for figure in ("cell_pa", "reference_pa", "reduction_pct"):
+            del figures.values[("leakage", corner, "", figure)]
+    text = tables.render("run", figures)
+    assert text.count(tables.NOT_RUN) == 9
+    del figures.values[("leakage", "fast", "", "cell_pa")]
+    with pytest.raises(tables.TableError):
+        tables.render("run", figures)
+
+
 def test_render_fails_on_a_missing_figure():
     figures = full_figures()
     del figures.values[("column", "fs", "", "errors")]
@@ -257,13 +269,12 @@ def test_collect_reads_a_command_and_joins_a_post_script(tmp_path):
     assert found[("top", "supply_current_ua")] == "522.2"
 
 
-def test_collect_fails_on_a_figure_printed_twice_with_two_values(tmp_path):
-    write_run(tmp_path / "top" / "tt", "errors = 0\n", "run.log")
+def test_collect_leaves_out_a_figure_printed_with_two_values(tmp_path):
+    write_run(tmp_path / "top" / "tt", "errors = 0\nsupply_current_ua = 522.2\nsupply_current_ua = 522.2\n",
+              "run.log")
     (tmp_path / "top" / "tt" / "post.log").write_text("errors = 3\n")
-    with pytest.raises(tables.TableError):
-        tables.collect(tmp_path, ["top"])
-
-
+    rows = tables.collect(tmp_path, ["top"])
+    assert {row["figure"]: row["value"] for row in rows} == {"supply_current_ua": "522.2"}
 def test_window_line_takes_the_slowest_settle_and_the_fastest_hold_in_either_order():
     figures = full_figures()
     for corner in ("tt", "sf", "fs"):

@@ -42,9 +42,72 @@ model). `make datasheet` writes it, and the datasheet's tables of measured
 figures, from that run's folder.
 
 <!-- sign-off table: begin -->
+
+Written by `scripts/datasheet_tables.py` from the sign-off table of the sign-off run of f5ddd83 in a clean clone on 2026-12-25.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clock edge to data out through the spare path, extracted column slice | at most 6 | 4.367 | ns | slow | 4.367 | 4.367 | met on the schematic |
+| bitline differential at sense enable, extracted column slice | at least 100 | 175.75 | mV | slow | 175.75 | 175.75 | met on the schematic |
+| read static noise margin, mean minus 3 sigma of fixed-seed mismatch samples, schematic | at least 80 | 249.38 | mV | fs, 3sigma of 30 samples | 249.38 | 341.37 | met on the schematic |
+| bitcell leakage per bit, schematic | at most 600 | 20.416 | pA | fast | 20.416 | 20.416 | met on the schematic |
+| bitcell leakage below the minimum-length reference cell, schematic | at least 35 | 99.826 | % | tt | 99.826 | 99.826 | met on the schematic |
+| checkerboard bit errors under 100 mV peak-to-peak, 50 MHz supply ripple through 2 ohms, transistors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| timing yield of the long-gate array with one spare column, model | at least 99 | 100 | % | slow | 100 | 100 | met on the schematic |
+| supply current, alternating read and write at 100 MHz, every column switching, transistors | at most 600 | 522.24 | uA | tt | 522.24 | 522.24 | met on the schematic |
+| model against transistors on mean read delay, magnitude of the difference | at most 10 | 1.4199 | % | tt | 1.4199 | 1.4199 | met on the schematic |
+| whole macro writes and reads a checkerboard, transistors | at most 0 | 0 | bits | tt repair=0 | 0 | 0 | met on the schematic |
+| whole macro writes and reads a checkerboard with one column retired, transistors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| self-checking bench of the sequencer and repair decoder around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| routing violations of the sequencer after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | 0.1386 | ns | tt | 0.1386 | 0.1386 | met |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.3667 | ns | tt | 0.3667 | 0.3667 | met |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | 0.689 | ns | tt | 0.689 | 0.689 | met |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.1168 | ns | tt | 0.1168 | 0.1168 | met |
+| clock edge to data out at the typical corner, extracted column slice | at most 4 | 3.4378 | ns | tt | 3.4378 | 3.4378 | met on the schematic (stretch) |
+| bitcell leakage below the minimum-length reference cell, schematic | at least 45 | 99.826 | % | tt | 99.826 | 99.826 | met on the schematic (stretch) |
+| smallest gap by which precharge is off before a wordline rises and every wordline is low before precharge or the write drivers change, transistors | at least 0 | 0.29972 | ns | fast | 0.29972 | 0.61959 | met on the schematic |
+| wordline rise after the predecoded address has settled, transistors | at least 0 | 0.28116 | ns | fast | 0.28116 | 0.61835 | met on the schematic |
+| bitline differential at sense enable at the hot corners, column slice as in the column testbench | at least 100 | 150.33 | mV | sf | 150.33 | 455.04 | met on the schematic |
+| bitline differential at sense enable at ss, 1.08 V, 105 C, column slice as in the column testbench | at least 100 | 120.22 | mV | slow temp=105 | 120.22 | 120.22 | met on the schematic |
+| reads of the spare column whose dout is wrong at the start of the output window or never moves, column slice as in the column testbench | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
+| reads of the spare column that are wrong at ss, 1.08 V, 105 C, column slice as in the column testbench | at most 0 | 0 | reads | slow temp=105 | 0 | 0 | met on the schematic |
+| clock edge E0 of a read to the last dout bit settled at its new level, the start of the datasheet's output window, transistors | at most 5 | 4.431 | ns | slow | 3.0581 | 4.431 | met on the schematic |
+| clock edge E0 of a read to the first dout bit leaving the previous read's level, the output hold of the datasheet's window, transistors | at least 2 | 2.8847 | ns | fast | 2.8847 | 4.0325 | met on the schematic |
+| clock edge to wordline at VDD/2, transistors with the column slice extracted | at most 1.9 | 1.9204 | ns | slow | 1.9204 | 1.9204 | missed on the schematic |
+| clock edge to wordline at VDD/2, transistors with the column slice extracted | at most 1.1 | 1.2014 | ns | tt | 1.2014 | 1.2014 | missed on the schematic |
+| clock edge E1 to sense enable at VDD/2 | at most 1.3 | 1.3983 | ns | slow | 1.3983 | 1.3983 | missed on the schematic |
+| clock edge E1 to sense enable at VDD/2 | at most 0.8 | 0.86869 | ns | tt | 0.86869 | 0.86869 | missed on the schematic |
+| sense time D, wordline at VDD/2 to sense enable at VDD/2 | at least 1.35 | 1.4684 | ns | slow | 1.4684 | 1.4684 | met on the schematic |
+| sense time D at ss, 1.08 V, 105 C | at least 1.35 | 1.4252 | ns | slow temp=105 | 1.4252 | 1.4252 | met on the schematic |
+| sense time D, wordline at VDD/2 to sense enable at VDD/2 | at least 1.6 | 1.6672 | ns | tt | 1.6672 | 1.6672 | met on the schematic |
+| sense enable at VDD/2 to the output latch node at VDD/2 | at most 0.4 | 0.49008 | ns | slow | 0.49008 | 0.49008 | missed on the schematic |
+| sense enable at VDD/2 to the output latch node at VDD/2 | at most 0.25 | 0.28948 | ns | tt | 0.28948 | 0.28948 | missed on the schematic |
+| output latch through its Q buffer and the shift multiplexer to dout at VDD/2, 10 fF and a kit gate as load | at most 0.6 | 0.59427 | ns | slow | 0.59427 | 0.59427 | met on the schematic |
+| output latch through its Q buffer and the shift multiplexer to dout at VDD/2, 10 fF and a kit gate as load | at most 0.35 | 0.3567 | ns | tt | 0.3567 | 0.3567 | missed on the schematic |
+| clock edge to dout through the spare path | at most 4.5 | 4.367 | ns | slow | 4.367 | 4.367 | met on the schematic |
+| clock edge to dout through the spare path | at most 3.5 | 3.4378 | ns | tt | 3.4378 | 3.4378 | met on the schematic |
+| sequencer and its clock (VDD_LOGIC) an access, alternating read and write at 100 MHz | at most 2 | 2.6885 | pJ | tt | 2.6885 | 2.6885 | missed on the schematic |
+| decoding and the wordline (VDD_DECODE) an access | at most 0.6 | 0.32984 | pJ | tt | 0.32984 | 0.32984 | met on the schematic |
+| bitlines and precharge (VDD_ARRAY) an access | at most 1.5 | 0.99438 | pJ | tt | 0.99438 | 0.99438 | met on the schematic |
+| sense amplifiers and sense enable (VDD_SENSE) an access | at most 1.4 | 1.3842 | pJ | tt | 1.3842 | 1.3842 | met on the schematic |
+| write drivers, multiplexers and outputs (VDD_WRITE) an access | at most 0.7 | 0.86991 | pJ | tt | 0.86991 | 0.86991 | missed on the schematic |
+| a mismatched cell is overwritten both ways within the write pulse, schematic | at most 0 | 0 | cells | tt sample 1 | 0 | 0 | met on the schematic |
+| delay cells and repair buffers that the flow adds on the paths from the registers to a, wle, sae, pre_n and wde, routed netlist | at most 0 | 0 | cells | tt | 0 | 0 | met |
+| sense amplifier offset, the higher of a read of 0 and of 1, mean plus 3 sigma of fixed-seed mismatch samples, extracted slice with 24 load rows | at most 50 | 44.231 | mV | fast, 3sigma of 30 samples | -35.505 | 44.231 | met on the schematic |
+| sense amplifier offset, the lower of a read of 0 and of 1, mean minus 3 sigma of fixed-seed mismatch samples, extracted slice with 24 load rows | at least -50 | -34.896 | mV | tt, 3sigma of 30 samples | -34.896 | 42.28 | met on the schematic |
+| sense amplifier offset without mismatch, the mean of a read of 0 and of 1, extracted slice with 24 load rows | at least -50, at most 50 | -1.0103 | mV | slow | -1.0103 | 0.80038 | met on the schematic |
+
 <!-- sign-off table: end -->
 
-Rows that the run missed stand in `signoff/pending` with their reasons.
+The status "met on the schematic" is signoff's mark for a testbench in
+which some cell has no drawn layout of its own. The column slice is
+extracted in every testbench that holds it, and the leaf cells, the row
+decoder and the routed sequencer's kit cells are simulated from their
+netlists. Rows that the run missed stand in `signoff/pending` with their
+reasons: they are budget lines of the architecture, and no row of the
+specification is among them.
 The datasheet (`doc/datasheet.rst`) gives the output window, the inputs'
 setup and hold times, every supply branch and the figures of each corner.
 The column slice alone (`signoff/column_slice.toml`) passes the kit's DRC
@@ -52,6 +115,15 @@ deck and LVS in the same CI run. The access-length sizing, the tail check,
 the crossings of corners that the five corners leave out (`make
 crossings`) and the full macro at typical (`make macro`) are in
 `doc/design_notes.rst`, each with the commit that it ran on.
+
+### Run time
+
+The sign-off run of f5ddd83 in a clean clone (`make all` and `signoff run
+signoff/walspar.toml`) took 35 minutes wall on 8 cores, of which the rows
+took 26 minutes and the four planted faults 8 minutes. Each testbench run is
+one ngspice thread. The array testbenches start from the cells' initial
+states with no operating-point search (design notes: Operating-point search
+in the array testbenches).
 
 ## Layout
 
