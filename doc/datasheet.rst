@@ -474,4 +474,8 @@ bounds (design notes, Tail check).
 Measured figures
 ----------------
 
+The tables below are written by ``make datasheet RUN="..."`` from the
+folder of the sign-off run that each names, and ``make test`` fails when
+they differ from what the script writes from ``doc/run_figures.csv``.
+
 .. include:: characteristics.rst
