@@ -383,7 +383,7 @@ Curves
    column slice is the extracted layout (capacitance only), the sequencer
    is the flow's routed netlist, and the rest of the testbench comes from
    schematic netlists. The run is the column testbench at slow in the
-   sign-off run of f5ddd83 in a clean clone (run folder ``build/signoff/walspar/spec/column/slow``),
+   CI run of 483d79b (run folder ``build/signoff/walspar/spec/column/slow``),
    plotted by ``python3 scripts/plot_read.py --run`` with that folder.
 
 .. figure:: clk_to_dout_corners.png

@@ -890,5 +890,5 @@ Sequencer energy against its budget) did not have. VDD_WRITE rose from
 and a read that repeated the last word, while every read now moves all 16
 dout bits into their loads, and the flow has sized 12 of the 17 write
 enable gates and six of the buffers on VDD_WRITE up a step. The two causes have not been split. These lines stay in
-``signoff/pending`` with the figures of the sign-off run of f5ddd83 in a
-clean clone, whose inputs change at their setup and hold limits.
+``signoff/pending`` with the figures of the CI run of 483d79b, whose
+inputs change at their setup and hold limits.

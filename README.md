@@ -43,7 +43,7 @@ figures, from that run's folder.
 
 <!-- sign-off table: begin -->
 
-Written by `scripts/datasheet_tables.py` from the sign-off table of the sign-off run of f5ddd83 in a clean clone on 2026-12-25.
+Written by `scripts/datasheet_tables.py` from the sign-off table of the CI run of 483d79b on 2026-12-25.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -118,12 +118,12 @@ crossings`) and the full macro at typical (`make macro`) are in
 
 ### Run time
 
-The sign-off run of f5ddd83 in a clean clone (`make all` and `signoff run
-signoff/walspar.toml`) took 35 minutes wall on 8 cores, of which the rows
-took 26 minutes and the four planted faults 8 minutes. Each testbench run is
-one ngspice thread. The array testbenches start from the cells' initial
-states with no operating-point search (design notes: Operating-point search
-in the array testbenches).
+The CI run of 483d79b (`.ci/run` in a clean clone with nothing beside it)
+took 34 minutes wall on 8 cores. The rows of `signoff/walspar.toml` took
+23 minutes and its four planted faults 9 minutes. Each testbench run is one
+ngspice thread. The array testbenches start from the cells' initial states
+with no operating-point search (design notes: Operating-point search in the
+array testbenches).
 
 ## Layout
 
