@@ -286,14 +286,7 @@ def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
     """
     parser = load_netlist_parser()
     try:
-        modules = parser.Parser(parser.tokenize(netlist_text)).modules()
-        if top is None:
-            if len(modules) != 1:
-                raise ReportError("the netlist must hold exactly one module, or name the top one")
-            top = next(iter(modules))
-        if top not in modules:
-            raise ReportError(f"module {top} not found")
-        module = modules[top]
+        module = parser.top_module(parser.Parser(parser.tokenize(netlist_text)).modules(), top)
 
         # Join nets across assigns
         nets = parser.Nets()

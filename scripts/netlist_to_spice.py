@@ -376,8 +376,8 @@ def port_bits(module, name):
             for index in range(min(high, low), max(high, low) + 1)]
 
 
-def convert(netlist_text, cells, ports, top=None, supplies=(), load_cells=(), wire_load=None):
-    modules = Parser(tokenize(netlist_text)).modules()
+def top_module(modules, top=None):
+    """The named module, or the only one when no name is given."""
     if not modules:
         raise NetlistError("no module found")
     if top is None:
@@ -386,7 +386,11 @@ def convert(netlist_text, cells, ports, top=None, supplies=(), load_cells=(), wi
         top = next(iter(modules))
     if top not in modules:
         raise NetlistError(f"module {top} not found")
-    module = modules[top]
+    return modules[top]
+
+
+def convert(netlist_text, cells, ports, top=None, supplies=(), load_cells=(), wire_load=None):
+    module = top_module(Parser(tokenize(netlist_text)).modules(), top)
 
     # Check the port list against the header
     if sorted(ports) != sorted(module.header) or len(set(ports)) != len(ports):
