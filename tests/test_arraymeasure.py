@@ -379,8 +379,24 @@ def test_missing_vector_fails():
         measure.top_figures(waves)
 
 
-def test_reads_ngspice_wrdata_with_two_time_scales():
-    waves = measure.read_waves(CASES / "wrdata_two_scales.txt")
+def write_two_scales(path):
+    """Waves as ngspice's wrdata writes them without wr_singlescale: a time column before each plot's vectors.
+
+    a is a 1.2 V triangle over 2 ns, b follows it through a 1 ns RC, and vam is b's current through 10 kohm.
+    """
+    lines = [" time a b time vam#branch"]
+    follower = 0.0
+    for step in range(31):
+        when = step * 1e-10
+        level = 1.2 * min(when, max(2e-9 - when, 0.0)) / 1e-9
+        follower += (level - follower) * 0.1 if step else 0.0
+        lines.append(" ".join(f"{value:.8e}" for value in (when, level, follower, when, follower * 1e-4)))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_reads_ngspice_wrdata_with_two_time_scales(tmp_path):
+    waves = measure.read_waves(write_two_scales(tmp_path / "waves.txt"))
     assert set(waves.vectors) == {"a", "b", "vam#branch"}
     assert waves.at("a", 0.5e-9) == pytest.approx(0.6, rel=1e-6)
     assert waves.crossing("a", 0.6, True, 0, 3e-9) == pytest.approx(0.5e-9, rel=1e-6)
@@ -409,8 +425,8 @@ def test_command_fails_on_a_missing_file(tmp_path):
     assert "=" not in result.stdout
 
 
-def test_command_fails_on_waves_without_the_bench_vectors():
-    result = subprocess.run([sys.executable, str(SCRIPT), "top", str(CASES / "wrdata_two_scales.txt")],
+def test_command_fails_on_waves_without_the_bench_vectors(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "top", str(write_two_scales(tmp_path / "waves.txt"))],
                             capture_output=True, text=True)
     assert result.returncode != 0
 

@@ -25,6 +25,19 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def faulty_paths(fault):
+    """flow_paths_clean.v with one fault, by name."""
+    text = case("flow_paths_clean.v")
+    if fault == "garbled":
+        return text[:text.index(" sg13g2_buf_4 wle_driver (.A(phase)") + len(" sg13g2_buf_4 wle_driver (.A(phase)")]
+    if fault == "undriven":
+        return text.replace(" sg13g2_buf_4 wle_driver (.A(phase),", " sg13g2_buf_4 wle_driver (.A(floating),").replace(
+            " wire net6;\n", " wire net6;\n wire floating;\n")
+    if fault == "unknown_cell":
+        return text.replace(" sg13g2_buf_8 sae_driver ", " sg13g2_buf_9 sae_driver ")
+    raise ValueError(fault)
+
+
 def run_report(*arguments):
     result = subprocess.run([sys.executable, str(ROOT / "flow" / "report.py"), *arguments],
                             capture_output=True, text=True, timeout=60)
@@ -108,10 +121,11 @@ def test_flow_cells_on_one_path_count(kit_cells):
     assert report.driver_path_cells(case("flow_paths_clean.v"), kit_cells, ports=["shift"]) == ["hold7"]
 
 
-@pytest.mark.parametrize("name", ["flow_paths_garbled.v", "flow_paths_undriven.v", "flow_paths_unknown_cell.v"])
-def test_bad_netlist_fails(name, kit_cells):
+@pytest.mark.parametrize("fault", ["garbled", "undriven", "unknown_cell"])
+def test_bad_netlist_fails(fault, kit_cells):
+    assert faulty_paths(fault) != case("flow_paths_clean.v")
     with pytest.raises(report.ReportError):
-        report.driver_path_cells(case(name), kit_cells)
+        report.driver_path_cells(faulty_paths(fault), kit_cells)
 
 
 def test_port_must_be_an_output(kit_cells):
@@ -169,12 +183,13 @@ def test_flow_cells_are_counted_in_the_figure():
     assert "driver_path_cells = 2" in output.splitlines()
 
 
-@pytest.mark.parametrize("flag, name", [("--netlist", "flow_paths_garbled.v"), ("--netlist", "absent.v"),
+@pytest.mark.parametrize("flag, name", [("--netlist", "garbled.v"), ("--netlist", "absent.v"),
                                         ("--ports-fast", "flow_ports_garbled.log"),
                                         ("--liberty", "flow_liberty_garbled.lib")])
-def test_bad_input_prints_nothing(flag, name):
+def test_bad_input_prints_nothing(flag, name, tmp_path):
+    (tmp_path / "garbled.v").write_text(faulty_paths("garbled"))
     inputs = list(FIGURE_INPUTS)
-    inputs[inputs.index(flag) + 1] = str(CASES / name)
+    inputs[inputs.index(flag) + 1] = str(tmp_path / name if name.endswith(".v") else CASES / name)
     status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *inputs)
     assert status != 0
     assert output == ""

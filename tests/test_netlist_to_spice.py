@@ -97,20 +97,80 @@ def test_bad_supply_fails(supplies, reason, tmp_path, capsys):
     assert not output.exists()
 
 
+# Wire load of logic_tiny.v, typed out as SPEF at test time
+SPEF_HEADER = [
+    '*SPEF "ieee 1481-1999"', '*DESIGN "tiny"', '*DATE "typed out by the SPICE writer test"', '*VENDOR "none"',
+    '*PROGRAM "none"', '*VERSION "1"', '*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"', "*DIVIDER /",
+    "*DELIMITER :", "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY"]
+SPEF_NAMES = ["clk", "enable", "data[0]", "data[1]", "q[0]", "q[1]", "gated", r"held\[0\]", "high", "select_n",
+              "gate", r"flop\[0\]", "drive"]
+SPEF_PORTS = [("clk", "I"), ("enable", "I"), ("data[0]", "I"), ("data[1]", "I"), ("q[0]", "O"), ("q[1]", "O"),
+              ("gated", "O")]
+
+# Net map index, total and its capacitances (node, or node pair for coupling, and value in pF)
+SPEF_NETS = [
+    (1, "0.0012", ["*P clk I", "*I *11:CLK I *D sg13g2_lgcp_1"],
+     [("clk", "0.0005"), ("*11:CLK", "0.0007")], ["1 clk *11:CLK 12.5"]),
+    (2, "0.0009", ["*P enable I", "*I *11:GATE I *D sg13g2_lgcp_1"],
+     [("enable", "0.0004"), ("*11:GATE", "0.0003"), ("*11:GATE *7:1", "0.0002")], []),
+    (3, "0.0003", [], [("data[0]", "0.0003")], []),
+    (4, "0.0021", [], [("data[1]", "0.001"), ("*12:D", "0.0011")], []),
+    (5, "0.0045", [], [("q[0]", "0.0045")], []),
+    (6, "0.0006", [], [("q[1]", "0.0006")], []),
+    (7, "0.0081", [], [("gated", "0.004"), ("*13:A", "0.004"), ("*7:1 *2:1", "0.0001")], []),
+    (8, "0.0002", [], [("*12:Q", "0.0002")], []),
+    (9, "0.00015", [], [("high", "0.00015")], []),
+    (10, "0.0007", [], [("select_n", "0.0007")], []),
+]
+
+
+def tiny_spef(names=SPEF_NAMES, nets=SPEF_NETS):
+    lines = SPEF_HEADER + ["", "*NAME_MAP"] + [f"*{index} {name}" for index, name in enumerate(names, start=1)]
+    lines += ["", "*PORTS"] + [f"{name} {direction}" for name, direction in SPEF_PORTS]
+    for index, total, connections, capacitances, resistances in nets:
+        lines += ["", f"*D_NET *{index} {total}"]
+        if connections:
+            lines += ["*CONN"] + connections
+        lines += ["*CAP"] + [f"{number} {node} {value}" for number, (node, value) in enumerate(capacitances, start=1)]
+        if resistances:
+            lines += ["*RES"] + resistances
+        lines.append("*END")
+    return "\n".join(lines) + "\n"
+
+
+def spef_variant(name):
+    """The tiny SPEF with one fault, by name."""
+    if name == "missing_net":
+        return tiny_spef(nets=SPEF_NETS[:-1])
+    if name == "extra_net":
+        return tiny_spef(SPEF_NAMES + ["spare"], SPEF_NETS + [(14, "0.0001", [], [("spare", "0.0001")], [])])
+    if name == "garbled":
+        return tiny_spef(nets=[(5, "0.0054", *net[2:]) if net[0] == 5 else net for net in SPEF_NETS])
+    if name == "cut":
+        text = tiny_spef()
+        return text[:text.index("3 *7:1 *2:") + len("3 *7:1 *2:")]
+    raise ValueError(name)
+
+
 def write_routed(case, tmp_path, spef=None, load_cells=()):
     output = tmp_path / "out.spice"
     arguments = [str(CASES / case), "--cells", str(KIT_CELLS), "--top", "tiny",
                  "-o", str(output), "--ports", *PORTS]
     if spef is not None:
-        arguments += ["--spef", str(CASES / spef)]
+        arguments += ["--spef", str(spef)]
     if load_cells:
         arguments += ["--load-cells", *load_cells]
     return netlist_to_spice.main(arguments), output
 
 
+def tiny_spef_file(tmp_path, text=None):
+    path = tmp_path / "logic_tiny.spef"
+    path.write_text(tiny_spef() if text is None else text)
+    return path
+
+
 def test_spef_known_capacitance():
-    text = (CASES / "logic_tiny.spef").read_text()
-    totals = netlist_to_spice.read_spef(text)
+    totals = netlist_to_spice.read_spef(tiny_spef())
     assert totals[("q", 0)] == pytest.approx(4.5e-15)
     assert totals[("held[0]", None)] == pytest.approx(0.2e-15)
     assert totals[("gated", None)] == pytest.approx(8.1e-15)
@@ -118,34 +178,41 @@ def test_spef_known_capacitance():
 
 
 def test_spef_unit():
-    text = (CASES / "logic_tiny.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = tiny_spef().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     assert netlist_to_spice.read_spef(text)[("q", 0)] == pytest.approx(4.5e-18)
 
 
 def test_wire_load_known_answer(tmp_path):
-    status, output = write_routed("logic_tiny.v", tmp_path, spef="logic_tiny.spef")
+    status, output = write_routed("logic_tiny.v", tmp_path, spef=tiny_spef_file(tmp_path))
     assert status == 0
     assert output.read_text() == (CASES / "logic_tiny_wired.spice").read_text()
 
 
 def test_wire_load_joins_assigned_nets(tmp_path):
-    status, output = write_routed("logic_tiny.v", tmp_path, spef="logic_tiny.spef")
+    status, output = write_routed("logic_tiny.v", tmp_path, spef=tiny_spef_file(tmp_path))
     assert status == 0
     lines = output.read_text().splitlines()
     assert "Cwire_GATED GATED VSS 8.1f" in lines
     assert sum(line.startswith("Cwire_") for line in lines) == 10
 
 
-@pytest.mark.parametrize("spef, reason", [
-    ("logic_tiny_missing_net.spef", "net n_select_n is not in the SPEF"),
-    ("logic_tiny_extra_net.spef", "SPEF net spare is not in the netlist"),
-    ("logic_tiny_garbled.spef", "net q[0] totals 0.0054 but its capacitances sum to 0.0045"),
-    ("logic_tiny_cut.spef", "SPEF: cannot read"),
-    ("logic_tiny_absent.spef", "No such file"),
-    ("logic_tiny.v", "no *SPEF header"),
+@pytest.mark.parametrize("variant, reason", [
+    ("missing_net", "net n_select_n is not in the SPEF"),
+    ("extra_net", "SPEF net spare is not in the netlist"),
+    ("garbled", "net q[0] totals 0.0054 but its capacitances sum to 0.0045"),
+    ("cut", "SPEF: cannot read"),
 ])
-def test_bad_spef_fails(spef, reason, tmp_path, capsys):
-    status, output = write_routed("logic_tiny.v", tmp_path, spef=spef)
+def test_bad_spef_fails(variant, reason, tmp_path, capsys):
+    status, output = write_routed("logic_tiny.v", tmp_path, spef=tiny_spef_file(tmp_path, spef_variant(variant)))
+    assert status != 0
+    assert reason in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("spef, reason", [("absent.spef", "No such file"), ("logic_tiny.v", "no *SPEF header")])
+def test_missing_or_foreign_spef_fails(spef, reason, tmp_path, capsys):
+    path = CASES / spef if spef == "logic_tiny.v" else tmp_path / spef
+    status, output = write_routed("logic_tiny.v", tmp_path, spef=path)
     assert status != 0
     assert reason in capsys.readouterr().err
     assert not output.exists()
