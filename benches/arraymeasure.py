@@ -63,27 +63,25 @@ class Waves:
     def indices(self, start, stop):
         return [index for index, when in enumerate(self.time) if start <= when <= stop]
 
-    def crossing(self, name, level, rising, start, stop):
-        """First time in [start, stop] that the vector crosses level in one direction, or None."""
+    def crossings(self, name, level, rising, start, stop):
+        """Times in [start, stop] that the vector crosses level in one direction, in order."""
         values = self.values(name)
         window = self.indices(start, stop)
         for first, second in zip(window, window[1:]):
             before, after = values[first], values[second]
             if rising and before < level <= after or not rising and before > level >= after:
                 share = (level - before) / (after - before)
-                return self.time[first] + share * (self.time[second] - self.time[first])
-        return None
+                yield self.time[first] + share * (self.time[second] - self.time[first])
+
+    def crossing(self, name, level, rising, start, stop):
+        """First time in [start, stop] that the vector crosses level in one direction, or None."""
+        return next(self.crossings(name, level, rising, start, stop), None)
 
     def last_crossing(self, name, level, rising, start, stop):
         """Last time in [start, stop] that the vector crosses level in one direction, or None."""
-        values = self.values(name)
-        window = self.indices(start, stop)
         found = None
-        for first, second in zip(window, window[1:]):
-            before, after = values[first], values[second]
-            if rising and before < level <= after or not rising and before > level >= after:
-                share = (level - before) / (after - before)
-                found = self.time[first] + share * (self.time[second] - self.time[first])
+        for found in self.crossings(name, level, rising, start, stop):
+            pass
         return found
 
     def must_cross(self, name, level, rising, start, stop):
@@ -221,13 +219,14 @@ def dout_moves(waves, clock, start, stop, old, new, supply):
     """Per bit: when dout leaves the old word's level and when it last enters the new one, in seconds after clock."""
     moves = []
     for index in range(plan.BITS):
+        if plan.bit(old, index) == plan.bit(new, index):
+            continue
         name = f"dout{index}"
         rising = plan.bit(new, index) == 1
         leaves = waves.crossing(name, (LOW if rising else HIGH) * supply, rising, clock, stop)
         enters = waves.last_crossing(name, (HIGH if rising else LOW) * supply, rising, clock, stop)
-        if plan.bit(old, index) == plan.bit(new, index) or leaves is None or enters is None:
-            continue
-        moves.append((leaves - clock, enters - clock))
+        if leaves is not None and enters is not None:
+            moves.append((leaves - clock, enters - clock))
     return moves
 
 

@@ -14,16 +14,16 @@ SPARE = BITS
 
 PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
-ACCESS_NS = 10.0
 FIRST_ACCESS_EDGE = 4
 STEPS = 5
+ACCESS_NS = STEPS * PERIOD_NS
 
 # Output window and input timing, as the datasheet gives them
-# dout is sampled at the start of its valid window. Inputs are valid only
-# from their setup time before E0 to their hold time after it, and carry the
-# inverse of the request outside that window. rst_n rises its recovery time
-# before the edge two clocks ahead of the first request, the first edge on
-# which the sequencer takes one.
+# dout is sampled at the start of its valid window. ce is high only from its
+# setup time before E0 to its hold time after it, and the other inputs change
+# at one of those limits (see benches/stimulus.py). rst_n rises its recovery
+# time before the edge two clocks ahead of the first request, the first edge
+# on which the sequencer takes one.
 DOUT_VALID_NS = 5.0
 INPUT_SETUP_NS = 0.9
 INPUT_HOLD_NS = 0.1
@@ -150,12 +150,6 @@ def latch_levels(column, word):
     """Output latch level of a physical column that puts word on dout: unshifted, and shifted."""
     own = bit(word, min(column, BITS - 1))
     return own, bit(word, column - 1) if column else own
-
-
-def latch_preload(column, repair, word):
-    """Output latch level of a physical column for the repair code; columns that feed no bit take either."""
-    own, shifted = latch_levels(column, word)
-    return own if column < repair else shifted
 
 
 def preload(column, row, repair, accesses):

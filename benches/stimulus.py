@@ -52,10 +52,10 @@ def input_sources(accesses, idle_clocks, with_data):
     levels = {"we": [1 if kind == "write" else 0 for kind, _, _ in accesses]}
     for index in range(5):
         levels[f"addr{index}"] = [(row >> index) & 1 for _, row, _ in accesses]
+    # A read carries the inverse of the stored word on din, so a read that writes shows
+    words = [value if kind == "write" else (value ^ plan.MASK if value is not None else 0)
+             for kind, _, value in accesses]
     for index in range(plan.BITS):
-        # A read carries the inverse of the stored word on din, so a read that writes shows
-        words = [value if kind == "write" else (value ^ plan.MASK if value is not None else 0)
-                 for kind, _, value in accesses]
         levels[f"din{index}"] = [plan.bit(word, index) for word in words]
 
     # Change each input at the setup or the hold limit, in turn
