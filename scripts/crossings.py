@@ -11,6 +11,8 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+import run_logs
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/walspar.toml"
 RUNS = ROOT / "build" / "crossings"
@@ -34,7 +36,6 @@ COLUMNS = ["crossing", "corner", "at", "write_errors", "write_flip_min_ns", "wri
            "read_snm_minus_3sigma_mv", "clk_to_dout_ns", "bitline_differential_mv", "address_gap_ns",
            "column_read_errors"]
 
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 ROW = re.compile(r"^row ([\w.+-]+), (met|missed)( on the schematic)?: ")
 EXIT = re.compile(r"^signoff sim exit status (-?\d+)$")
@@ -48,27 +49,21 @@ class CrossingError(Exception):
 # Read one run
 
 def run_figures(folder, names):
-    """The named figures that one run printed as "name = number", from its post script or its own log."""
-    for log in ("post.log", "run.log"):
-        path = folder / log
-        if path.is_file():
-            break
-    else:
-        raise CrossingError(f"{folder} holds neither post.log nor run.log")
+    """The named figures that one run printed as "name = number", from its own log and its post script."""
+    try:
+        printed = run_logs.printed_values(folder)
+    except run_logs.RunLogError as error:
+        raise CrossingError(str(error)) from None
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise CrossingError(f"{path}: {name} is not a number ({text!r})")
-        if name in found and found[name] != float(text):
-            raise CrossingError(f"{path} prints {name} twice with different values")
-        found[name] = float(text)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CrossingError(f"{path} prints no {', '.join(missing)}")
+    for name in names:
+        if name not in printed:
+            raise CrossingError(f"{folder} prints no {name}")
+        for text in printed[name]:
+            if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+                raise CrossingError(f"{folder}: {name} is not a number ({text!r})")
+        if len({float(text) for text in printed[name]}) != 1:
+            raise CrossingError(f"{folder} prints {name} twice with different values")
+        found[name] = float(printed[name][0])
     return found
 
 
