@@ -281,14 +281,15 @@ def array_figures(waves, accesses, idle_clocks, full=False):
     figures["dout_hold_ns"] = min(leaves for leaves, _ in moves) / NS
     figures["dout_settle_ns"] = max(enters for _, enters in moves) / NS
     first, last = windows[0][0], windows[-1][0] + windows[-1][1]
+    access_ns = (plan.STEPS + idle_clocks) * plan.PERIOD_NS
     total = 0.0
     for branch in ("array", "sense", "write", "decode", "logic"):
         current = waves.average(f"v{branch}#branch", first, last) * 1e6
         figures[f"current_{branch}_ua"] = current
-        figures[f"energy_{branch}_pj"] = current * supply * plan.ACCESS_NS * 1e-3
+        figures[f"energy_{branch}_pj"] = current * supply * access_ns * 1e-3
         total += current
     figures["supply_current_ua"] = total
-    figures["energy_access_pj"] = total * supply * plan.ACCESS_NS * 1e-3
+    figures["energy_access_pj"] = total * supply * access_ns * 1e-3
     figures["repair"] = repair
     return figures, read_supply
 

@@ -16,7 +16,6 @@ PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
 FIRST_ACCESS_EDGE = 4
 STEPS = 5
-ACCESS_NS = STEPS * PERIOD_NS
 
 # Output window and input timing, as the datasheet gives them
 # dout is sampled at the start of its valid window. ce is high only from its

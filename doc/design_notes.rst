@@ -892,3 +892,13 @@ dout bits into their loads, and the flow has sized 12 of the 17 write
 enable gates and six of the buffers on VDD_WRITE up a step. The two causes have not been split. These lines stay in
 ``signoff/pending`` with the figures of the CI run of 483d79b, whose
 inputs change at their setup and hold limits.
+
+Energy of the ripple testbench
+------------------------------
+
+The top and ripple testbenches share one measurement, which took an access
+as 10 ns when it turned each branch's current into energy. The ripple
+testbench leaves one idle clock after each access, so its energy figures
+were 2 ns short an access. The measurement now takes the access time from
+the testbench's own schedule. No row or table reads the ripple's energy,
+and the top testbench's figures are unchanged.

@@ -118,6 +118,11 @@ def test_energy_follows_the_branch_current():
     assert figures["energy_access_pj"] == pytest.approx(500.0 * 1.2 * 0.01, rel=1e-3)
 
 
+def test_ripple_energy_counts_the_idle_clock_of_each_access():
+    figures = measure.ripple_figures(ideal.ripple())
+    assert figures["energy_access_pj"] == pytest.approx(500.0 * 1.2 * 0.012, rel=1e-3)
+
+
 def test_written_retired_column_loses_its_preload():
     waves = ideal.top(5)
     node = plan.cell_node(5, plan.ROW_A)
