@@ -909,10 +909,9 @@ Datasheet tables from a sign-off run
 Three faults were met when ``make datasheet`` first read a sign-off run's
 folder. The flow and model testbenches are commands, whose figures land in
 ``command.log``, which the reader did not open. The sense testbench prints
-the outputs of every bisection step under the same names, so a reader that
-kept the last value would have taken one step's output for the figure, and
-a name printed with two values is now left out, so a table that needs it
-fails. Sign-off runs the leakage testbench only at tt and fast, the corners
+the outputs of every bisection step under the same names, and the reader
+stopped on the first such name. A name printed with two values is now left
+out, so a table that needs it fails rather than take one step's value. Sign-off runs the leakage testbench only at tt and fast, the corners
 of its rows, so the cell table says "not run" at the other three rather
 than fail or leave them blank. These were found on the sign-off run of
 f5ddd83 and fixed before the tables were committed.
