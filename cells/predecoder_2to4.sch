@@ -14,12 +14,13 @@ so a late address passes one stage at most} -860 -420 0 0 0.2 0.2 {}
 T {inverter 0.3: see M1} -860 -220 0 0 0.2 0.2 {}
 T {inverter 0.6/0.3: as M1} -560 -420 0 0 0.2 0.2 {}
 T {inverter 0.3: see M3} -560 -220 0 0 0.2 0.2 {}
-T {delay 0.15/0.25: narrow and 0.25 long, the first two
-stages set the delay: WLE_DELAYED rises 0.36 ns
-after WLE at slow and 0.19 ns at fast} -860 80 0 0 0.2 0.2 {}
-T {delay 0.15/0.25: see M5} -860 280 0 0 0.2 0.2 {}
-T {delay 0.15/0.25: as M5} -560 80 0 0 0.2 0.2 {}
-T {delay 0.15/0.25: as M6} -560 280 0 0 0.2 0.2 {}
+T {delay 0.15/0.13: narrow, the first two stages
+set the delay: WLE_DELAYED rises 0.24 ns after WLE
+at slow and 0.10 ns at ff, 1.32 V, -40 C; 0.25 long
+gave 0.33 ns and cost the wordline its line} -860 80 0 0 0.2 0.2 {}
+T {delay 0.15/0.13: see M5} -860 280 0 0 0.2 0.2 {}
+T {delay 0.15/0.13: as M5} -560 80 0 0 0.2 0.2 {}
+T {delay 0.15/0.13: as M6} -560 280 0 0 0.2 0.2 {}
 T {buffer 0.6/0.3: sharpens the slow edge} -260 80 0 0 0.2 0.2 {}
 T {buffer 0.3: see M9} -260 280 0 0 0.2 0.2 {}
 T {buffer 1.6/0.8: drives the four NAND4 gates} 40 80 0 0 0.2 0.2 {}
@@ -34,9 +35,10 @@ as soon as WLE falls} 360 -500 0 0 0.2 0.2 {}
 T {NAND4 0.8/0.13} 640 -420 0 0 0.2 0.2 {}
 T {NAND4 0.8/0.13} 840 -420 0 0 0.2 0.2 {}
 T {NAND4 0.8/0.13} 1040 -420 0 0 0.2 0.2 {}
-T {P driver 1.6/0.8: eight wordline NAND inputs
-and wire; P0 falls 0.25 ns after WLE at slow} 1340 -280 0 0 0.2 0.2 {}
-T {P driver 0.8: see M21} 1340 -20 0 0 0.2 0.2 {}
+T {P driver 2.4/1.2: eight wordline NAND inputs
+and wire; 1.6/0.8 was 20 ps slower to the wordline
+at typical once the wordline drivers grew} 1340 -280 0 0 0.2 0.2 {}
+T {P driver 1.2: see M21} 1340 -20 0 0 0.2 0.2 {}
 T {as M13} 1840 -220 0 0 0.2 0.2 {}
 T {as M14} 1840 -20 0 0 0.2 0.2 {}
 T {as M15} 1840 180 0 0 0.2 0.2 {}
@@ -96,22 +98,22 @@ C {devices/lab_pin.sym} -580 -230 0 1 {name=l13 lab=A1_N}
 C {devices/lab_pin.sym} -620 -200 0 0 {name=l14 lab=A1}
 C {devices/lab_pin.sym} -580 -170 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -580 -200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 100 0 0 {name=M5 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 100 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 70 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -920 100 0 0 {name=l18 lab=WLE}
 C {devices/lab_pin.sym} -880 130 0 1 {name=l19 lab=DELAY1}
 C {devices/lab_pin.sym} -880 100 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 300 0 0 {name=M6 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 300 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 270 0 1 {name=l21 lab=DELAY1}
 C {devices/lab_pin.sym} -920 300 0 0 {name=l22 lab=WLE}
 C {devices/lab_pin.sym} -880 330 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} -880 300 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 100 0 0 {name=M7 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 100 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 70 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -620 100 0 0 {name=l26 lab=DELAY1}
 C {devices/lab_pin.sym} -580 130 0 1 {name=l27 lab=DELAY2}
 C {devices/lab_pin.sym} -580 100 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=M8 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 270 0 1 {name=l29 lab=DELAY2}
 C {devices/lab_pin.sym} -620 300 0 0 {name=l30 lab=DELAY1}
 C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
@@ -176,12 +178,12 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l78 lab=A0_N}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l79 lab=P0_N}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M21 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M21 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l82 lab=P0_N}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l83 lab=P0}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M22 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l85 lab=P0}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l86 lab=P0_N}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l87 lab=VSS}
@@ -226,12 +228,12 @@ C {devices/lab_pin.sym} 2420 -430 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l118 lab=A0}
 C {devices/lab_pin.sym} 2420 -370 0 1 {name=l119 lab=P1_N}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M31 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M31 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -230 0 1 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 2680 -200 0 0 {name=l122 lab=P1_N}
 C {devices/lab_pin.sym} 2720 -170 0 1 {name=l123 lab=P1}
 C {devices/lab_pin.sym} 2720 -200 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M32 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l125 lab=P1}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l126 lab=P1_N}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l127 lab=VSS}
@@ -276,12 +278,12 @@ C {devices/lab_pin.sym} 3820 -430 0 1 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 3780 -400 0 0 {name=l158 lab=A0_N}
 C {devices/lab_pin.sym} 3820 -370 0 1 {name=l159 lab=P2_N}
 C {devices/lab_pin.sym} 3820 -400 0 1 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -200 0 0 {name=M41 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -200 0 0 {name=M41 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4120 -230 0 1 {name=l161 lab=VDD}
 C {devices/lab_pin.sym} 4080 -200 0 0 {name=l162 lab=P2_N}
 C {devices/lab_pin.sym} 4120 -170 0 1 {name=l163 lab=P2}
 C {devices/lab_pin.sym} 4120 -200 0 1 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=M42 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=M42 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4120 -30 0 1 {name=l165 lab=P2}
 C {devices/lab_pin.sym} 4080 0 0 0 {name=l166 lab=P2_N}
 C {devices/lab_pin.sym} 4120 30 0 1 {name=l167 lab=VSS}
@@ -326,12 +328,12 @@ C {devices/lab_pin.sym} 5220 -430 0 1 {name=l197 lab=VDD}
 C {devices/lab_pin.sym} 5180 -400 0 0 {name=l198 lab=A0}
 C {devices/lab_pin.sym} 5220 -370 0 1 {name=l199 lab=P3_N}
 C {devices/lab_pin.sym} 5220 -400 0 1 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -200 0 0 {name=M51 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -200 0 0 {name=M51 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5520 -230 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 5480 -200 0 0 {name=l202 lab=P3_N}
 C {devices/lab_pin.sym} 5520 -170 0 1 {name=l203 lab=P3}
 C {devices/lab_pin.sym} 5520 -200 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 0 0 0 {name=M52 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 0 0 0 {name=M52 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5520 -30 0 1 {name=l205 lab=P3}
 C {devices/lab_pin.sym} 5480 0 0 0 {name=l206 lab=P3_N}
 C {devices/lab_pin.sym} 5520 30 0 1 {name=l207 lab=VSS}
