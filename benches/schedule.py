@@ -181,8 +181,9 @@ def expected_states(accesses, repair, full=False):
 SENSE_OUTPUTS = ("xmacro.xcol0.xslice.xsense_out_bl", "xmacro.xcol0.xslice.xsense_out_blb")
 
 
-# The spare's output latch node, whose level is the level of its Q
-SPARE_LATCH = "xspare.xslice.xsense_hold"
+# The spare's sense amplifier output Q, where the latch line of the column bench
+# ends: the net q16 that the bench ties to the spare column's Q port
+SPARE_LATCH = "q16"
 
 
 def cell_node(column, row):

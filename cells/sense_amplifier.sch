@@ -34,6 +34,10 @@ T {buffer 0.3: see M14} 1340 -70 0 0 0.2 0.2 {}
 T {set 1.2/0.13: overpowers the 0.15 keeper
 at every corner} 1040 130 0 0 0.2 0.2 {}
 T {reset 1.2/0.13: matches M16} 1340 130 0 0 0.2 0.2 {}
+T {pull-up 1.0/0.13: drives HOLD high as OUT_BL falls, so the
+latch is driven on both edges; overpowers the 0.15 keeper} 1040 320 0 0 0.2 0.2 {}
+T {pull-up 1.0/0.13: matches M24; moves HOLD_N on a read of 0
+within 10 ps of M16 on a read of 1 at slow, where 0.6 was 40 ps late} 1340 320 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13: weakest device, only holds the state} 1640 -300 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13} 1640 -70 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13} 1940 -220 0 0 0.2 0.2 {}
@@ -162,3 +166,13 @@ C {devices/lab_pin.sym} 2220 -80 0 1 {name=l89 lab=Q}
 C {devices/lab_pin.sym} 2180 -50 0 0 {name=l90 lab=HOLD_N}
 C {devices/lab_pin.sym} 2220 -20 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 2220 -50 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 350 0 0 {name=M24 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 320 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 980 350 0 0 {name=l94 lab=OUT_BL}
+C {devices/lab_pin.sym} 1020 380 0 1 {name=l95 lab=HOLD}
+C {devices/lab_pin.sym} 1020 350 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=M25 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 320 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 1280 350 0 0 {name=l98 lab=OUT_BLB}
+C {devices/lab_pin.sym} 1320 380 0 1 {name=l99 lab=HOLD_N}
+C {devices/lab_pin.sym} 1320 350 0 1 {name=l100 lab=VDD}

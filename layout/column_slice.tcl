@@ -37,6 +37,11 @@ proc v1 {x y} {
     r m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
     r m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
 }
+proc v2 {x y} {
+    via via2 $x $y
+    r m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    r m3 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+}
 proc via {type x y} { r $type [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
 
 # Horizontal and vertical wires
@@ -422,32 +427,62 @@ proc sense_latch {} {
     r m2 [expr {$out_blb-0.1}] 21.0 [expr {$out_blb+0.1}] 22.6; v1 $out_blb 22.5; track 22.5 $out_blb $g1
     rail 23.5 VSS 0
 
-    # cross-coupled hold pair, set and reset pull-downs, output inverter
-    set b [gate_row 1.76 24.76 28.25 {{SET 0 1.2} {HOLD 0.15 0.15} {HOLD_N 0.15 0.15} {RESET 0 1.2} {HOLD_N 1.4 0.7}} {- HOLD_N VDD HOLD VDD Q} {VSS HOLD_N VSS HOLD VSS Q}]
-    foreach c {0 2 4} { stub [dict get $b nr$c] 23.7 24.76 }
-    foreach c {2 4} { stub [dict get $b pr$c] 28.25 29.4 }
-    foreach {c y top} {0 25.9 25.9 1 25.9 28.25 2 26.5 28.25 3 27.1 27.1 4 26.5 28.25} {
+    # cross-coupled hold pair, set and reset pull-downs with the pull-ups on the
+    # other latch node above them, output inverter. Columns 0 and 3 split their
+    # gate: SET and RESET below, OUT_BLB and OUT_BL above.
+    set up_w 1.0
+    set b [gate_row 1.76 24.76 28.25 [list [list SET $up_w 1.2] {HOLD 0.15 0.15} {HOLD_N 0.15 0.15} [list RESET $up_w 1.2] {HOLD_N 1.4 0.7}] {VDD HOLD_N VDD HOLD VDD Q} {VSS HOLD_N VSS HOLD VSS Q}]
+    foreach c {0 2 4} { stub [dict get $b nr$c] 23.7 24.76; stub [dict get $b pr$c] 28.25 29.4 }
+    foreach {c y top} {1 27.1 28.25 2 26.5 28.25 4 26.5 28.25} {
         gate_pin [dict get $b g$c] 24.76 $top $y
+    }
+    foreach c {0 3} {
+        gate_pin [dict get $b g$c] 24.76 24.76 25.9
+        gate_pin [dict get $b g$c] 28.25 28.25 27.1
     }
     set set_x [dict get $b nr0]; set reset_x [dict get $b nr2]
     v1 $set_x 25.9; track 25.9 $set_x [dict get $b g0]
-    r m2 [expr {$reset_x-0.1}] 25.5 [expr {$reset_x+0.1}] 27.1; v1 $reset_x 27.1; track 27.1 $reset_x [dict get $b g3]
-    foreach {c y g} {1 26.5 g4 3 25.9 g1} {
+    v1 $reset_x 25.9; track 25.9 $reset_x [dict get $b g3]
+    foreach c {1 3} {
         set x [dict get $b pr$c]
         v1 $x 28.25; v1 [dict get $b nr$c] 24.76
         vw m2 $x 24.6 28.4
-        v1 $x $y; track $y $x [dict get $b $g]
     }
+    # HOLD_N to the keeper and output gates; HOLD jogs left on Metal2 to its
+    # keeper gate, clear of the OUT_BL gate contact
+    set x [dict get $b pr1]; v1 $x 26.5; track 26.5 $x [dict get $b g4]
     track 26.5 [dict get $b pr1] [dict get $b g2]
+    set hold_x [expr {[dict get $b pr3] - 0.42}]
+    hw m2 27.1 $hold_x [dict get $b pr3] 0.36
+    v1 $hold_x 27.1; track 27.1 $hold_x [dict get $b g1]
+
+    # OUT_BLB and OUT_BL to their pull-ups: each leaves its Metal2 above the
+    # set and reset inverters on Metal3, crosses to the far side and drops at
+    # x mirrored about the amplifier's centre, onto a VDD region column that is
+    # free on Metal2, then reaches its gate on Metal1. The two routes are
+    # nearly mirror images, so each output gains the same wire (5.06 and
+    # 5.02 fF in all, extracted), which the offset rows need.
+    foreach {out y x g} [list $out_blb 22.1 [dict get $b pr0] g0 $out_bl 22.6 [dict get $b pr4] g3] {
+        via via2 $out $y
+        r m2 [expr {$out-0.13}] [expr {$y-0.18}] [expr {$out+0.13}] [expr {max($y+0.18,22.68)}]
+        hw m3 $y [expr {min($out,$x)-0.18}] [expr {max($out,$x)+0.18}] 0.26
+        vw m3 $x $y 27.1 0.26
+        v2 $x 27.1; v1 $x 27.1
+        r m2 [expr {$x-0.13}] 26.82 [expr {$x+0.13}] 27.38
+        set gx [dict get $b $g]
+        hw m1 27.1 [expr {min($x,$gx)-0.13}] [expr {max($x,$gx)+0.13}] 0.36
+    }
+
     set q_x [dict get $b pr5]
     v1 $q_x 28.25; v1 [dict get $b nr5] 24.76
     vw m2 $q_x 24.6 28.4
     rail 29.25 VDD 1
     r nwell -0.31 27.24 [expr {$pitch+0.31}] 29.92
 
-    # join the two sense supply rails on Metal3, away from OUT_BLB
-    stack 4.3 19.68 m3; stack 4.3 29.43 m3
-    vw m3 4.3 19.68 29.43
+    # join the two sense supply rails on Metal4, left of OUT_BLB's Metal3; on
+    # Metal3 it would cross OUT_BL's, and on Metal4 it loads BL little
+    stack 1.45 19.68 m4; stack 1.45 29.43 m4
+    vw m4 1.45 19.68 29.43 0.3
 }
 
 # Read or write multiplexer row, pmos at the bottom: one channel level for each net

@@ -1,7 +1,9 @@
-"""Bench input timing"""
+"""Bench input timing, and the states and vectors that the stimulus gives the sense amplifier"""
 import pathlib
 import re
 import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -9,6 +11,8 @@ import schedule as plan  # noqa: E402
 import stimulus  # noqa: E402
 
 POINT = re.compile(r"([0-9.]+)n? \{vdd\*([01])\}")
+SENSE_NETLIST = ROOT / "build" / "cells" / "sense_amplifier.spice"
+INITIAL = re.compile(r"v\((\S+?)\)=(\S+)")
 
 
 def levels(lines, pin):
@@ -63,3 +67,66 @@ def test_inputs_change_once_between_requests_and_meet_both_limits():
     for pin in ["din0", "din1", "addr0"]:
         times = {round(time, 3) for time in changes(levels(lines, pin))}
         assert times & hold_ends and times & setup_ends
+
+
+def joined_lines(text):
+    """Netlist lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def test_column_bench_times_the_latch_at_the_spare_q():
+    """The latch line ends on the net that the column bench ties to the spare column's Q port."""
+    ports = next(line.split()[2:] for line in joined_lines((ROOT / "spice" / "column.sp").read_text())
+                 if line.startswith(".subckt column "))
+    spare = next(line.split()[1:-1] for line in joined_lines((ROOT / "benches" / "column.sp").read_text())
+                 if line.startswith("xspare "))
+    assert len(spare) == len(ports)
+    assert spare[ports.index("Q")] == plan.SPARE_LATCH
+    assert any(f"v({plan.SPARE_LATCH})" in line.split() for line in stimulus.column_saves())
+
+
+def sense_devices():
+    """(drain, gate, source, kind) of each transistor of the sense amplifier's schematic netlist."""
+    if not SENSE_NETLIST.is_file():
+        pytest.skip(f"{SENSE_NETLIST} is not built: run make cells")
+    devices = []
+    for line in joined_lines(SENSE_NETLIST.read_text()):
+        words = line.split()
+        if words and words[0].upper().startswith("XM"):
+            drain, gate, source = (word.upper() for word in words[1:4])
+            devices.append((drain, gate, source, "p" if "pmos" in words[5] else "n"))
+    return devices
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_latch_initial_state_is_one_the_latch_holds(held):
+    """Every node that the stimulus sets is a net of the sense amplifier, no device that the state turns
+    on joins two levels, and each set node is held at its level by a device the state turns on."""
+    prefix = "xspare.xslice.xsense_"
+    state = {"VDD": 1, "VSS": 0, "SAE": 0}
+    for line in stimulus.latch_state(prefix, held):
+        for node, value in INITIAL.findall(line):
+            assert node.startswith(prefix)
+            level = eval(value.strip("{}").replace("vdd", "1"))  # noqa: S307
+            state[node[len(prefix):].upper()] = level
+    devices = sense_devices()
+    nets = {net for drain, gate, source, _ in devices for net in (drain, gate, source)}
+    assert set(state) - {"SAE"} <= nets
+    set_nodes = set(state) - {"VDD", "VSS", "SAE"}
+    assert {"HOLD", "HOLD_N"} <= set_nodes and state["HOLD"] == held and state["HOLD_N"] == 1 - held
+    held_by = {node: False for node in set_nodes}
+    for drain, gate, source, kind in devices:
+        if gate not in state or state[gate] != (1 if kind == "n" else 0):
+            continue
+        if drain in state and source in state:
+            assert state[drain] == state[source], f"{drain} and {source} fight through a device gated by {gate}"
+        for node, other in ((drain, source), (source, drain)):
+            if node in held_by and other in ("VDD", "VSS"):
+                held_by[node] = True
+    assert all(held_by.values()), f"floating at the start: {[node for node, held in held_by.items() if not held]}"
