@@ -122,9 +122,9 @@ xload_write12 0 wde12 vdd vdd vdd 0 write_driver
 xload_write13 0 wde13 vdd vdd vdd 0 write_driver
 xload_write14 0 wde14 vdd vdd vdd 0 write_driver
 xload_write15 0 wde15 vdd vdd vdd 0 write_driver
-* wire of the other 16 columns, 1.51 fF (PRE_N) and 6.58 fF (SAE) a slice as extracted
+* wire of the other 16 columns, 1.51 fF (PRE_N) and 6.67 fF (SAE) a slice as extracted
 cwire_pre_n pre_n 0 24.2f
-cwire_sae sae 0 105.3f
+cwire_sae sae 0 106.8f
 
 .include $ROOT/benches/column_stimulus.sp
 

@@ -62,13 +62,13 @@ xrow31 bl blb 0 vdd_array 0 bitcell_load
 
 * Other 16 columns on precharge and sense enable
 * Their gates are kit devices repeated with m and biased as in an idle column.
-* Their wire is the slice's extraction, 1.51 fF of PRE_N and 6.58 fF of SAE a column.
+* Their wire is the slice's extraction, 1.51 fF of PRE_N and 6.67 fF of SAE a column.
 xpre_others_a vdd_array pre_n vdd_array vdd_array sg13_lv_pmos w=1u l=0.13u m=32
 xpre_others_b vdd_array pre_n vdd_array vdd_array sg13_lv_pmos w=0.5u l=0.13u m=16
 xtail_others 0 sae 0 0 sg13_lv_nmos w=4u l=0.5u m=16
 xsae_others vdd_sense sae vdd_sense vdd_sense sg13_lv_pmos w=0.4u l=0.13u m=64
 cwire_pre_n pre_n 0 24f
-cwire_sae sae 0 105f
+cwire_sae sae 0 107f
 
 * Q load of the left neighbour: the two gates of its multiplexer that Q drives
 xq_next_p vdd_write q vdd_write vdd_write sg13_lv_pmos w=0.4u l=0.13u

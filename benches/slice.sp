@@ -111,10 +111,10 @@ xsense_a12 vdd_array vdd_array sae load_q12 vdd_sense 0 sense_amplifier
 xsense_a13 vdd_array vdd_array sae load_q13 vdd_sense 0 sense_amplifier
 xsense_a14 vdd_array vdd_array sae load_q14 vdd_sense 0 sense_amplifier
 xsense_a15 vdd_array vdd_array sae load_q15 vdd_sense 0 sense_amplifier
-* Drawn wire of the other 16 columns, from the slice's extraction (1.4, 1.5 and 6.6 fF a column)
+* Drawn wire of the other 16 columns, from the slice's extraction (1.4, 1.5 and 6.7 fF a column)
 cwire_wl0 wl0 0 22.6f
 cwire_pre_n pre_n 0 24.2f
-cwire_sae sae 0 105.3f
+cwire_sae sae 0 106.8f
 
 * Q and data out loads: the left neighbour's multiplexer, 10 fF and a kit gate
 xmux_left 0 q 0 dout_left 0 0 0 wd_left vdd_write 0 shift_mux

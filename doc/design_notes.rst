@@ -915,3 +915,165 @@ out, so a table that needs it fails rather than take one step's value. Sign-off 
 of its rows, so the cell table says "not run" at the other three rather
 than fail or leave them blank. These were found on the sign-off run of
 f5ddd83 and fixed before the tables were committed.
+
+Output latch driven on one edge
+-------------------------------
+
+The sense amplifier's output latch was set on one edge only. A falling
+OUT_BL raised SET, and M16 pulled HOLD_N low; a falling OUT_BLB raised RESET,
+and M17 pulled HOLD low. The other node then rose only through a
+0.15/0.13 keeper. Q follows HOLD_N, so a read of 1 reached Q through the set
+stage, while a read of 0 waited for the keeper M18 to raise HOLD_N after HOLD
+fell. In the column testbench on 805dc80 (``signoff sim signoff/walspar.toml
+column --corner slow,tt``, the spare read four times) a read of 0 reached
+dout 0.28 ns after a read of 1 at slow and 0.16 ns after it at typical, and
+that gap was the whole difference between the two reads.
+
+M24 and M25, 1.0/0.13 PMOS, now pull HOLD up as OUT_BL falls and HOLD_N up
+as OUT_BLB falls. Both are off while the amplifier is reset, with OUT_BL and
+OUT_BLB at VDD, and the keepers only hold. At 0.6 um HOLD_N rose 40 ps after
+M16 pulls it down on a read of 1 at slow, at 1.0 um 7 ps after. The 15 to
+20 ps still between the reads at dout is the Q inverter, whose NMOS pulls Q
+down more slowly than its PMOS pulls it up. Wider keepers instead (0.4 and
+0.7 um, schematic slice) left a read of 0 74 to 128 ps behind: HOLD_N still
+follows HOLD a stage later, and the set and reset pull-downs fight the wider
+keepers. Reading the same value twice in a
+row (the column testbench with each row read twice, at tt, fast, sf and fs)
+moves Q by less than 0.4% of the supply and the held node by less than 2.3%.
+
+The column testbench's latch line (``sense_to_latch_ns``, and
+``latch_to_dout_ns`` after it) now ends at the spare's Q, the net q16, and
+no longer at HOLD, which moved early on a read of 0 and late on a read of 1.
+Measured at Q, the old latch took 0.720 ns at slow and 0.414 ns at typical.
+The figures, the worst of the four reads, with clock to dout of each read
+(first and second read of that value):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, before
+     - slow, after
+     - tt, before
+     - tt, after
+     - ss 1.08 V 105 C, before
+     - ss 1.08 V 105 C, after
+   * - clk_to_dout_ns
+     - 4.367
+     - 4.108
+     - 3.438
+     - 3.302
+     - 4.377
+     - 4.119
+   * - read of 1, ns
+     - 4.091, 4.081
+     - 4.092, 4.084
+     - 3.282, 3.279
+     - 3.282, 3.280
+     - 4.084, 4.080
+     - 4.094, 4.094
+   * - read of 0, ns
+     - 4.367, 4.346
+     - 4.108, 4.095
+     - 3.438, 3.438
+     - 3.302, 3.302
+     - 4.377, 4.376
+     - 4.119, 4.115
+   * - sense_to_latch_ns at HOLD
+     - 0.490
+     -
+     - 0.289
+     -
+     - 0.527
+     -
+   * - sense_to_latch_ns at Q
+     - 0.720
+     - 0.478
+     - 0.414
+     - 0.286
+     - 0.766
+     - 0.522
+   * - latch_to_dout_ns from Q
+     - 0.254
+     - 0.242
+     - 0.155
+     - 0.153
+     - 0.251
+     - 0.242
+   * - bitline_differential_mv
+     - 175.75
+     - 176.21
+     - 336.26
+     - 336.79
+     - 120.22
+     - 120.31
+
+The latch lines, 0.4 ns at slow and 0.25 ns at typical, stay missed: the
+StrongARM takes 0.25 ns at slow (0.14 ns at typical) from sense enable to
+its falling output, the set or reset stage 0.13 ns and the Q inverter 0.07
+to 0.10 ns. The output line at typical is now met.
+
+In the slice the pull-ups share columns 0 and 3 of the latch row with the
+set and reset pull-downs, on gates of their own. The first route took
+OUT_BL up Metal2 between HOLD and Q and under the sense supply join, and
+gave it 0.75 fF more wire than OUT_BLB (5.52 against 4.78 fF, extracted).
+The systematic offset went from -0.3 to 14.1 mV at tt and 18.6 mV at fast
+(sense testbench, ``--samples 0``). Each output now leaves its Metal2 on
+Metal3 above the set and reset inverters and drops at mirrored places, and
+the supply join moved to Metal4 on the left. The outputs carry 5.06 and
+5.02 fF of wire, and BL and BLB 13.39 and 13.31 fF. SAE's wire grew from
+6.58 to 6.67 fF a slice, and the column, slice and sense testbenches now
+load SAE with that for the other 16 columns. The slice stays 81.48 um tall.
+
+The pull-ups also load each output by the state that Q holds: as an output
+falls, a pull-up whose drain sits at VDD draws more gate charge than one
+whose drain sits at VSS. Each read therefore turns a little toward the other
+state, by about 1 mV on the drawn slice (0.68 and -0.91 mV at tt) and by 1.7
+and -2.7 mV on the schematic slice, where ``test_sense_search.py`` held each
+read to 2 mV; it now holds the mean of the two reads to 2 mV and each read to
+3.5 mV. The set and reset inverters load the outputs alike in either state.
+The offset rows, 30 samples, mean plus and minus 3 sigma, before (CI run of
+483d79b) and after, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - higher, before
+     - higher, after
+     - lower, before
+     - lower, after
+     - systematic, after
+   * - tt
+     - 40.70
+     - 41.65
+     - -34.90
+     - -36.44
+     - -0.11
+   * - slow
+     - 36.38
+     - 36.52
+     - -33.71
+     - -34.07
+     - -0.78
+   * - fast
+     - 44.23
+     - 45.91
+     - -34.86
+     - -38.00
+     - 0.57
+   * - sf
+     - 39.70
+     - 40.31
+     - -33.73
+     - -35.76
+     - -0.34
+   * - fs
+     - 40.80
+     - 42.01
+     - -34.63
+     - -36.35
+     - 0.11
+
+The model's mean read delay agrees with the transistors to 1.42% at tt
+(``signoff sim signoff/walspar.toml model --corner tt``), as before.

@@ -107,8 +107,15 @@ def figures_of(logs, name):
 
 def test_matched_amplifier_has_no_offset(logs):
     figures = figures_of(logs, "none")
-    for figure in ["offset_read0_mv", "offset_read1_mv", "offset_mean_mv"]:
-        assert figures[figure] == pytest.approx(0.0, abs=2.0)
+    assert figures["offset_mean_mv"] == pytest.approx(0.0, abs=2.0)
+    # The latch's pull-ups load OUT_BL and OUT_BLB by the state that Q holds
+    # (a pull-up whose drain sits at VDD adds more gate charge as its output
+    # falls than one whose drain sits at VSS), so each read turns a little
+    # toward the other state: +1.7 and -2.7 mV on the schematic slice, about
+    # 1 mV each way on the drawn one.
+    for figure in ["offset_read0_mv", "offset_read1_mv"]:
+        assert figures[figure] == pytest.approx(0.0, abs=3.5)
+    assert 0.0 <= figures["offset_read0_mv"] - figures["offset_read1_mv"] < 5.0
     assert 0.1 < figures["resolve_ns"] < 2.0
 
 
