@@ -931,22 +931,23 @@ that gap was the whole difference between the two reads.
 
 M24 and M25, 1.0/0.13 PMOS, now pull HOLD up as OUT_BL falls and HOLD_N up
 as OUT_BLB falls. Both are off while the amplifier is reset, with OUT_BL and
-OUT_BLB at VDD, and the keepers only hold. At 0.6 um HOLD_N rose 40 ps after
-M16 pulls it down on a read of 1 at slow, at 1.0 um 7 ps after. The 15 to
-20 ps still between the reads at dout is the Q inverter, whose NMOS pulls Q
-down more slowly than its PMOS pulls it up. Wider keepers instead (0.4 and
-0.7 um, schematic slice) left a read of 0 74 to 128 ps behind: HOLD_N still
-follows HOLD a stage later, and the set and reset pull-downs fight the wider
-keepers. Reading the same value twice in a
-row (the column testbench with each row read twice, at tt, fast, sf and fs)
-moves Q by less than 0.4% of the supply and the held node by less than 2.3%.
+OUT_BLB at VDD, and the keepers only hold. At slow, HOLD_N rose on a read
+of 0 40 ps later than M16 pulls it down on a read of 1 with 0.6 um
+pull-ups, and 7 ps later with 1.0 um. The 15 to 25 ps still between the
+reads at dout is the Q inverter, whose NMOS pulls Q down more slowly than
+its PMOS pulls it up. Wider keepers instead (0.4 and 0.7 um, schematic
+slice) left a read of 0 74 to 128 ps behind: HOLD_N still follows HOLD a
+stage later, and the set and reset pull-downs fight the wider keepers.
+Reading the same value twice in a row (the column testbench with each row
+read twice, at tt, fast, sf and fs) moves Q by less than 0.4% of the supply
+and the held node by less than 2.3%.
 
 The column testbench's latch line (``sense_to_latch_ns``, and
 ``latch_to_dout_ns`` after it) now ends at the spare's Q, the net q16, and
 no longer at HOLD, which moved early on a read of 0 and late on a read of 1.
 Measured at Q, the old latch took 0.720 ns at slow and 0.414 ns at typical.
 The figures, the worst of the four reads, with clock to dout of each read
-(first and second read of that value):
+(first and second read of that value); every run read all four right:
 
 .. list-table::
    :header-rows: 1
@@ -960,25 +961,25 @@ The figures, the worst of the four reads, with clock to dout of each read
      - ss 1.08 V 105 C, after
    * - clk_to_dout_ns
      - 4.367
-     - 4.108
+     - 4.110
      - 3.438
      - 3.302
      - 4.377
-     - 4.119
+     - 4.120
    * - read of 1, ns
      - 4.091, 4.081
-     - 4.092, 4.084
+     - 4.091, 4.085
      - 3.282, 3.279
-     - 3.282, 3.280
+     - 3.283, 3.280
      - 4.084, 4.080
-     - 4.094, 4.094
+     - 4.095, 4.096
    * - read of 0, ns
      - 4.367, 4.346
-     - 4.108, 4.095
+     - 4.109, 4.110
      - 3.438, 3.438
      - 3.302, 3.302
      - 4.377, 4.376
-     - 4.119, 4.115
+     - 4.120, 4.117
    * - sense_to_latch_ns at HOLD
      - 0.490
      -
@@ -995,16 +996,16 @@ The figures, the worst of the four reads, with clock to dout of each read
      - 0.522
    * - latch_to_dout_ns from Q
      - 0.254
-     - 0.242
+     - 0.241
      - 0.155
      - 0.153
      - 0.251
      - 0.242
    * - bitline_differential_mv
      - 175.75
-     - 176.21
+     - 176.55
      - 336.26
-     - 336.79
+     - 336.41
      - 120.22
      - 120.31
 
