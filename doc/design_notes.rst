@@ -1078,3 +1078,66 @@ The offset rows, 30 samples, mean plus and minus 3 sigma, before (CI run of
 
 The model's mean read delay agrees with the transistors to 1.42% at tt
 (``signoff sim signoff/walspar.toml model --corner tt``), as before.
+
+Wordline line and the predecoder's delay chain
+----------------------------------------------
+
+Clock to wordline missed its lines by 0.02 ns at slow and 0.10 ns at
+typical. The 2-to-4 predecoder holds a rising WLE back through a chain of
+four inverters, so that the address flops and the 3-to-8 predecoder settle
+before any predecoded line rises. A standalone run of the predecoder
+(WLE from an sg13g2_inv_4, P0 loaded with 40 fF) put the chain at 0.33 ns at
+slow, 0.23 ns at typical, 0.19 ns at fast and 0.16 ns at ff, 1.32 V, -40 C,
+while the column testbench gave an address gap of 0.28 ns at fast. Each
+step below is the column testbench
+(``signoff sim signoff/walspar.toml column``) at the corners named, on the
+tree of dec7171 with the step's sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock to wordline, slow
+     - Clock to wordline, tt
+     - Address gap, fast
+   * - As landed (CI run of 483d79b)
+     - 1.920
+     - 1.201
+     - 0.281 (top testbench)
+   * - Chain inverters 0.15/0.13 in place of 0.15/0.25
+     - 1.827
+     - 1.128
+     - 0.217
+   * - The same at 0.3/0.13
+     - not run
+     - 1.133
+     - 0.218
+   * - Wordline driver 4.5 um, its NAND 1.1 um
+     - not run
+     - 1.102
+     - 0.200
+   * - Wordline driver 6 um, its NAND 1.4 um
+     - 1.778
+     - 1.093
+     - 0.191
+   * - The same with NAND pull-ups 1.0 um
+     - 1.804
+     - 1.110
+     - not run
+   * - Predecoded-line drivers 2.4/1.2 um in place of 1.6/0.8
+     - 1.745
+     - 1.072
+     - 0.177
+
+The wider chain inverters loaded WLE and gained nothing, and the wider NAND
+pull-ups in the wordline driver loaded every PA line with eight more gates,
+so neither was kept. With the 6 um driver the pull-ups stay at 0.6 um and
+the wordline falls about 0.1 ns later at slow (a standalone run of the
+driver into 34 access gates and 25 fF), which no order of the access needs,
+since every wordline falls at least a clock before precharge or the write
+drivers change. The chain now takes 0.24 ns at slow, 0.15 ns at typical and
+0.10 ns at ff, 1.32 V, -40 C. The address gap at ff, 1.32 V, -40 C is
+0.175 ns in the column testbench, so the 3-to-8 predecoder's inputs stay as
+they are. The sense time D grew to 1.648 ns at slow, 1.637 ns at ss,
+1.08 V, 105 C and 1.797 ns at typical, which leaves room for a faster sense
+enable.
