@@ -16,9 +16,9 @@ FLOW_SOURCES := rtl/walspar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.s
   flow/report.py scripts/netlist_to_spice.py
 GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
   benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp \
-  benches/standby_stimulus.sp
+  benches/standby_stimulus.sp benches/pin_stimulus.sp
 
-.PHONY: all setup cells rtl sequencer netlists check-generated test top macro standby sim logic sweep plots signoff clean
+.PHONY: all setup cells rtl sequencer netlists check-generated test top macro standby pins sim logic sweep plots signoff clean
 
 all: cells rtl sequencer netlists layout
 
@@ -97,6 +97,15 @@ standby: setup all
 	$(PYTHON) scripts/datasheet_tables.py collect build/standby/spec --benches standby --run "$(STANDBY_RUN)" \
 	  -o doc/standby_figures.csv
 	$(PYTHON) scripts/datasheet_tables.py render --standby doc/standby_figures.csv -o doc/standby.rst
+
+# Capacitance of every input pin at the five corners, for the datasheet's port table, outside CI
+# The top, ripple and column testbenches load their timed inputs up to clk from
+# this file's tt figures (benches/stimulus.py), so run make netlists after it.
+PINS_RUN = make pins on $(shell git rev-parse --short HEAD) on $(shell date -u +%F)
+pins: setup all
+	signoff sim signoff/walspar.toml pins --corner tt,slow,fast,sf,fs -j 2 --out build/pins
+	$(PYTHON) scripts/datasheet_tables.py collect build/pins/spec --benches pins --run "$(PINS_RUN)" \
+	  -o doc/pin_capacitance.csv
 
 # One bench at one corner while designing: make sim BENCH=snm CORNER=slow
 sim: setup all

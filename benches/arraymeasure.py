@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Walspar array measurements
 
-Reads the waveforms that the top, ripple, column, macro and standby benches
-write and prints their figures as "name = value". Any missing vector,
+Reads the waveforms that the top, ripple, column, macro, standby and pin
+capacitance benches write and prints their figures as "name = value". Any missing vector,
 crossing or undecided level stops the script with a non-zero exit, so a
 broken run never reads as a pass.
 """
@@ -39,10 +39,11 @@ class Waves:
         self.vectors = vectors
 
     def values(self, name):
-        try:
-            return self.vectors[name]
-        except KeyError:
-            raise MeasureError(f"vector {name} is missing") from None
+        """A vector by its name, or a net of the column bench's slice by the name it has once extracted."""
+        for candidate in (name, plan.extracted_name(name)):
+            if candidate in self.vectors:
+                return self.vectors[candidate]
+        raise MeasureError(f"vector {name} is missing")
 
     def at(self, name, when):
         values = self.values(name)
@@ -97,15 +98,20 @@ class Waves:
             raise MeasureError(f"{name} has no points between {start:.4g} and {stop:.4g} s")
         return max(values) if largest else min(values)
 
-    def average(self, name, start, stop):
+    def integral(self, name, start, stop):
+        """Trapezoidal area under the vector over the points in [start, stop], and the span that they cover."""
         values = self.values(name)
         window = self.indices(start, stop)
         if len(window) < 2:
-            raise MeasureError(f"{name} has too few points to average")
+            raise MeasureError(f"{name} has too few points between {start:.4g} and {stop:.4g} s")
         area = 0.0
         for first, second in zip(window, window[1:]):
             area += (values[first] + values[second]) / 2 * (self.time[second] - self.time[first])
-        return area / (self.time[window[-1]] - self.time[window[0]])
+        return area, self.time[window[-1]] - self.time[window[0]]
+
+    def average(self, name, start, stop):
+        area, span = self.integral(name, start, stop)
+        return area / span
 
 
 def read_waves(path):
@@ -160,7 +166,16 @@ def read_word_errors(waves, name_of_bit, when, expected, supply, bits):
 
 
 def ordering_gaps(waves, access, start, supply):
-    """Gaps in seconds that must stay positive: precharge, wordline, drivers and address."""
+    """Gaps in seconds that must stay positive: precharge, wordline and drivers.
+
+    precharge_to_wordline: precharge off (pre_n up through 90%) before the
+    wordline starts to rise (10%); wordline_to_precharge: the wordline down
+    (10%) before precharge starts to turn on (pre_n down through 90%). After a
+    write, wordline_to_driver: the wordline down before the reference
+    column's write driver starts to turn off (wde down through 90%), and
+    driver_to_precharge: every write driver that turned on in the access off
+    (wde down through 10%) before precharge starts to turn on.
+    """
     kind, row, _ = access
     period = plan.PERIOD_NS * NS
     wordline = f"xmacro.wl{row}"
@@ -174,7 +189,25 @@ def ordering_gaps(waves, access, start, supply):
     if kind == "write":
         driver = waves.must_cross(f"xmacro.wde{written_reference(waves, start)}", 0.9 * supply, False, wordline_up, stop)
         gaps["wordline_to_driver"] = driver - wordline_down
+        gaps["driver_to_precharge"] = precharge_on - drivers_off(waves, start, stop, supply)
     return gaps
+
+
+def drivers_off(waves, start, stop, supply):
+    """When the last write driver of an access is off: its enable's last fall through 10%, or stop if it stays on."""
+    last = None
+    for column in range(plan.COLUMNS):
+        name = f"xmacro.wde{column}"
+        if waves.extreme(name, start, stop, True) <= 0.1 * supply:
+            continue
+        if waves.at(name, stop) > 0.1 * supply:
+            off = stop
+        else:
+            off = waves.last_crossing(name, 0.1 * supply, False, start, stop)
+        last = off if last is None else max(last, off)
+    if last is None:
+        raise MeasureError(f"no write driver turns on in the write at {start:.4g} s")
+    return last
 
 
 def written_reference(waves, when):
@@ -294,8 +327,42 @@ def array_figures(waves, accesses, idle_clocks, full=False):
     return figures, read_supply
 
 
+def input_timing(waves, pins):
+    """Setup, hold and recovery at the macro's pins, in seconds, every crossing at half the supply.
+
+    Each change of an input between the first and the last rising clock edge
+    has a setup to the next rising edge and a hold from the last one; the
+    smallest of each over every input and change is taken. rst_n must rise
+    once, and its recovery runs to the next rising clock edge.
+    """
+    supply = waves.at("vdd_nominal", waves.time[0])
+    half = supply / 2
+    clock = list(waves.crossings("clk", half, True, waves.time[0], waves.time[-1]))
+    if len(clock) < 2:
+        raise MeasureError("the clock rises fewer than twice")
+    setups, holds = [], []
+    for pin in pins:
+        changes = sorted(when for rising in (True, False) for when in waves.crossings(pin, half, rising, clock[0], clock[-1]))
+        if not changes:
+            raise MeasureError(f"{pin} never changes between the first and the last clock edge")
+        for when in changes:
+            holds.append(when - max(edge for edge in clock if edge <= when))
+            later = [edge for edge in clock if edge > when]
+            if later:
+                setups.append(later[0] - when)
+    releases = list(waves.crossings("rst_n", half, True, waves.time[0], waves.time[-1]))
+    if len(releases) != 1:
+        raise MeasureError(f"rst_n rises {len(releases)} times, not once")
+    later = [edge for edge in clock if edge > releases[0]]
+    if not later:
+        raise MeasureError("no clock edge follows the release of rst_n")
+    return {"setup_at_pins_ns": min(setups) / NS, "hold_at_pins_ns": min(holds) / NS,
+            "recovery_at_pins_ns": (later[0] - releases[0]) / NS}
+
+
 def top_figures(waves):
     figures, _ = array_figures(waves, plan.ACCESSES, 0)
+    figures.update(input_timing(waves, plan.REQUEST_PINS))
     return figures
 
 
@@ -306,6 +373,7 @@ def macro_figures(waves):
 
 def ripple_figures(waves):
     figures, read_supply = array_figures(waves, plan.RIPPLE_ACCESSES, 1)
+    figures.update(input_timing(waves, plan.REQUEST_PINS))
     for number, lowest in enumerate(read_supply, start=1):
         figures[f"read{number}_vdd_min_v"] = lowest
     figures["vdd_min_v"] = min(read_supply)
@@ -363,6 +431,7 @@ def column_figures(waves):
     figures["bitline_differential_mv"] = min(differentials) * 1e3
     figures["address_gap_ns"] = min(address_gaps) / NS
     figures["errors"] = errors
+    figures.update(input_timing(waves, [pin for pin in plan.REQUEST_PINS if not pin.startswith("din")]))
     return figures
 
 
@@ -413,13 +482,42 @@ def standby_figures(waves):
     return figures
 
 
+def pin_figures(waves):
+    """Capacitance of each input pin in fF: the charge that its source delivers over its rise and over its fall.
+
+    Each pin must cross half the supply the right way inside its own window,
+    and each edge must draw charge the right way. A pin's figure is the mean
+    of its rise and fall; a bus's is the largest of its bits'.
+    """
+    supply = waves.at("vdd_nominal", waves.time[0])
+    figures = {}
+    for pin, rise, fall in plan.pin_edges():
+        capacitance = []
+        for edge, rising in ((rise, True), (fall, False)):
+            start, stop = ((edge + offset) * NS for offset in plan.PIN_WINDOW_NS)
+            if waves.crossing(pin, supply / 2, rising, start, stop) is None:
+                raise MeasureError(f"{pin} does not {'rise' if rising else 'fall'} between {start:.4g} and {stop:.4g} s")
+            area, _ = waves.integral(f"vp_{pin}#branch", start, stop)
+            # A source's current is positive from its + node through it, so it delivers -area
+            charge = -area if rising else area
+            if charge <= 0:
+                raise MeasureError(f"the source of {pin} delivers {charge:.4g} C over its "
+                                   f"{'rise' if rising else 'fall'}, no charge into the pin")
+            capacitance.append(charge / supply)
+        figures[f"{pin}_ff"] = sum(capacitance) / len(capacitance) / 1e-15
+    for group, pins in plan.PIN_GROUPS.items():
+        if len(pins) > 1:
+            figures[f"{group}_ff"] = max(figures[f"{pin}_ff"] for pin in pins)
+    return figures
+
+
 BENCHES = {"top": top_figures, "ripple": ripple_figures, "column": column_figures, "macro": macro_figures,
-           "standby": standby_figures}
+           "standby": standby_figures, "pins": pin_figures}
 
 
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print("usage: arraymeasure.py top|ripple|column|macro|standby [waves file]", file=sys.stderr)
+        print("usage: arraymeasure.py top|ripple|column|macro|standby|pins [waves file]", file=sys.stderr)
         return 2
     if len(arguments) == 2:
         path = pathlib.Path(arguments[1])

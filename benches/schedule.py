@@ -30,6 +30,9 @@ RESET_RECOVERY_NS = 0.2
 RESET_REMOVAL_NS = 0.1
 RESET_RELEASE_NS = FIRST_EDGE_NS + PERIOD_NS * (FIRST_ACCESS_EDGE - 2) - RESET_RECOVERY_NS
 
+# Inputs that the datasheet's setup and hold bind, in the order the benches drive them
+REQUEST_PINS = ("ce", "we", *(f"addr{index}" for index in range(5)), *(f"din{index}" for index in range(16)))
+
 ROW_A = 2
 ROW_B = 5
 ROW_C = 7
@@ -181,8 +184,33 @@ def expected_states(accesses, repair, full=False):
 SENSE_OUTPUTS = ("xmacro.xcol0.xslice.xsense_out_bl", "xmacro.xcol0.xslice.xsense_out_blb")
 
 
+# The column bench instantiates the spare's drawn slice at its top level, as
+# xspare, and names the slice's inner nets as in the schematic. signoff writes
+# xspare.x1.n as xspare.x1_n when it simulates the slice extracted, so one
+# deck serves both, and the waves carry whichever name the run used.
+SPARE_SLICE = "xspare"
+
+
+def spare_node(path):
+    """An inner net of the column bench's drawn slice, named as in the schematic: xspare.xcell0.q."""
+    return f"{SPARE_SLICE}.{path}"
+
+
+def extracted_name(name):
+    """The name of a net of the column bench's slice once signoff has simulated the slice extracted."""
+    instance, dot, path = name.partition(".")
+    return f"{instance}.{path.replace('.', '_')}" if instance == SPARE_SLICE and dot else name
+
+
+def spare_cell_node(row):
+    """Storage node of a cell of the column bench's spare column."""
+    if row < SLICE_ROWS:
+        return spare_node(f"xcell{row}.q")
+    return f"{SPARE_SLICE}_upper.xcell{row}.q"
+
+
 # The spare's output latch node, whose level is the level of its Q
-SPARE_LATCH = "xspare.xslice.xsense_hold"
+SPARE_LATCH = spare_node("xsense.hold")
 
 
 def cell_node(column, row):
@@ -190,3 +218,51 @@ def cell_node(column, row):
     if row < SLICE_ROWS:
         return f"xmacro.xcol{column}.xslice.xcell{row}_q"
     return f"xmacro.xcol{column}.xcell{row}.q"
+
+
+# Pin capacitance bench: the routed sequencer with its outputs loaded as in
+# the column bench, each input pin driven in turn from an ideal source through
+# one rise and one fall while every other pin stands still. rst_n comes first,
+# with the clock still; then reset is released through three clock pulses, so
+# that the sequencer is idle, not in reset, while the other pins move.
+PIN_GROUPS = {
+    "clk": ["clk"],
+    "rst_n": ["rst_n"],
+    "ce": ["ce"],
+    "we": ["we"],
+    "addr": [f"addr{index}" for index in range(5)],
+    "din": [f"din{index}" for index in range(BITS)],
+    "repair": [f"repair{index}" for index in range(5)],
+}
+PIN_FIRST_NS = 2.0
+PIN_SLOT_NS = 2.0
+PIN_RELEASE_PULSES = 3
+PIN_WINDOW_NS = (-0.2, 0.75)
+
+
+def pin_order():
+    return ["rst_n", "clk"] + [pin for group, pins in PIN_GROUPS.items() if group not in ("clk", "rst_n") for pin in pins]
+
+
+def pin_slot_ns(slot):
+    return PIN_FIRST_NS + PIN_SLOT_NS * slot
+
+
+def pin_release():
+    """rst_n rises for good at the start of the slot after its own; (rise, fall) of each clock pulse that follows."""
+    pulses = [(pin_slot_ns(slot) + PIN_SLOT_NS / 2, pin_slot_ns(slot) + 3 * PIN_SLOT_NS / 4)
+              for slot in range(1, PIN_RELEASE_PULSES + 1)]
+    return pin_slot_ns(1), pulses
+
+
+def pin_edges():
+    """(pin, rise in ns, fall in ns) of every measured edge, each pin in a slot of its own."""
+    edges = []
+    for number, pin in enumerate(pin_order()):
+        rise = pin_slot_ns(number + PIN_RELEASE_PULSES if number else 0)
+        edges.append((pin, rise, rise + PIN_SLOT_NS / 2))
+    return edges
+
+
+def pin_stop_ns():
+    return pin_edges()[-1][1] + PIN_SLOT_NS

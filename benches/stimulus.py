@@ -5,6 +5,8 @@ Types out the input sources, repair pins, initial cell states and saved
 vectors of the top, ripple, column and standby benches from
 benches/schedule.py.
 """
+import csv
+import functools
 import pathlib
 import sys
 
@@ -13,6 +15,64 @@ import schedule as plan
 HERE = pathlib.Path(__file__).resolve().parent
 EDGE_NS = 0.1
 DRIVER_OHMS = 100
+
+# Bench drivers
+# Every pin is driven as the sequencer's constraints drive its ports, by the
+# kit's sg13g2_buf_4, whose input sees a 100 ps edge through 100 ohm. Each
+# clocked input and rst_n is loaded up to the clk pin's capacitance, as the
+# pin capacitance bench measures it at PAD_CORNER (doc/pin_capacitance.csv,
+# `make pins`), so that a source edge reaches every pin with the delay that
+# it takes to reach clk, and the setup, hold and recovery placed at the
+# sources are those at the pins. The load differs by up to 0.5 fF across
+# the corners, about 1 ps on this driver.
+DRIVER_CELL = "sg13g2_buf_4"
+PIN_CAPACITANCE = HERE.parent / "doc" / "pin_capacitance.csv"
+PAD_CORNER = "tt"
+TIMED_PINS = ("rst_n", *plan.REQUEST_PINS)
+
+
+class StimulusError(Exception):
+    pass
+
+
+def pin_capacitance(path=PIN_CAPACITANCE, corner=PAD_CORNER):
+    """Capacitance in fF of every timed pin and clk at one corner, from the pin capacitance bench's CSV."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StimulusError(f"{path} does not exist; make pins writes it")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# run: "):
+        raise StimulusError(f"{path} does not name its run on its first line")
+    found = {}
+    for row in csv.DictReader(lines[1:]):
+        if row.get("bench") == "pins" and row.get("corner") == corner and not row.get("at") and not row.get("sample"):
+            try:
+                found[row["figure"]] = float(row["value"])
+            except (TypeError, ValueError):
+                raise StimulusError(f"{path} has no number for {row.get('figure')} at {corner}") from None
+    capacitance = {}
+    for pin in ("clk", *TIMED_PINS):
+        value = found.get(f"{pin}_ff")
+        if value is None or not 0 < value < 1000:
+            raise StimulusError(f"{path} gives no capacitance of {pin} at {corner}")
+        capacitance[pin] = value
+    return capacitance
+
+
+def pads(capacitance):
+    """Capacitor in fF, to 0.1 fF, that loads each timed pin up to the clk pin."""
+    padded = {}
+    for pin in TIMED_PINS:
+        pad = capacitance["clk"] - capacitance[pin]
+        if pad < 0:
+            raise StimulusError(f"{pin} loads its driver more than clk, by {-pad:.3g} fF, so no pad can match them")
+        padded[pin] = round(pad, 1)
+    return padded
+
+
+@functools.cache
+def bench_pads():
+    return pads(pin_capacitance())
 
 
 def pwl(changes):
@@ -29,19 +89,25 @@ def pwl(changes):
 
 
 def driven(pin, source):
-    """A pin fed by a kit buffer whose input sees a 100 ps edge through 100 ohm."""
-    return [f"vs_{pin} s_{pin} 0 {source}",
-            f"rs_{pin} s_{pin} b_{pin} {DRIVER_OHMS}",
-            f"xbuf_{pin} {pin} b_{pin} vdd_bench 0 sg13g2_buf_1"]
+    """A pin fed by the driver cell, whose input sees a 100 ps edge through 100 ohm, and a timed pin's pad."""
+    lines = [f"vs_{pin} s_{pin} 0 {source}",
+             f"rs_{pin} s_{pin} b_{pin} {DRIVER_OHMS}",
+             f"xbuf_{pin} {pin} b_{pin} vdd_bench 0 {DRIVER_CELL}"]
+    pad = bench_pads().get(pin)
+    if pad:
+        lines.append(f"cpad_{pin} {pin} 0 {pad:.1f}f")
+    return lines
 
 
-def input_sources(accesses, idle_clocks, with_data):
-    """ce is high from its setup time before E0 to its hold time after it.
+def input_changes(accesses, idle_clocks, with_data):
+    """(time in ns, level) of every change of each request input at its source, the first the level from 0 ns.
 
+    ce is high from its setup time before E0 to its hold time after it.
     Every other input changes at most once an access, to its next request's
     value, either its hold time after the last E0 or its setup time before
     the next. The limits take turns from one change of an input to its next
-    and start on alternate limits in neighbouring inputs.
+    and start on alternate limits in neighbouring inputs. Without data, din
+    stays low.
     """
     edges = plan.access_edges(len(accesses), idle_clocks)
     ce = [(0.0, 0)]
@@ -59,8 +125,11 @@ def input_sources(accesses, idle_clocks, with_data):
         levels[f"din{index}"] = [plan.bit(word, index) for word in words]
 
     # Change each input at the setup or the hold limit, in turn
-    changes = {}
+    changes = {"ce": ce}
     for number, (name, values) in enumerate(levels.items()):
+        if name.startswith("din") and not with_data:
+            changes[name] = [(0.0, 0)]
+            continue
         points = [(0.0, 1 - values[0]), (plan.edge_ns(edges[0]) - plan.INPUT_SETUP_NS, values[0])]
         turn = number
         for access in range(1, len(values)):
@@ -72,20 +141,30 @@ def input_sources(accesses, idle_clocks, with_data):
             else:
                 points.append((plan.edge_ns(edges[access]) - plan.INPUT_SETUP_NS, values[access]))
         changes[name] = points
+    return changes
 
+
+def reset_changes():
+    return [(0.0, 0), (plan.RESET_RELEASE_NS, 1)]
+
+
+def input_sources(accesses, idle_clocks, with_data):
+    """Sources of the clock, reset and request inputs at the datasheet's limits, and the static repair pins."""
+    changes = input_changes(accesses, idle_clocks, with_data)
     lines = ["* clock, reset and request"]
     half = plan.PERIOD_NS / 2
     lines += driven("clk", f"PULSE(0 {{vdd}} {plan.FIRST_EDGE_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
                            f"{half - EDGE_NS:.3f}n {plan.PERIOD_NS}n)")
-    lines += driven("rst_n", pwl([(0.0, 0), (plan.RESET_RELEASE_NS, 1)]))
-    lines += driven("ce", pwl(ce))
+    lines += driven("rst_n", pwl(reset_changes()))
+    lines += driven("ce", pwl(changes["ce"]))
     lines += driven("we", pwl(changes["we"]))
     lines.append("* address")
     for index in range(5):
         lines += driven(f"addr{index}", pwl(changes[f"addr{index}"]))
     lines.append("* write data")
     for index in range(plan.BITS):
-        lines += driven(f"din{index}", pwl(changes[f"din{index}"]) if with_data else "DC 0")
+        changed = changes[f"din{index}"]
+        lines += driven(f"din{index}", pwl(changed) if len(changed) > 1 else "DC 0")
     lines.append("* repair pins, static")
     for index in range(5):
         bit = f"(floor(repair/{2 ** index})-2*floor(repair/{2 ** (index + 1)}))"
@@ -120,7 +199,7 @@ def latch_state(prefix, level):
             f".ic v({prefix}hold)={{vdd*({level})}} v({prefix}hold_n)={{vdd*(1-({level}))}}"]
 
 
-def macro_saves(full=False):
+def macro_saves(full=False, with_inputs=False):
     vectors = ["v(clk)", "v(vdd_nominal)", "v(vdd_macro)", "v(repair_code)",
                "v(xmacro.pre_n)", "v(xmacro.sae)", "v(xmacro.wle)",
                *(f"v({node})" for node in plan.SENSE_OUTPUTS)]
@@ -130,6 +209,8 @@ def macro_saves(full=False):
     vectors += [f"v(xmacro.xdecoder.pb{line})" for line in range(8)]
     vectors += [f"v({plan.cell_node(column, row)})" for column, row in plan.real_cells(full)]
     vectors += [f"i(v{branch})" for branch in ("array", "sense", "write", "decode", "logic")]
+    if with_inputs:
+        vectors += [f"v({pin})" for pin in ("rst_n", *plan.REQUEST_PINS)]
     return save_lines(vectors)
 
 
@@ -141,13 +222,14 @@ def save_lines(vectors):
 
 
 def column_preload():
+    """Initial states of the spare column, named as in the schematic; signoff flattens the slice's names when extracted."""
     lines = ["* initial cell states of the spare column"]
     for row in range(plan.ROWS):
-        node = f"xspare.xslice.xcell{row}_q" if row < plan.SLICE_ROWS else f"xspare.xcell{row}.q"
+        node = plan.spare_cell_node(row)
         level = plan.COLUMN_PRELOAD.get(row, (plan.SPARE + row) % 2)
         lines.append(f".ic v({node})={{vdd*{level}}} v({node}b)={{vdd*{1 - level}}}")
     lines.append("* the spare's output latch holds the inverse of the first read")
-    lines += latch_state("xspare.xslice.xsense_", 1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[0][1]])
+    lines += latch_state(plan.spare_node("xsense."), 1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[0][1]])
     return lines
 
 
@@ -156,6 +238,7 @@ def column_saves():
                f"v(wl{plan.ROW_A})", f"v(wl{plan.ROW_B})"]
     lines = sorted({row // 4 for _, row, _ in plan.COLUMN_ACCESSES})
     vectors += [f"v(xdecoder.pb{line})" for line in lines]
+    vectors += [f"v({pin})" for pin in ("rst_n", *plan.REQUEST_PINS)]
     return save_lines(vectors)
 
 
@@ -201,13 +284,36 @@ def write(name, title, lines, stop):
     print(f"wrote benches/{name}")
 
 
+def pin_sources():
+    """Each input pin straight from an ideal source, which the pin capacitance bench reads the charge of."""
+    release, pulses = plan.pin_release()
+    lines = ["* every input pin from an ideal source, each rising and falling in a slot of its own"]
+    for pin, rise, fall in plan.pin_edges():
+        changes = [(0.0, 0), (rise, 1), (fall, 0)]
+        if pin == "rst_n":
+            changes.append((release, 1))
+        if pin == "clk":
+            changes = [(0.0, 0)] + [point for up, down in pulses for point in ((up, 1), (down, 0))] + changes[1:]
+        lines.append(f"vp_{pin} {pin} 0 {pwl(changes)}")
+    return lines
+
+
+def pin_saves():
+    vectors = ["v(vdd_nominal)"]
+    for pin in plan.pin_order():
+        vectors += [f"v({pin})", f"i(vp_{pin})"]
+    return save_lines(vectors)
+
+
 def main():
     accesses = plan.ACCESSES
     write("top_stimulus.sp", "Top bench stimulus",
-          input_sources(accesses, 0, True) + macro_preload(accesses) + macro_saves(), plan.stop_ns(len(accesses), 0))
+          input_sources(accesses, 0, True) + macro_preload(accesses) + macro_saves(with_inputs=True),
+          plan.stop_ns(len(accesses), 0))
     ripple = plan.RIPPLE_ACCESSES
     write("ripple_stimulus.sp", "Ripple bench stimulus, one idle clock after each access",
-          input_sources(ripple, 1, True) + macro_preload(ripple) + macro_saves(), plan.stop_ns(len(ripple), 1))
+          input_sources(ripple, 1, True) + macro_preload(ripple) + macro_saves(with_inputs=True),
+          plan.stop_ns(len(ripple), 1))
     macro = plan.MACRO_ACCESSES
     write("macro_stimulus.sp", "Full macro bench stimulus",
           input_sources(macro, 0, True) + macro_preload(macro, full=True) + macro_saves(full=True),
@@ -217,6 +323,7 @@ def main():
           plan.stop_ns(len(plan.COLUMN_ACCESSES), 0))
     write("standby_stimulus.sp", "Standby bench stimulus",
           standby_sources() + standby_preload() + standby_saves(), plan.STANDBY_WINDOW_NS[1])
+    write("pin_stimulus.sp", "Pin capacitance bench stimulus", pin_sources() + pin_saves(), plan.pin_stop_ns())
     return 0
 
 

@@ -38,11 +38,9 @@ def column_ports():
             "D_OWN D_PREVIOUS SHIFT_PREVIOUS VDD_ARRAY VDD_SENSE VDD_WRITE VSS")
 
 
-def column(name, upper_cell, comment):
-    lines = [f".subckt {name} {column_ports()}", "", "* drawn slice, rows 0 to 7"]
-    lines.append(f"xslice BL BLB {names('WL', SLICE_ROWS)} PRE_N SAE WDE Q Q_NEXT SHIFT DOUT")
-    lines.append("+ D_OWN D_PREVIOUS SHIFT_PREVIOUS VDD_ARRAY VDD_SENSE VDD_WRITE VSS column_slice")
-    lines += ["", f"* {comment}"]
+def upper_rows(upper_cell, comment):
+    """Rows 8 to 31 of a column and the wire estimates of their lines."""
+    lines = [f"* {comment}"]
     for row in range(SLICE_ROWS, ROWS):
         lines.append(f"xcell{row} BL BLB WL{row} VDD_ARRAY VSS {upper_cell}")
     upper = ROWS - SLICE_ROWS
@@ -51,6 +49,14 @@ def column(name, upper_cell, comment):
               f"cwire_blb BLB VSS {upper * BITLINE_FF_PER_ROW:g}f"]
     for row in range(SLICE_ROWS, ROWS):
         lines.append(f"cwire_wl{row} WL{row} VSS {WORDLINE_FF_PER_COLUMN:g}f")
+    return lines
+
+
+def column(name, upper_cell, comment):
+    lines = [f".subckt {name} {column_ports()}", "", "* drawn slice, rows 0 to 7"]
+    lines.append(f"xslice BL BLB {names('WL', SLICE_ROWS)} PRE_N SAE WDE Q Q_NEXT SHIFT DOUT")
+    lines.append("+ D_OWN D_PREVIOUS SHIFT_PREVIOUS VDD_ARRAY VDD_SENSE VDD_WRITE VSS column_slice")
+    lines += [""] + upper_rows(upper_cell, comment)
     lines += [f".ends {name}", ""]
     return lines
 
@@ -60,6 +66,12 @@ def write_column():
     lines += ["* Testbench column: rows 8 to 31 keep the access devices of a stored 1 and",
               "* nothing else, because no testbench accesses them.", ""]
     lines += column("column_reduced", "bitcell_load", "rows 8 to 31 as load cells")
+    lines += ["* Rows 8 to 31 of the full column alone, for a testbench that instantiates",
+              "* the drawn slice itself so that signoff reaches the slice's inner nets by",
+              "* their schematic names on the extracted slice too.", "",
+              ".subckt column_upper BL BLB " + " ".join(f"WL{row}" for row in range(SLICE_ROWS, ROWS)) + " VDD_ARRAY VSS", ""]
+    lines += upper_rows("bitcell", "rows 8 to 31")
+    lines += [".ends column_upper", ""]
     return header("Walspar columns", lines)
 
 

@@ -11,6 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import arraymeasure  # noqa: E402
 import schedule as plan  # noqa: E402
+import stimulus  # noqa: E402
 
 NS = 1e-9
 STEP_NS = 0.05
@@ -28,7 +29,7 @@ SENSE_RESOLVED = PERIOD + 0.9
 SENSE_DOWN = 3 * PERIOD + 0.2
 PRECHARGE_ON = 3 * PERIOD + 0.2
 DRIVER_UP = 0.2
-DRIVER_DOWN = 3 * PERIOD + 0.2
+DRIVER_DOWN = 3 * PERIOD - 0.3
 ADDRESS_SETTLED = 0.3
 Q_LATCHED = SENSE_UP + 0.3
 DOUT_SETTLED = PERIOD + 0.8
@@ -62,6 +63,14 @@ class Level:
         return values
 
 
+def level_of(changes):
+    """A Level from a list of (time in ns, level), the first the level from the start."""
+    signal = Level(changes[0][1])
+    for when, value in changes[1:]:
+        signal.set(when, value)
+    return signal
+
+
 def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False, full=False):
     grid = [index * STEP_NS for index in range(int(stop_ns / STEP_NS) + 1)]
     signals = {"clk": Level(0)}
@@ -69,6 +78,11 @@ def build(accesses, idle_clocks, repair, stop_ns, ripple=False, column=False, fu
         rise = plan.edge_ns(edge)
         signals["clk"].set(rise, 1)
         signals["clk"].set(rise + PERIOD / 2, 0)
+    # The input pins as the bench's sources place them, every edge on time
+    inputs = stimulus.input_changes(accesses, idle_clocks, not column)
+    inputs["rst_n"] = stimulus.reset_changes()
+    for pin, changes in inputs.items():
+        signals[pin] = level_of(changes)
     names = ["pre_n", "sae", "wle"] if column else ["xmacro.pre_n", "xmacro.sae", "xmacro.wle"]
     precharge, sense = (signals.setdefault(name, Level(0)) for name in names[:2])
     sense_outputs = [signals.setdefault(name, Level(1)) for name in plan.SENSE_OUTPUTS]
@@ -153,6 +167,46 @@ def macro(repair=5):
 
 def column():
     return build(plan.COLUMN_ACCESSES, 0, plan.COLUMN_REPAIR, plan.stop_ns(len(plan.COLUMN_ACCESSES), 0), column=True)
+
+
+def set_input(waves, pin, changes):
+    """Drive an input pin with other changes, (time in ns, level) with 100 ps edges."""
+    waves.vectors[pin] = level_of(changes).sample([when / NS for when in waves.time])
+
+
+def moved(changes, old_ns, new_ns):
+    """A pin's changes with the one at old_ns moved to new_ns."""
+    assert any(abs(when - old_ns) < 1e-9 for when, _ in changes), f"no change at {old_ns} ns"
+    return [(new_ns if abs(when - old_ns) < 1e-9 else when, value) for when, value in changes]
+
+
+def pins(capacitance_ff, fall_ff=None):
+    """Waves of the pin capacitance bench: each pin's source delivers C dV/dt, with C in fF per pin.
+
+    fall_ff gives a pin another capacitance on its fall. Samples every 10 ps,
+    so each 100 ps edge has ten steps.
+    """
+    step = 0.01
+    stop = plan.pin_stop_ns()
+    grid = [index * step for index in range(int(round(stop / step)) + 1)]
+    release, pulses = plan.pin_release()
+    vectors = {"vdd_nominal": [SUPPLY] * len(grid)}
+    for pin, rise, fall in plan.pin_edges():
+        changes = [(0.0, 0), (rise, 1), (fall, 0)]
+        if pin == "rst_n":
+            changes.append((release, 1))
+        if pin == "clk":
+            changes = [(0.0, 0)] + [point for up, down in pulses for point in ((up, 1), (down, 0))] + changes[1:]
+        volts = level_of(changes).sample(grid)
+        rise_c = capacitance_ff[pin] * 1e-15
+        fall_c = (fall_ff or {}).get(pin, capacitance_ff[pin]) * 1e-15
+        current = [0.0] * len(grid)
+        for index in range(1, len(grid) - 1):
+            slope = (volts[index + 1] - volts[index - 1]) / (2 * step * NS)
+            current[index] = -slope * (rise_c if grid[index] < fall - 0.5 else fall_c)
+        vectors[pin] = volts
+        vectors[f"vp_{pin}#branch"] = current
+    return arraymeasure.Waves([when * NS for when in grid], vectors)
 
 
 def set_between(waves, name, start_ns, stop_ns, value):

@@ -444,3 +444,240 @@ def test_command_prints_figures_from_the_run_folder(tmp_path):
     assert "errors = 0" in result.stdout
     assert "clk_to_dout_ns = 2.8" in result.stdout
     assert "address_gap_ns = 0.22" in result.stdout
+
+
+# Input timing at the macro's pins
+
+def request_changes(pin, accesses=plan.ACCESSES, idle_clocks=0):
+    import stimulus
+    return stimulus.input_changes(accesses, idle_clocks, True)[pin]
+
+
+def setup_change(pin):
+    """Time in ns of a change of the pin at the setup limit after the first request, and its edge."""
+    edges = [plan.edge_ns(edge) for edge in plan.access_edges(len(plan.ACCESSES), 0)]
+    for when, _ in request_changes(pin)[2:]:
+        for edge in edges:
+            if abs(edge - plan.INPUT_SETUP_NS - when) < 1e-9:
+                return when
+    raise AssertionError(f"{pin} has no change at the setup limit after the first request")
+
+
+def hold_change(pin):
+    edges = [plan.edge_ns(edge) for edge in plan.access_edges(len(plan.ACCESSES), 0)]
+    for when, _ in request_changes(pin)[2:]:
+        for edge in edges:
+            if abs(edge + plan.INPUT_HOLD_NS - when) < 1e-9:
+                return when
+    raise AssertionError(f"{pin} has no change at the hold limit")
+
+
+def test_ideal_input_timing_is_the_datasheets():
+    figures = measure.top_figures(ideal.top())
+    assert figures["setup_at_pins_ns"] == pytest.approx(plan.INPUT_SETUP_NS, abs=0.002)
+    assert figures["hold_at_pins_ns"] == pytest.approx(plan.INPUT_HOLD_NS, abs=0.002)
+    assert figures["recovery_at_pins_ns"] == pytest.approx(plan.RESET_RECOVERY_NS, abs=0.002)
+
+
+def test_ripple_and_column_print_their_input_timing():
+    for figures in (measure.ripple_figures(ideal.ripple()), measure.column_figures(ideal.column())):
+        assert figures["setup_at_pins_ns"] == pytest.approx(plan.INPUT_SETUP_NS, abs=0.002)
+        assert figures["hold_at_pins_ns"] == pytest.approx(plan.INPUT_HOLD_NS, abs=0.002)
+        assert figures["recovery_at_pins_ns"] == pytest.approx(plan.RESET_RECOVERY_NS, abs=0.002)
+
+
+@pytest.mark.parametrize("first, second", [("addr0", "din3"), ("din3", "addr0")])
+def test_setup_takes_the_smallest_in_either_order(first, second):
+    waves = ideal.top()
+    for pin, late in ((first, 0.05), (second, 0.02)):
+        when = setup_change(pin)
+        ideal.set_input(waves, pin, ideal.moved(request_changes(pin), when, when + late))
+    figures = measure.top_figures(waves)
+    assert figures["setup_at_pins_ns"] == pytest.approx(plan.INPUT_SETUP_NS - 0.05, abs=0.002)
+    assert figures["hold_at_pins_ns"] == pytest.approx(plan.INPUT_HOLD_NS, abs=0.002)
+
+
+@pytest.mark.parametrize("first, second", [("ce", "din0"), ("din0", "ce")])
+def test_hold_takes_the_smallest_in_either_order(first, second):
+    waves = ideal.top()
+    for pin, early in ((first, 0.04), (second, 0.015)):
+        when = hold_change(pin)
+        ideal.set_input(waves, pin, ideal.moved(request_changes(pin), when, when - early))
+    figures = measure.top_figures(waves)
+    assert figures["hold_at_pins_ns"] == pytest.approx(plan.INPUT_HOLD_NS - 0.04, abs=0.002)
+    assert figures["setup_at_pins_ns"] == pytest.approx(plan.INPUT_SETUP_NS, abs=0.002)
+
+
+def test_input_changing_on_the_clock_edge_has_no_hold():
+    waves = ideal.top()
+    when = hold_change("we")
+    ideal.set_input(waves, "we", ideal.moved(request_changes("we"), when, when - plan.INPUT_HOLD_NS))
+    assert measure.top_figures(waves)["hold_at_pins_ns"] == pytest.approx(0.0, abs=0.002)
+
+
+def test_late_reset_release_shortens_the_recovery():
+    waves = ideal.top()
+    ideal.set_input(waves, "rst_n", [(0.0, 0), (plan.RESET_RELEASE_NS + 0.15, 1)])
+    assert measure.top_figures(waves)["recovery_at_pins_ns"] == pytest.approx(plan.RESET_RECOVERY_NS - 0.15, abs=0.002)
+
+
+@pytest.mark.parametrize("changes", [[(0.0, 0)], [(0.0, 0), (2.0, 1), (3.0, 0), (plan.RESET_RELEASE_NS, 1)]])
+def test_reset_that_does_not_rise_once_fails(changes):
+    waves = ideal.top()
+    ideal.set_input(waves, "rst_n", changes)
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(waves)
+
+
+@pytest.mark.parametrize("pin", ["rst_n", "ce", "addr4", "din15"])
+def test_missing_input_fails(pin):
+    waves = ideal.top()
+    del waves.vectors[pin]
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(waves)
+
+
+@pytest.mark.parametrize("level", [0.0, ideal.SUPPLY, float("nan")])
+def test_input_that_never_changes_fails(level):
+    waves = ideal.top()
+    waves.vectors["din9"] = [level] * len(waves.time)
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(waves)
+
+
+# Write drivers off before precharge turns on
+
+def late_drivers(waves, number, late):
+    """Hold the write enables of columns on for longer after E3 of one write, late in ns by column."""
+    start = ideal.access_start(number)
+    for column, delay in late.items():
+        ideal.set_between(waves, f"xmacro.wde{column}", start + ideal.DRIVER_DOWN - 0.1,
+                          start + ideal.PRECHARGE_ON + delay, ideal.SUPPLY)
+
+
+def test_driver_released_after_precharge_gives_a_known_negative_gap():
+    waves = ideal.top()
+    late_drivers(waves, 0, {16: 0.1})
+    # wde16 falls from 6.30 to 6.35 ns after E0, through 10% at 6.345; pre_n through 90% at 6.16
+    assert measure.top_figures(waves)["order_gap_ns"] == pytest.approx(-0.185, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(0, 9), (9, 0)])
+def test_driver_gap_waits_for_the_last_driver_in_either_order(first, second):
+    waves = ideal.top()
+    late_drivers(waves, 2, {first: 0.1, second: 0.05})
+    assert measure.top_figures(waves)["order_gap_ns"] == pytest.approx(-0.185, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(0, 4), (4, 0)])
+def test_driver_gap_takes_the_worst_write_in_either_order(first, second):
+    waves = ideal.top()
+    late_drivers(waves, first, {3: 0.1})
+    late_drivers(waves, second, {3: 0.05})
+    assert measure.top_figures(waves)["order_gap_ns"] == pytest.approx(-0.185, abs=0.005)
+
+
+def test_driver_on_through_the_next_access_gives_a_negative_gap():
+    waves = ideal.top()
+    start = ideal.access_start(6)
+    ideal.set_between(waves, "xmacro.wde12", start + 1.0, start + 12.0, ideal.SUPPLY)
+    assert measure.top_figures(waves)["order_gap_ns"] < -0.5
+
+
+def test_driver_off_just_before_precharge_gives_a_small_positive_gap():
+    waves = ideal.top()
+    late_drivers(waves, 0, {16: -0.25})
+    # wde16 through 10% at 5.995 ns after E0, pre_n through 90% at 6.16
+    assert measure.top_figures(waves)["order_gap_ns"] == pytest.approx(0.165, abs=0.005)
+
+
+@pytest.mark.parametrize("repair", [0, 15, 31])
+def test_driver_gap_leaves_out_a_retired_column(repair):
+    assert measure.top_figures(ideal.top(repair))["order_gap_ns"] == pytest.approx(0.32, abs=0.01)
+
+
+def test_missing_write_enable_fails():
+    waves = ideal.top()
+    del waves.vectors["xmacro.wde11"]
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(waves)
+
+
+def test_write_whose_drivers_never_turn_on_fails():
+    waves = ideal.top()
+    start = ideal.access_start(4)
+    for column in range(plan.COLUMNS):
+        ideal.set_between(waves, f"xmacro.wde{column}", start, start + 9.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(waves)
+
+
+# Pin capacitance
+
+PIN_FF = {pin: 3.0 + 0.5 * number for number, (pin, _, _) in enumerate(plan.pin_edges())}
+
+
+def test_pin_capacitance_known_answer():
+    figures = measure.pin_figures(ideal.pins(PIN_FF, fall_ff={"clk": PIN_FF["clk"] + 2.0}))
+    assert figures["clk_ff"] == pytest.approx(PIN_FF["clk"] + 1.0, abs=0.01)
+    for pin in ("rst_n", "ce", "we", "addr2", "din7", "repair4"):
+        assert figures[f"{pin}_ff"] == pytest.approx(PIN_FF[pin], abs=0.01)
+    assert figures["din_ff"] == pytest.approx(PIN_FF["din15"], abs=0.01)
+    assert figures["addr_ff"] == pytest.approx(PIN_FF["addr4"], abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("din3", "din9"), ("din9", "din3")])
+def test_bus_capacitance_takes_the_largest_bit_in_either_order(first, second):
+    capacitance = dict(PIN_FF)
+    capacitance.update({pin: 5.0 for pin in plan.PIN_GROUPS["din"]})
+    capacitance[first], capacitance[second] = 9.0, 7.0
+    figures = measure.pin_figures(ideal.pins(capacitance))
+    assert figures["din_ff"] == pytest.approx(9.0, abs=0.01)
+    assert figures[f"{second}_ff"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_pin_whose_source_delivers_no_charge_fails():
+    waves = ideal.pins(PIN_FF)
+    waves.vectors["vp_we#branch"] = [-value for value in waves.vectors["vp_we#branch"]]
+    with pytest.raises(measure.MeasureError):
+        measure.pin_figures(waves)
+
+
+def test_swapped_pin_sources_fail():
+    waves = ideal.pins(PIN_FF)
+    waves.vectors["addr1"], waves.vectors["addr2"] = waves.vectors["addr2"], waves.vectors["addr1"]
+    with pytest.raises(measure.MeasureError):
+        measure.pin_figures(waves)
+
+
+@pytest.mark.parametrize("name", ["vp_din4#branch", "din4", "vdd_nominal"])
+def test_pin_bench_without_a_vector_fails(name):
+    waves = ideal.pins(PIN_FF)
+    del waves.vectors[name]
+    with pytest.raises(measure.MeasureError):
+        measure.pin_figures(waves)
+
+
+def test_pin_command_prints_every_input(tmp_path):
+    ideal.write_wrdata(ideal.pins(PIN_FF), tmp_path / "waves.txt")
+    result = subprocess.run([sys.executable, str(SCRIPT), "pins", str(tmp_path / "waves.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for group in plan.PIN_GROUPS:
+        assert f"\n{group}_ff = " in "\n" + result.stdout
+
+
+# Names of the column bench's slice
+
+def test_slice_names_follow_the_extracted_slice():
+    assert plan.extracted_name("xspare.xcell3.q") == "xspare.xcell3_q"
+    assert plan.extracted_name(plan.SPARE_LATCH) == "xspare.xsense_hold"
+    assert plan.extracted_name("xspare_upper.xcell9.q") == "xspare_upper.xcell9.q"
+    assert plan.extracted_name("xdecoder.pb1") == "xdecoder.pb1"
+
+
+def test_column_reads_the_latch_under_either_name():
+    waves = ideal.column()
+    expected = measure.column_figures(waves)
+    waves.vectors[plan.extracted_name(plan.SPARE_LATCH)] = waves.vectors.pop(plan.SPARE_LATCH)
+    assert measure.column_figures(waves) == expected

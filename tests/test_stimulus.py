@@ -3,6 +3,8 @@ import pathlib
 import re
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import schedule as plan  # noqa: E402
@@ -63,3 +65,108 @@ def test_inputs_change_once_between_requests_and_meet_both_limits():
     for pin in ["din0", "din1", "addr0"]:
         times = {round(time, 3) for time in changes(levels(lines, pin))}
         assert times & hold_ends and times & setup_ends
+
+
+# Bench drivers matched to the clk pin
+
+def driver_lines(lines, pin):
+    return [line for line in lines if line.split()[0] in (f"vs_{pin}", f"rs_{pin}", f"xbuf_{pin}", f"cpad_{pin}")]
+
+
+def farads(text):
+    assert text.endswith("f")
+    return float(text[:-1])
+
+
+def test_every_pin_has_the_same_driver_and_the_timed_pins_the_clk_pins_load():
+    lines = stimulus.input_sources(plan.ACCESSES, 0, True)
+    measured = stimulus.pin_capacitance()
+    for pin in ("clk", *stimulus.TIMED_PINS, "repair0"):
+        buffer = next(line for line in driver_lines(lines, pin) if line.startswith("xbuf_"))
+        assert buffer.split()[-1] == stimulus.DRIVER_CELL == "sg13g2_buf_4"
+    for pin in stimulus.TIMED_PINS:
+        pad = next(line for line in driver_lines(lines, pin) if line.startswith("cpad_")).split()
+        assert pad[1] == pin and pad[2] == "0"
+        assert measured[pin] + farads(pad[3]) == pytest.approx(measured["clk"], abs=0.051)
+    assert not [line for line in lines if line.startswith(("cpad_clk", "cpad_repair"))]
+
+
+def test_pads_follow_the_pin_capacitance_table(tmp_path):
+    path = tmp_path / "pins.csv"
+    rows = ["# run: test", "bench,corner,at,sample,figure,value"]
+    values = {"clk": 30.0, **{pin: 10.0 for pin in stimulus.TIMED_PINS}, "ce": 12.34}
+    rows += [f"pins,tt,,,{pin}_ff,{value}" for pin, value in values.items()]
+    rows += [f"pins,slow,,,{pin}_ff,1.0" for pin in values]
+    path.write_text("\n".join(rows) + "\n")
+    padded = stimulus.pads(stimulus.pin_capacitance(path, "tt"))
+    assert padded["ce"] == pytest.approx(17.7)
+    assert padded["din15"] == pytest.approx(20.0)
+    assert padded["rst_n"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("change", ["missing file", "no run", "missing pin", "garbled value", "pin above clk"])
+def test_pads_refuse_a_broken_table(tmp_path, change):
+    path = tmp_path / "pins.csv"
+    values = {"clk": "30.0", **{pin: "10.0" for pin in stimulus.TIMED_PINS}}
+    if change == "missing pin":
+        del values["addr3"]
+    if change == "garbled value":
+        values["we"] = "x"
+    if change == "pin above clk":
+        values["din2"] = "31.0"
+    rows = [] if change == "no run" else ["# run: test"]
+    rows += ["bench,corner,at,sample,figure,value"] + [f"pins,tt,,,{pin}_ff,{value}" for pin, value in values.items()]
+    if change != "missing file":
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.pads(stimulus.pin_capacitance(path, "tt"))
+
+
+# Names of the column bench's slice
+
+def test_column_initial_states_use_schematic_names_that_flatten_to_the_extracted_ones():
+    lines = [line for line in stimulus.column_preload() if line.startswith(".ic")]
+    nodes = [node for line in lines for node in re.findall(r"v\(([^)]+)\)", line)]
+    assert len(nodes) == 2 * plan.ROWS + 6
+    for node in nodes:
+        if node.startswith(plan.SPARE_SLICE + "."):
+            assert node.count(".") == 2
+            assert plan.extracted_name(node).count(".") == 1
+        else:
+            assert node.startswith(plan.SPARE_SLICE + "_upper.xcell")
+    assert f"{plan.SPARE_SLICE}.xcell{plan.ROW_A}.q" in nodes
+    assert plan.extracted_name(f"{plan.SPARE_SLICE}.xcell{plan.ROW_A}.q") == f"xspare.xcell{plan.ROW_A}_q"
+    assert "xspare_upper.xcell20.q" in nodes
+
+
+def test_column_bench_instantiates_the_slice_it_names():
+    text = (ROOT / "benches" / "column_circuit.sp").read_text().replace("\n+", " ")
+    slices = [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == "column_slice"]
+    assert [words[0] for words in slices] == [plan.SPARE_SLICE]
+    upper = [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == "column_upper"]
+    assert [words[0] for words in upper] == [plan.SPARE_SLICE + "_upper"]
+
+
+# Pin capacitance bench
+
+def test_each_pin_moves_only_in_its_own_slot():
+    lines = stimulus.pin_sources()
+    release, pulses = plan.pin_release()
+    slots = {pin: (rise, fall) for pin, rise, fall in plan.pin_edges()}
+    assert len(slots) == sum(len(pins) for pins in plan.PIN_GROUPS.values())
+    starts = sorted(rise for rise, _ in slots.values())
+    assert all(later - earlier >= plan.PIN_SLOT_NS for earlier, later in zip(starts, starts[1:]))
+    for pin, (rise, fall) in slots.items():
+        source = next(line for line in lines if line.startswith(f"vp_{pin} "))
+        points = [(float(time), int(level)) for time, level in POINT.findall(source)]
+        moves = changes(points)
+        assert rise + stimulus.EDGE_NS / 2 in [round(time, 6) for time in moves]
+        assert fall + stimulus.EDGE_NS / 2 in [round(time, 6) for time in moves]
+        extra = [time for time in moves if abs(time - rise - 0.05) > 1e-6 and abs(time - fall - 0.05) > 1e-6]
+        if pin == "rst_n":
+            assert extra == [release + stimulus.EDGE_NS / 2]
+        elif pin == "clk":
+            assert len(extra) == 2 * len(pulses) and max(extra) < rise
+        else:
+            assert extra == []
+    assert slots["clk"][0] > max(fall for _, fall in pulses)
