@@ -2,9 +2,9 @@
 """Walspar array measurements
 
 Reads the waveforms that the top, ripple, column, macro, standby and pin
-capacitance benches write and prints their figures as "name = value". Any missing vector,
-crossing or undecided level stops the script with a non-zero exit, so a
-broken run never reads as a pass.
+capacitance benches write and prints their figures as "name = value". Any
+missing vector, crossing or undecided level stops the script with a non-zero
+exit, so a broken run never reads as a pass.
 """
 import math
 import os
@@ -342,7 +342,7 @@ def input_timing(waves, pins):
         raise MeasureError("the clock rises fewer than twice")
     setups, holds = [], []
     for pin in pins:
-        changes = sorted(when for rising in (True, False) for when in waves.crossings(pin, half, rising, clock[0], clock[-1]))
+        changes = [when for rising in (True, False) for when in waves.crossings(pin, half, rising, clock[0], clock[-1])]
         if not changes:
             raise MeasureError(f"{pin} never changes between the first and the last clock edge")
         for when in changes:
