@@ -14,18 +14,18 @@ import schedule as plan
 
 HERE = pathlib.Path(__file__).resolve().parent
 EDGE_NS = 0.1
-DRIVER_OHMS = 100
 
 # Bench drivers
-# Every pin is driven as the sequencer's constraints drive its ports, by the
-# kit's sg13g2_buf_4, whose input sees a 100 ps edge through 100 ohm. Each
-# clocked input and rst_n is loaded up to the clk pin's capacitance, as the
-# pin capacitance bench measures it at PAD_CORNER (doc/pin_capacitance.csv,
-# `make pins`), so that a source edge reaches every pin with the delay that
-# it takes to reach clk, and the setup, hold and recovery placed at the
-# sources are those at the pins. The load differs by up to 0.5 fF across
-# the corners, about 1 ps on this driver.
-DRIVER_CELL = "sg13g2_buf_4"
+# Every pin is driven by a source with a 100 ps edge through 500 ohm, and
+# each clocked input and rst_n is loaded up to the clk pin's capacitance, as
+# the pin capacitance bench measures it at PAD_CORNER (doc/pin_capacitance.csv,
+# `make pins`). A resistive source rises and falls alike at every corner, so
+# an edge reaches each timed pin with the delay that it takes to reach clk,
+# and the setup, hold and recovery placed at the sources are those at the
+# pins. A kit buffer in its place (sg13g2_buf_4) rose 10 to 15 ps slower than
+# it fell, which took that much off the hold at the pins (design notes: Input
+# timing at the macro's pins).
+DRIVER_OHMS = 500
 PIN_CAPACITANCE = HERE.parent / "doc" / "pin_capacitance.csv"
 PAD_CORNER = "tt"
 TIMED_PINS = ("rst_n", *plan.REQUEST_PINS)
@@ -89,10 +89,9 @@ def pwl(changes):
 
 
 def driven(pin, source):
-    """A pin fed by the driver cell, whose input sees a 100 ps edge through 100 ohm, and a timed pin's pad."""
+    """A pin fed from a source through the driver's resistance, and a timed pin's pad."""
     lines = [f"vs_{pin} s_{pin} 0 {source}",
-             f"rs_{pin} s_{pin} b_{pin} {DRIVER_OHMS}",
-             f"xbuf_{pin} {pin} b_{pin} vdd_bench 0 {DRIVER_CELL}"]
+             f"rs_{pin} s_{pin} {pin} {DRIVER_OHMS}"]
     pad = bench_pads().get(pin)
     if pad:
         lines.append(f"cpad_{pin} {pin} 0 {pad:.1f}f")

@@ -70,7 +70,7 @@ def test_inputs_change_once_between_requests_and_meet_both_limits():
 # Bench drivers matched to the clk pin
 
 def driver_lines(lines, pin):
-    return [line for line in lines if line.split()[0] in (f"vs_{pin}", f"rs_{pin}", f"xbuf_{pin}", f"cpad_{pin}")]
+    return [line.split() for line in lines if line.split()[0] in (f"vs_{pin}", f"rs_{pin}", f"cpad_{pin}")]
 
 
 def farads(text):
@@ -82,13 +82,17 @@ def test_every_pin_has_the_same_driver_and_the_timed_pins_the_clk_pins_load():
     lines = stimulus.input_sources(plan.ACCESSES, 0, True)
     measured = stimulus.pin_capacitance()
     for pin in ("clk", *stimulus.TIMED_PINS, "repair0"):
-        buffer = next(line for line in driver_lines(lines, pin) if line.startswith("xbuf_"))
-        assert buffer.split()[-1] == stimulus.DRIVER_CELL == "sg13g2_buf_4"
+        words = driver_lines(lines, pin)
+        assert [word[0] for word in words][:2] == [f"vs_{pin}", f"rs_{pin}"]
+        source, resistor = words[0], words[1]
+        assert source[1:3] == [f"s_{pin}", "0"]
+        assert resistor[1:] == [f"s_{pin}", pin, str(stimulus.DRIVER_OHMS)]
     for pin in stimulus.TIMED_PINS:
-        pad = next(line for line in driver_lines(lines, pin) if line.startswith("cpad_")).split()
-        assert pad[1] == pin and pad[2] == "0"
+        pad = next(words for words in driver_lines(lines, pin) if words[0] == f"cpad_{pin}")
+        assert pad[1:3] == [pin, "0"]
         assert measured[pin] + farads(pad[3]) == pytest.approx(measured["clk"], abs=0.051)
     assert not [line for line in lines if line.startswith(("cpad_clk", "cpad_repair"))]
+    assert not [line for line in lines if line.startswith("x")]
 
 
 def test_pads_follow_the_pin_capacitance_table(tmp_path):
