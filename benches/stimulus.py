@@ -2,8 +2,9 @@
 """Walspar bench stimulus
 
 Types out the input sources, repair pins, initial cell states and saved
-vectors of the top, ripple, column and standby benches from
-benches/schedule.py.
+vectors of the top, ripple, column, macro and standby benches, and the pin
+sources of the pin capacitance bench, from benches/schedule.py, with the
+pads of the timed pins from doc/pin_capacitance.csv.
 """
 import csv
 import functools
@@ -22,9 +23,10 @@ EDGE_NS = 0.1
 # `make pins`). A resistive source rises and falls alike at every corner, so
 # an edge reaches each timed pin with the delay that it takes to reach clk,
 # and the setup, hold and recovery placed at the sources are those at the
-# pins. A kit buffer in its place (sg13g2_buf_4) rose 10 to 15 ps slower than
-# it fell, which took that much off the hold at the pins (design notes: Input
-# timing at the macro's pins).
+# pins. The load to make up differs from typical by up to 1.2 fF at the other
+# corners, under 1 ps through 500 ohm. A kit buffer in its place
+# (sg13g2_buf_4) rose 10 to 15 ps slower than it fell, which took that much
+# off the hold at the pins (design notes: Input timing at the macro's pins).
 DRIVER_OHMS = 500
 PIN_CAPACITANCE = HERE.parent / "doc" / "pin_capacitance.csv"
 PAD_CORNER = "tt"
@@ -39,7 +41,7 @@ def pin_capacitance(path=PIN_CAPACITANCE, corner=PAD_CORNER):
     """Capacitance in fF of every timed pin and clk at one corner, from the pin capacitance bench's CSV."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise StimulusError(f"{path} does not exist; make pins writes it")
+        raise StimulusError(f"{path} does not exist; restore it from git, or run make pins")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# run: "):
         raise StimulusError(f"{path} does not name its run on its first line")

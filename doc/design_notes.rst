@@ -915,3 +915,56 @@ out, so a table that needs it fails rather than take one step's value. Sign-off 
 of its rows, so the cell table says "not run" at the other three rather
 than fail or leave them blank. These were found on the sign-off run of
 f5ddd83 and fixed before the tables were committed.
+
+Input timing at the macro's pins
+--------------------------------
+
+The fourth review found that the testbenches did not apply the published
+input timing at the macro's pins. Every pin had the same driver, an
+sg13g2_buf_1 behind 100 ohm, while the clk pin loads it with 27.6 fF and
+ce with 10.9 fF, so at slow ce rose 0.963 to 0.967 ns before clk and fell
+0.035 to 0.037 ns after it, against a setup of 0.9 ns and a hold of
+0.1 ns, and rst_n's recovery came to about 0.29 ns against 0.2 ns.
+
+The pin capacitance testbench (``make pins``, ``doc/pin_capacitance.csv``)
+now measures every input: at typical clk 28.9 fF, ce 11.8 fF, rst_n
+5.6 fF, we 4.9 fF, addr up to 7.1 fF, din up to 7.4 fF and repair up to
+23.5 fF, each within 6% of that across the five corners. The first remedy
+kept kit buffers, an sg13g2_buf_4 on every pin as the sequencer's
+constraints drive its ports, and loaded each clocked input and rst_n up to
+the clk pin's capacitance at typical. The column testbench at slow then gave
+a setup of 0.892 ns, a hold of 0.088 ns and a recovery of 0.197 ns at the
+pins, and the top testbench at typical 0.894, 0.092 and 0.200 ns. The
+buffer rose 10 to 15 ps slower than it fell (at slow 141 to 144 ps from the
+source's edge to clk rising, 131 to 134 ps to an input falling), which came
+off the hold wherever an input fell after a rising clock, and with the
+sequencer's state the clk pin's own delay moved by 5 ps at typical.
+
+Every pin is now driven from its source's 100 ps edge through 500 ohm,
+which rises and falls alike at every corner, with the same pads. The
+column testbench at slow gives 0.8987, 0.1002 and 0.1986 ns, the top
+testbench at typical 0.8994, 0.0997 and 0.1995 ns, and at ff, 1.32 V,
+-40 C 0.9003, 0.0993 and 0.2002 ns. The top testbench prints these figures,
+and rows hold each to the datasheet's value within 20 ps at the five
+corners and at ff, 1.32 V, -40 C. The clock edge at the pin is also much
+sharper than the sg13g2_buf_1 made it, so the sequencer's paths from clk
+are faster: the column testbench at slow gives clock to wordline 1.830 ns
+(1.920 ns in the CI run of 483d79b) and E1 to sense enable 1.322 ns
+(1.398 ns). With the sg13g2_buf_4 they were 1.839 and 1.315 ns, so the
+difference is the drive, not the resistor.
+
+Column testbench on the schematic
+---------------------------------
+
+The column testbench set its initial states through the extracted slice's
+flat names (``xspare.xslice.xcell0_q``), so ``signoff sim ... column
+--schematic`` stopped on an ``.ic`` syntax error. signoff rewrites a
+schematic name ``xdut.x1.n`` into the extracted ``xdut.x1_n`` only where
+``xdut`` is an instance of the drawn cell in the testbench itself, not
+below another subcircuit. The column testbench now instantiates the drawn
+slice itself as ``xspare``, with rows 8 to 31 and their wire from the new
+``column_upper`` subcircuit, which ``spice/generate.py`` writes from the
+same lines as the full column's, and names the slice's nets as in the
+schematic. The top, ripple, macro and standby testbenches reach their
+slices through ``walspar_reduced`` and ``column`` and still name them flat,
+so they run only on the extracted slice.
