@@ -951,7 +951,13 @@ sharper than the sg13g2_buf_1 made it, so the sequencer's paths from clk
 are faster: the column testbench at slow gives clock to wordline 1.830 ns
 (1.920 ns in the CI run of 483d79b) and E1 to sense enable 1.322 ns
 (1.398 ns). With the sg13g2_buf_4 they were 1.839 and 1.315 ns, so the
-difference is the drive, not the resistor.
+difference is the drive, not the resistor, and the column testbench on
+805dc80 with only the new placement of the slice gave the CI run's figures
+to the picosecond. The read's later part moved against the next clock
+edge, and sense enable to the latch at slow rose from 0.490 to 0.511 ns and
+the latch to dout from 0.594 to 0.600 ns, 0.3 ps over its 0.6 ns line.
+``budget_wordline_slow`` now holds and leaves ``signoff/pending``, and
+``budget_output_slow`` joins it with its figure.
 
 Column testbench on the schematic
 ---------------------------------
