@@ -82,9 +82,9 @@ def joined_lines(text):
 
 def test_column_bench_times_the_latch_at_the_spare_q():
     """The latch line ends on the net that the column bench ties to the spare column's Q port."""
-    ports = next(line.split()[2:] for line in joined_lines((ROOT / "spice" / "column.sp").read_text())
-                 if line.startswith(".subckt column "))
-    spare = next(line.split()[1:-1] for line in joined_lines((ROOT / "benches" / "column.sp").read_text())
+    ports = next(line.split()[2:] for line in joined_lines((ROOT / "spice" / "column_slice.sp").read_text())
+                 if line.startswith(".subckt column_slice "))
+    spare = next(line.split()[1:-1] for line in joined_lines((ROOT / "benches" / "column_circuit.sp").read_text())
                  if line.startswith("xspare "))
     assert len(spare) == len(ports)
     assert spare[ports.index("Q")] == plan.SPARE_LATCH
@@ -108,7 +108,7 @@ def sense_devices():
 def test_latch_initial_state_is_one_the_latch_holds(held):
     """Every node that the stimulus sets is a net of the sense amplifier, no device that the state turns
     on joins two levels, and each set node is held at its level by a device the state turns on."""
-    prefix = "xspare.xslice.xsense_"
+    prefix = plan.spare_node("xsense.")
     state = {"VDD": 1, "VSS": 0, "SAE": 0}
     for line in stimulus.latch_state(prefix, held):
         for node, value in INITIAL.findall(line):
@@ -130,3 +130,112 @@ def test_latch_initial_state_is_one_the_latch_holds(held):
             if node in held_by and other in ("VDD", "VSS"):
                 held_by[node] = True
     assert all(held_by.values()), f"floating at the start: {[node for node, held in held_by.items() if not held]}"
+
+
+# Bench drivers matched to the clk pin
+
+def driver_lines(lines, pin):
+    return [line.split() for line in lines if line.split()[0] in (f"vs_{pin}", f"rs_{pin}", f"cpad_{pin}")]
+
+
+def farads(text):
+    assert text.endswith("f")
+    return float(text[:-1])
+
+
+def test_every_pin_has_the_same_driver_and_the_timed_pins_the_clk_pins_load():
+    lines = stimulus.input_sources(plan.ACCESSES, 0, True)
+    measured = stimulus.pin_capacitance()
+    for pin in ("clk", *stimulus.TIMED_PINS, "repair0"):
+        words = driver_lines(lines, pin)
+        assert [word[0] for word in words][:2] == [f"vs_{pin}", f"rs_{pin}"]
+        source, resistor = words[0], words[1]
+        assert source[1:3] == [f"s_{pin}", "0"]
+        assert resistor[1:] == [f"s_{pin}", pin, str(stimulus.DRIVER_OHMS)]
+    for pin in stimulus.TIMED_PINS:
+        pad = next(words for words in driver_lines(lines, pin) if words[0] == f"cpad_{pin}")
+        assert pad[1:3] == [pin, "0"]
+        assert measured[pin] + farads(pad[3]) == pytest.approx(measured["clk"], abs=0.051)
+    assert not [line for line in lines if line.startswith(("cpad_clk", "cpad_repair"))]
+    assert not [line for line in lines if line.startswith("x")]
+
+
+def test_pads_follow_the_pin_capacitance_table(tmp_path):
+    path = tmp_path / "pins.csv"
+    rows = ["# run: test", "bench,corner,at,sample,figure,value"]
+    values = {"clk": 30.0, **{pin: 10.0 for pin in stimulus.TIMED_PINS}, "ce": 12.34}
+    rows += [f"pins,tt,,,{pin}_ff,{value}" for pin, value in values.items()]
+    rows += [f"pins,slow,,,{pin}_ff,1.0" for pin in values]
+    path.write_text("\n".join(rows) + "\n")
+    padded = stimulus.pads(stimulus.pin_capacitance(path, "tt"))
+    assert padded["ce"] == pytest.approx(17.7)
+    assert padded["din15"] == pytest.approx(20.0)
+    assert padded["rst_n"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("change", ["missing file", "no run", "missing pin", "garbled value", "pin above clk"])
+def test_pads_refuse_a_broken_table(tmp_path, change):
+    path = tmp_path / "pins.csv"
+    values = {"clk": "30.0", **{pin: "10.0" for pin in stimulus.TIMED_PINS}}
+    if change == "missing pin":
+        del values["addr3"]
+    if change == "garbled value":
+        values["we"] = "x"
+    if change == "pin above clk":
+        values["din2"] = "31.0"
+    rows = [] if change == "no run" else ["# run: test"]
+    rows += ["bench,corner,at,sample,figure,value"] + [f"pins,tt,,,{pin}_ff,{value}" for pin, value in values.items()]
+    if change != "missing file":
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.pads(stimulus.pin_capacitance(path, "tt"))
+
+
+# Names of the column bench's slice
+
+def test_column_initial_states_use_schematic_names_that_flatten_to_the_extracted_ones():
+    lines = [line for line in stimulus.column_preload() if line.startswith(".ic")]
+    nodes = [node for line in lines for node in re.findall(r"v\(([^)]+)\)", line)]
+    assert len(nodes) == 2 * plan.ROWS + 6
+    for node in nodes:
+        if node.startswith(plan.SPARE_SLICE + "."):
+            assert node.count(".") == 2
+            assert plan.extracted_name(node).count(".") == 1
+        else:
+            assert node.startswith(plan.SPARE_SLICE + "_upper.xcell")
+    assert f"{plan.SPARE_SLICE}.xcell{plan.ROW_A}.q" in nodes
+    assert plan.extracted_name(f"{plan.SPARE_SLICE}.xcell{plan.ROW_A}.q") == f"xspare.xcell{plan.ROW_A}_q"
+    assert "xspare_upper.xcell20.q" in nodes
+
+
+def test_column_bench_instantiates_the_slice_it_names():
+    text = (ROOT / "benches" / "column_circuit.sp").read_text().replace("\n+", " ")
+    slices = [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == "column_slice"]
+    assert [words[0] for words in slices] == [plan.SPARE_SLICE]
+    upper = [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == "column_upper"]
+    assert [words[0] for words in upper] == [plan.SPARE_SLICE + "_upper"]
+
+
+# Pin capacitance bench
+
+def test_each_pin_moves_only_in_its_own_slot():
+    lines = stimulus.pin_sources()
+    release, pulses = plan.pin_release()
+    slots = {pin: (rise, fall) for pin, rise, fall in plan.pin_edges()}
+    assert len(slots) == sum(len(pins) for pins in plan.PIN_GROUPS.values())
+    starts = sorted(rise for rise, _ in slots.values())
+    assert all(later - earlier >= plan.PIN_SLOT_NS for earlier, later in zip(starts, starts[1:]))
+    for pin, (rise, fall) in slots.items():
+        source = next(line for line in lines if line.startswith(f"vp_{pin} "))
+        points = [(float(time), int(level)) for time, level in POINT.findall(source)]
+        moves = changes(points)
+        assert rise + stimulus.EDGE_NS / 2 in [round(time, 6) for time in moves]
+        assert fall + stimulus.EDGE_NS / 2 in [round(time, 6) for time in moves]
+        extra = [time for time in moves if abs(time - rise - 0.05) > 1e-6 and abs(time - fall - 0.05) > 1e-6]
+        if pin == "rst_n":
+            assert extra == [release + stimulus.EDGE_NS / 2]
+        elif pin == "clk":
+            assert len(extra) == 2 * len(pulses) and max(extra) < rise
+        else:
+            assert extra == []
+    assert slots["clk"][0] > max(fall for _, fall in pulses)
