@@ -28,7 +28,7 @@ iblb blb 0 PWL(0 0 0.35n 0 0.37n 0 0.53n 0 0.55n 0)
 .param q_start=0
 xslice bl blb 0 0 0 0 0 0 0 0 pre_n sae 0 q 0 0 dout 0 0 0
 + vdd_array vdd_sense vdd_write 0 column_slice
-.ic v(q)={q_start*vdd} v(xslice.xsense.hold)={q_start*vdd} v(xslice.xsense.hold_n)={vdd - q_start*vdd}
+.ic v(q)={q_start*vdd} v(xslice.xsense.hold_n)={vdd - q_start*vdd}
 .ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={vdd} v(xslice.xcell1.q)=0 v(xslice.xcell1.qb)={vdd}
 .ic v(xslice.xcell2.q)=0 v(xslice.xcell2.qb)={vdd} v(xslice.xcell3.q)=0 v(xslice.xcell3.qb)={vdd}
 .ic v(xslice.xcell4.q)=0 v(xslice.xcell4.qb)={vdd} v(xslice.xcell5.q)=0 v(xslice.xcell5.qb)={vdd}

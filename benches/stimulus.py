@@ -110,14 +110,18 @@ def macro_preload(accesses, full=False):
     word = plan.initial_dout(accesses)
     for column in range(plan.COLUMNS):
         own, shifted = plan.latch_levels(column, word)
-        lines += latch_state(f"xmacro.xcol{column}.xslice.xsense_", f"(repair > {column}) ? {own} : {shifted}")
+        lines += latch_state(f"xmacro.xcol{column}.xslice.xsense_", f"xmacro.q{column}",
+                             f"(repair > {column}) ? {own} : {shifted}")
     return lines
 
 
-def latch_state(prefix, level):
-    """A sense amplifier reset, with its output latch at level."""
+def latch_state(prefix, output, level):
+    """A sense amplifier reset, with its output latch at level.
+
+    Q is the latch node itself and a port of the slice, so it is set through
+    the net outside that it drives."""
     return [f".ic v({prefix}out_bl)={{vdd}} v({prefix}out_blb)={{vdd}} v({prefix}set)=0 v({prefix}reset)=0",
-            f".ic v({prefix}hold)={{vdd*({level})}} v({prefix}hold_n)={{vdd*(1-({level}))}}"]
+            f".ic v({output})={{vdd*({level})}} v({prefix}hold_n)={{vdd*(1-({level}))}}"]
 
 
 def macro_saves(full=False):
@@ -147,7 +151,8 @@ def column_preload():
         level = plan.COLUMN_PRELOAD.get(row, (plan.SPARE + row) % 2)
         lines.append(f".ic v({node})={{vdd*{level}}} v({node}b)={{vdd*{1 - level}}}")
     lines.append("* the spare's output latch holds the inverse of the first read")
-    lines += latch_state("xspare.xslice.xsense_", 1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[0][1]])
+    lines += latch_state("xspare.xslice.xsense_", plan.SPARE_LATCH,
+                         1 - plan.COLUMN_PRELOAD[plan.COLUMN_ACCESSES[0][1]])
     return lines
 
 

@@ -25,26 +25,23 @@ T {reset 0.4/0.13: precharges XBL so that the
 input pair integrates from VDD and the last
 decision leaves no memory} -560 -20 0 0 0.2 0.2 {}
 T {reset 0.4/0.13: matches M9} 640 -20 0 0 0.2 0.2 {}
-T {buffer 1.2/0.3: strong PMOS trips early on the
-falling OUT_BL, and the small gate loads the latch
-lightly and the same whatever Q holds} 1040 -300 0 0 0.2 0.2 {}
+T {buffer 1.4/0.3: strong PMOS trips early on the
+falling OUT_BL, and the small gate loads the amplifier
+lightly; 1.4 sets M17 on a read of 0 in time at slow} 1040 -300 0 0 0.2 0.2 {}
 T {buffer 0.3: see M12} 1040 -70 0 0 0.2 0.2 {}
-T {buffer 1.2/0.3: matches M12 and M13} 1340 -300 0 0 0.2 0.2 {}
+T {buffer 1.4/0.3: matches M12 and M13} 1340 -300 0 0 0.2 0.2 {}
 T {buffer 0.3: see M14} 1340 -70 0 0 0.2 0.2 {}
 T {set 1.2/0.13: overpowers the 0.15 keeper
 at every corner} 1040 130 0 0 0.2 0.2 {}
 T {reset 1.2/0.13: matches M16} 1340 130 0 0 0.2 0.2 {}
-T {pull-up 1.0/0.13: drives HOLD high as OUT_BL falls, so the
-latch is driven on both edges; overpowers the 0.15 keeper} 1040 320 0 0 0.2 0.2 {}
-T {pull-up 1.0/0.13: matches M24; moves HOLD_N on a read of 0
-within 10 ps of M16 on a read of 1 at slow, where 0.6 was 40 ps late} 1340 320 0 0 0.2 0.2 {}
+T {pull-up 1.4/0.13: drives Q high as OUT_BL falls, one stage after
+the amplifier; the widest that the latch row holds, 1.0 missed slow} 1040 320 0 0 0.2 0.2 {}
+T {pull-up 1.4/0.13: matches M24, so that OUT_BL and OUT_BLB
+carry the same gates; raises HOLD_N on a read of 0} 1340 320 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13: weakest device, only holds the state} 1640 -300 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13} 1640 -70 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13} 1940 -220 0 0 0.2 0.2 {}
 T {keeper 0.15/0.13} 1940 -20 0 0 0.2 0.2 {}
-T {output 1.4/0.7: drives two shift_mux inputs
-and their wire in 55 ps at slow} 2240 -300 0 0 0.2 0.2 {}
-T {output 0.7: see M22} 2240 -70 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -780 -500 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -780 -470 0 0 {name=p2 lab=BLB}
 C {devices/iopin.sym} -780 -440 0 0 {name=p3 lab=SAE}
@@ -106,7 +103,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l42 lab=SAE}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l43 lab=XBLB}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -280 0 0 {name=M12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -280 0 0 {name=M12 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -310 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 980 -280 0 0 {name=l46 lab=OUT_BL}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l47 lab=SET}
@@ -116,7 +113,7 @@ C {devices/lab_pin.sym} 1020 -80 0 1 {name=l49 lab=SET}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l50 lab=OUT_BL}
 C {devices/lab_pin.sym} 1020 -20 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -280 0 0 {name=M14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -280 0 0 {name=M14 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -310 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1280 -280 0 0 {name=l54 lab=OUT_BLB}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l55 lab=RESET}
@@ -132,46 +129,36 @@ C {devices/lab_pin.sym} 980 150 0 0 {name=l62 lab=SET}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=M17 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 120 0 1 {name=l65 lab=HOLD}
+C {devices/lab_pin.sym} 1320 120 0 1 {name=l65 lab=Q}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l66 lab=RESET}
 C {devices/lab_pin.sym} 1320 180 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1320 150 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -280 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -310 0 1 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 1580 -280 0 0 {name=l70 lab=HOLD}
+C {devices/lab_pin.sym} 1580 -280 0 0 {name=l70 lab=Q}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l71 lab=HOLD_N}
 C {devices/lab_pin.sym} 1620 -280 0 1 {name=l72 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -50 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -80 0 1 {name=l73 lab=HOLD_N}
-C {devices/lab_pin.sym} 1580 -50 0 0 {name=l74 lab=HOLD}
+C {devices/lab_pin.sym} 1580 -50 0 0 {name=l74 lab=Q}
 C {devices/lab_pin.sym} 1620 -20 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1620 -50 0 1 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -230 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 1880 -200 0 0 {name=l78 lab=HOLD_N}
-C {devices/lab_pin.sym} 1920 -170 0 1 {name=l79 lab=HOLD}
+C {devices/lab_pin.sym} 1920 -170 0 1 {name=l79 lab=Q}
 C {devices/lab_pin.sym} 1920 -200 0 1 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=l81 lab=HOLD}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l81 lab=Q}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l82 lab=HOLD_N}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -280 0 0 {name=M22 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -310 0 1 {name=l85 lab=VDD}
-C {devices/lab_pin.sym} 2180 -280 0 0 {name=l86 lab=HOLD_N}
-C {devices/lab_pin.sym} 2220 -250 0 1 {name=l87 lab=Q}
-C {devices/lab_pin.sym} 2220 -280 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -50 0 0 {name=M23 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -80 0 1 {name=l89 lab=Q}
-C {devices/lab_pin.sym} 2180 -50 0 0 {name=l90 lab=HOLD_N}
-C {devices/lab_pin.sym} 2220 -20 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 2220 -50 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 350 0 0 {name=M24 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 350 0 0 {name=M24 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 320 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 980 350 0 0 {name=l94 lab=OUT_BL}
-C {devices/lab_pin.sym} 1020 380 0 1 {name=l95 lab=HOLD}
+C {devices/lab_pin.sym} 1020 380 0 1 {name=l95 lab=Q}
 C {devices/lab_pin.sym} 1020 350 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=M25 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=M25 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 320 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 1280 350 0 0 {name=l98 lab=OUT_BLB}
 C {devices/lab_pin.sym} 1320 380 0 1 {name=l99 lab=HOLD_N}

@@ -386,7 +386,7 @@ proc sense_core {} {
     r nsd 0.4 19.53 [expr {$pitch-0.4}] 19.83
     r nsc 0.5 19.6 [expr {$pitch-0.5}] 19.76
     foreach rg {r1 r3 r5} { vw m1 [dict get $pm $rg] 17.4 19.6 0.16 }
-    r nwell -0.31 16.04 [expr {$pitch+0.31}] 21.8
+    r nwell -0.31 16.04 [expr {$pitch+0.31}] 22.0
 }
 
 # Supply rail over a row of well or substrate ties
@@ -407,33 +407,34 @@ proc stub {x y0 y1} { vw m1 $x $y0 $y1 0.16 }
 proc gate_pin {x ya yb y} { r poly [expr {$x-0.065}] [expr {min($ya,$y)}] [expr {$x+0.065}] [expr {max($yb,$y)}]; pcon $x $y }
 proc track {y x0 x1} { hw m1 $y [expr {min($x0,$x1)-0.13}] [expr {max($x0,$x1)+0.13}] 0.36 }
 
-# Output latch above the core: set and reset inverters, hold pair, output inverter
+# Output latch above the core: set and reset inverters, then the latch, whose node is Q
 proc sense_latch {} {
     global pitch out_bl out_blb q_x
     # set and reset inverters
-    set a [gate_row 1.76 23.05 20.8 {{OUT_BL 1.2 0.3} {OUT_BLB 1.2 0.3}} {SET VDD RESET} {SET VSS RESET}]
+    set a [gate_row 1.76 23.05 20.9 {{OUT_BL 1.4 0.3} {OUT_BLB 1.4 0.3}} {SET VDD RESET} {SET VSS RESET}]
     set g0 [dict get $a g0]; set g1 [dict get $a g1]
-    stub [dict get $a pr1] 19.7 20.8
+    stub [dict get $a pr1] 19.7 20.9
     stub [dict get $a nr1] 23.05 23.7
-    gate_pin $g0 20.8 23.05 21.95
-    gate_pin $g1 20.8 23.05 22.5
+    gate_pin $g0 20.9 23.05 21.95
+    gate_pin $g1 20.9 23.05 22.5
     foreach c {0 2} {
         set x [dict get $a pr$c]
-        v1 $x 20.8; v1 [dict get $a nr$c] 23.05
-        vw m2 $x 20.6 25.9
+        v1 $x 20.9; v1 [dict get $a nr$c] 23.05
+        vw m2 $x 20.7 25.9
     }
     # OUT_BL's Metal2 runs on past its via, so that both outputs carry the same wire.
     vw m2 $out_bl 21.0 22.75; v1 $out_bl 21.95; track 21.95 $out_bl $g0
     r m2 [expr {$out_blb-0.1}] 21.0 [expr {$out_blb+0.1}] 22.6; v1 $out_blb 22.5; track 22.5 $out_blb $g1
     rail 23.5 VSS 0
 
-    # cross-coupled hold pair, set and reset pull-downs with the pull-ups on the
-    # other latch node above them, output inverter. Columns 0 and 3 split their
-    # gate: SET and RESET below, OUT_BLB and OUT_BL above.
-    set up_w 1.0
-    set b [gate_row 1.76 24.76 28.25 [list [list SET $up_w 1.2] {HOLD 0.15 0.15} {HOLD_N 0.15 0.15} [list RESET $up_w 1.2] {HOLD_N 1.4 0.7}] {VDD HOLD_N VDD HOLD VDD Q} {VSS HOLD_N VSS HOLD VSS Q}]
+    # cross-coupled keepers, set and reset pull-downs with the pull-ups on the
+    # other latch node above them. Columns 0 and 3 split their gate: SET and
+    # RESET below, OUT_BLB and OUT_BL above. The last column stays empty, so
+    # that Q's via stack sits where the output inverter had its drain.
+    set up_w 1.4
+    set b [gate_row 1.76 24.76 28.25 [list [list SET $up_w 1.2] {Q 0.15 0.15} {HOLD_N 0.15 0.15} [list RESET $up_w 1.2] {- 0 0}] {VDD HOLD_N VDD Q VDD -} {VSS HOLD_N VSS Q VSS -}]
     foreach c {0 2 4} { stub [dict get $b nr$c] 23.7 24.76; stub [dict get $b pr$c] 28.25 29.4 }
-    foreach {c y top} {1 27.1 28.25 2 26.5 28.25 4 26.5 28.25} {
+    foreach {c y top} {1 27.1 28.25 2 26.5 28.25} {
         gate_pin [dict get $b g$c] 24.76 $top $y
     }
     foreach c {0 3} {
@@ -448,13 +449,13 @@ proc sense_latch {} {
         v1 $x 28.25; v1 [dict get $b nr$c] 24.76
         vw m2 $x 24.6 28.4
     }
-    # HOLD_N to the keeper and output gates; HOLD jogs left on Metal2 to its
-    # keeper gate, clear of the OUT_BL gate contact
-    set x [dict get $b pr1]; v1 $x 26.5; track 26.5 $x [dict get $b g4]
+    # HOLD_N to its keeper gate; Q jogs left on Metal2 to its keeper gate,
+    # clear of the OUT_BL gate contact
+    set x [dict get $b pr1]; v1 $x 26.5
     track 26.5 [dict get $b pr1] [dict get $b g2]
-    set hold_x [expr {[dict get $b pr3] - 0.42}]
-    hw m2 27.1 $hold_x [dict get $b pr3] 0.36
-    v1 $hold_x 27.1; track 27.1 $hold_x [dict get $b g1]
+    set jog_x [expr {[dict get $b pr3] - 0.42}]
+    hw m2 27.1 $jog_x [dict get $b pr3] 0.36
+    v1 $jog_x 27.1; track 27.1 $jog_x [dict get $b g1]
 
     # OUT_BLB and OUT_BL to their pull-ups: each leaves its Metal2 above the
     # set and reset inverters on Metal3, crosses to the far side and drops at
@@ -473,8 +474,12 @@ proc sense_latch {} {
         hw m1 27.1 [expr {min($x,$gx)-0.13}] [expr {max($x,$gx)+0.13}] 0.36
     }
 
-    set q_x [dict get $b pr5]
-    v1 $q_x 28.25; v1 [dict get $b nr5] 24.76
+    # Q to its via stack on Metal3, above OUT_BL's drop. Q keeps the Metal2
+    # strap of the output inverter that it replaced: BLB's Metal2 runs beside
+    # it, and without it BLB carries 0.4 fF less wire than BL.
+    set q_x [expr {[dict get $b g4] + 0.285}]
+    v2 [dict get $b pr3] 28.1
+    hw m3 28.1 [dict get $b pr3] $q_x 0.26
     vw m2 $q_x 24.6 28.4
     rail 29.25 VDD 1
     r nwell -0.31 27.24 [expr {$pitch+0.31}] 29.92

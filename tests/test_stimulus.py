@@ -109,17 +109,18 @@ def test_latch_initial_state_is_one_the_latch_holds(held):
     """Every node that the stimulus sets is a net of the sense amplifier, no device that the state turns
     on joins two levels, and each set node is held at its level by a device the state turns on."""
     prefix = "xspare.xslice.xsense_"
+    output = plan.SPARE_LATCH
     state = {"VDD": 1, "VSS": 0, "SAE": 0}
-    for line in stimulus.latch_state(prefix, held):
+    for line in stimulus.latch_state(prefix, output, held):
         for node, value in INITIAL.findall(line):
-            assert node.startswith(prefix)
+            assert node == output or node.startswith(prefix)
             level = eval(value.strip("{}").replace("vdd", "1"))  # noqa: S307
-            state[node[len(prefix):].upper()] = level
+            state["Q" if node == output else node[len(prefix):].upper()] = level
     devices = sense_devices()
     nets = {net for drain, gate, source, _ in devices for net in (drain, gate, source)}
     assert set(state) - {"SAE"} <= nets
     set_nodes = set(state) - {"VDD", "VSS", "SAE"}
-    assert {"HOLD", "HOLD_N"} <= set_nodes and state["HOLD"] == held and state["HOLD_N"] == 1 - held
+    assert {"Q", "HOLD_N"} <= set_nodes and state["Q"] == held and state["HOLD_N"] == 1 - held
     held_by = {node: False for node in set_nodes}
     for drain, gate, source, kind in devices:
         if gate not in state or state[gate] != (1 if kind == "n" else 0):
