@@ -1078,3 +1078,152 @@ The offset rows, 30 samples, mean plus and minus 3 sigma, before (CI run of
 
 The model's mean read delay agrees with the transistors to 1.42% at tt
 (``signoff sim signoff/walspar.toml model --corner tt``), as before.
+
+Q taken from the latch node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output inverter M22 and M23 is gone, and Q is now the latch node that
+HOLD was. M24 pulls Q high as OUT_BL falls and M17 pulls it low once RESET
+rises, so a read of 1 reaches Q one stage after the amplifier instead of
+three (SET, HOLD_N and the inverter), and a read of 0 two stages (RESET, then
+M17) instead of M25 and the inverter. M24 and M25 are 1.4 um wide, the widest
+that the latch row's well holds, and the PMOS of the set and reset inverters
+(M12 and M14) went from 1.2 to 1.4 um, so that RESET turns M17 on sooner.
+The keepers stay at 0.15 um and only hold Q with its shift_mux inputs and
+wire. The latch lines are met at slow and at typical.
+
+Three attempts were drawn and run in the column testbench on the extracted
+slice, each with its schematic, at slow (``signoff sim signoff/walspar.toml
+column --corner slow``, which also runs ss 1.08 V 105 C) and at typical
+(``--corner tt``):
+
+1. M23 from 0.7 to 1.2 um, to balance the inverter's edges. The reads of 0
+   and 1 met within 3 ps, but the inverter stayed in the path.
+2. Q taken from HOLD, with the 1.0 um pull-ups. A read of 0 came 17 ps ahead
+   of a read of 1 at slow, which is the 1.0 um M24 charging Q's load.
+3. As 2, with M24, M25, M12 and M14 at 1.4 um. This is the change that was
+   kept, after the Metal2 repair below.
+
+The figures, the worst of the four reads of the spare:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - sense_to_latch_ns, slow
+     - sense_to_latch_ns, tt
+     - clk_to_dout_ns, slow
+     - clk_to_dout_ns, tt
+     - latch_to_dout_ns, slow
+   * - before (output inverter 1.4/0.7)
+     - 0.478
+     - 0.283
+     - 4.105
+     - 3.300
+     - 0.241
+   * - 1
+     - 0.455
+     - 0.266
+     - 4.099
+     - 3.290
+     - 0.245
+   * - 2
+     - 0.416
+     - 0.252
+     - 4.072
+     - 3.283
+     - 0.254
+   * - 3, before the repair
+     - 0.394
+     - 0.238
+     - 4.042
+     - 3.267
+     - 0.246
+   * - 3, as kept
+     - 0.397
+     - 0.241
+     - 4.046
+     - 3.270
+     - 0.247
+
+As kept, the reads of 1 take 0.397 ns at slow and 0.241 ns at typical, and
+the reads of 0 0.391 and 0.229 ns. At ss 1.08 V 105 C the latch takes
+0.444 ns (0.522 before) and clock to dout is 4.077 ns. Every run read all
+four right, and the bitline differential stayed within 1 mV of before
+(207.7 mV at slow, 146.3 mV at ss 105 C, 372.7 mV at typical).
+
+Design failures on the way:
+
+- The first runs of attempt 2 stopped in ngspice on an ``.ic`` syntax error.
+  The schematic still held the inverter, so LVS did not match and the
+  extracted slice lost the net names that the initial conditions use. The
+  schematic now changes with the layout. The stimulus also set the latch
+  through HOLD, which no longer exists: ``benches/stimulus.py`` now sets Q
+  through the net that it drives outside the slice (q16 in the column
+  testbench, Q0 to Q16 in the macro), and the sense testbench sets Q and
+  HOLD_N only.
+- M12 and M14 at 1.4 um in place failed Magic's DRC, with the PMOS 0.27 um
+  from the well tap of the sense supply rail against 0.33 um. Their row moved
+  up 0.1 um and its well top to 22.0 um.
+- Without the inverter, Q's Metal2 strap went too, and with it 0.33 fF of
+  coupling to BLB: BLB fell to 12.98 fF against BL's 13.39 fF, OUT_BL to
+  4.91 fF against OUT_BLB's 5.00 fF, and the systematic offset moved from
+  -0.11 to -3.51 mV at typical (sense testbench, 30 samples: +31.94 and
+  -46.86 mV). The strap is back on Q, with no device under it, and the slice
+  extracts BL and BLB at 13.39 and 13.30 fF and OUT_BL and OUT_BLB at 4.98
+  and 5.00 fF. It adds 0.5 fF to Q and 3 ps to the latch line at slow.
+
+The latch line keeps only 3 ps at slow. The stage from the amplifier to Q is
+a PMOS gated by a falling output, which at ss and -40 C conducts only once
+the output is well below half the supply, and the amplifier itself takes
+about 0.25 ns of the 0.4 ns. A wider M24 needs a taller latch row.
+
+The offset rows stay met (``signoff sim signoff/walspar.toml sense --corner
+CORNER``, 30 samples, mean plus and minus 3 sigma, in mV). Against the
+figures before, both limits moved by 4.6 to 9.7 mV toward the negative side,
+while the offset without mismatch moved by about 1 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - higher, before
+     - higher, after
+     - lower, before
+     - lower, after
+     - systematic, after
+   * - tt
+     - 41.65
+     - 33.99
+     - -36.44
+     - -44.44
+     - -1.47
+   * - slow
+     - 36.52
+     - 28.71
+     - -34.07
+     - -38.68
+     - -1.90
+   * - fast
+     - 45.91
+     - 37.99
+     - -38.00
+     - -47.66
+     - -1.02
+   * - sf
+     - 40.31
+     - 32.22
+     - -35.76
+     - -42.36
+     - -1.45
+   * - fs
+     - 42.01
+     - 34.24
+     - -36.35
+     - -44.20
+     - -1.24
+
+The lower limit at fast keeps 2.3 mV. Without mismatch, a read of 0 and a
+read of 1 still differ by 1.6 mV at typical (-0.68 and -2.26 mV), as they did
+with the inverter, so the state that Q holds is not what moved the limits,
+and their cause was not isolated.
