@@ -411,6 +411,8 @@ proc track {y x0 x1} { hw m1 $y [expr {min($x0,$x1)-0.13}] [expr {max($x0,$x1)+0
 proc sense_latch {} {
     global pitch out_bl out_blb q_x
     # set and reset inverters
+    # The 1.4 PMOS strip is centred at 20.9, so that it keeps 0.33 from the
+    # supply rail's well tap below; the core's well reaches 22.0 over it.
     set a [gate_row 1.76 23.05 20.9 {{OUT_BL 1.4 0.3} {OUT_BLB 1.4 0.3}} {SET VDD RESET} {SET VSS RESET}]
     set g0 [dict get $a g0]; set g1 [dict get $a g1]
     stub [dict get $a pr1] 19.7 20.9
