@@ -1227,3 +1227,9 @@ The lower limit at fast keeps 2.3 mV. Without mismatch, a read of 0 and a
 read of 1 still differ by 1.6 mV at typical (-0.68 and -2.26 mV), as they did
 with the inverter, so the state that Q holds is not what moved the limits,
 and their cause was not isolated.
+
+The model's mean read delay agrees with the transistors to 0.05% at typical
+(``signoff sim signoff/walspar.toml model --corner tt``). The slice keeps its
+6.04 um pitch, its height and its ports, and ``signoff run
+signoff/column_slice.toml`` passes with it (DRC, LVS, extraction and the
+slice testbench).
