@@ -174,6 +174,7 @@ class LibertyCell:
         self.directions = {}
         self.clocks = set()
         self.sequential = False
+        self.clock_gate = False
 
 
 def liberty_tokens(text):
@@ -255,7 +256,8 @@ def read_liberty(text):
         if len(arguments) != 1:
             raise ReportError("Liberty: a cell group needs one name")
         cell = LibertyCell(arguments[0])
-        cell.sequential = "clock_gating_integrated_cell" in attributes
+        cell.clock_gate = "clock_gating_integrated_cell" in attributes
+        cell.sequential = cell.clock_gate
         for inner_kind, inner_arguments, inner_attributes, _ in groups:
             if inner_kind in SEQUENTIAL_GROUPS:
                 cell.sequential = True
@@ -275,14 +277,25 @@ def read_liberty(text):
 
 
 def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
-    """Flow-added cells on the combinational fan-in of the named output ports.
+    """Flow-added cells on the paths that launch the named output ports.
 
     Each port bit is traced back through combinational cells to registers,
     latches, clock gates and input ports. A cell counts where a register,
     latch or clock gate reaches it, so the static repair code's buffers from
-    its input ports are left out. Nets of the clock tree end a trace and are
-    not counted. Delay cells count under any name, the other cells by the
-    names that the flow gives its buffers.
+    its input ports are left out. Nets of the clock tree end this trace.
+
+    The clock of every register that the trace reaches (for the array lines
+    the address, phase and write_access flip-flops) is then traced back from
+    its clock pin to the input port: through clock gates by their clock pin
+    alone, and through any other cell by all its inputs. Every flow-added
+    cell on that path counts. The cells that the RTL instantiates there, the
+    clock gates, are allowed, and so is the clock tree on any clock that
+    reaches none of these registers, such as the data clock, whose registers
+    drive d alone. A clock pin that is not connected, or whose path reaches
+    no input port or register, fails.
+
+    Delay cells count under any name, the other cells by the names that the
+    flow gives its buffers.
     """
     parser = load_netlist_parser()
     try:
@@ -302,6 +315,8 @@ def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
         drivers = {}
         inputs_of = {}
         sequential = {}
+        gates = set()
+        clocks_of = {}
         clock_nets = set()
         for name, direction in module.directions.items():
             if direction == "input":
@@ -313,6 +328,9 @@ def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
             cell = cells[cell_name]
             sequential[name] = cell.sequential
             inputs_of[name] = (cell_name, [])
+            clocks_of[name] = []
+            if cell.clock_gate:
+                gates.add(name)
             for pin, reference in connections.items():
                 if pin not in cell.directions:
                     raise ReportError(f"line {line}: {cell_name} has no pin {pin}")
@@ -330,6 +348,7 @@ def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
                     inputs_of[name][1].append(net)
                     if cell.sequential and pin in cell.clocks:
                         clock_nets.add(net)
+                        clocks_of[name].append(net)
     except parser.NetlistError as error:
         raise ReportError(f"netlist: {error}") from error
 
@@ -369,6 +388,7 @@ def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
     # Trace each port back
     found = set()
     seen = set()
+    launchers = set()
     for port in ports:
         if module.directions.get(port) != "output":
             raise ReportError(f"{port} is not an output of {top}")
@@ -381,12 +401,46 @@ def driver_path_cells(netlist_text, cells, ports=DRIVEN_PORTS, top=None):
             if net not in drivers:
                 raise ReportError(f"net {parser.spice_name(str(net[0]))} on the fan-in of {port} has no driver")
             kind, name = drivers[net]
-            if kind == "port" or sequential[name]:
+            if kind == "port":
+                continue
+            if sequential[name]:
+                launchers.add(name)
                 continue
             cell_name, upstream = inputs_of[name]
             if (DELAY_CELL.match(cell_name) or FLOW_CELL_NAME.match(name)) and from_register(net):
                 found.add(name)
             pending.extend(upstream)
+
+    # Trace the clock of each register that launches a port back to the input port
+    for register in sorted(launchers):
+        if not clocks_of[register]:
+            raise ReportError(f"{register} on the ports' paths has no clock")
+        pending = list(clocks_of[register])
+        traced = set()
+        reached = False
+        while pending:
+            net = pending.pop()
+            if net in traced:
+                continue
+            traced.add(net)
+            if net not in drivers:
+                raise ReportError(f"net {parser.spice_name(str(net[0]))} on the clock of {register} has no driver")
+            kind, name = drivers[net]
+            if kind == "port":
+                reached = True
+                continue
+            if name in gates:
+                pending.extend(clocks_of[name])
+                continue
+            if sequential[name]:
+                reached = True
+                continue
+            cell_name, upstream = inputs_of[name]
+            if DELAY_CELL.match(cell_name) or FLOW_CELL_NAME.match(name):
+                found.add(name)
+            pending.extend(upstream)
+        if not reached:
+            raise ReportError(f"the clock of {register} reaches no input port or register")
     return sorted(found)
 
 
@@ -428,7 +482,8 @@ def main(argv=None):
         for (group, role), value in times.items():
             print(f"{group}_{role}_{corner}_ns = {value:.4f}")
     if added:
-        print(f"flow report: flow cells on the array drivers' paths: {' '.join(added)}", file=sys.stderr)
+        print(f"flow report: flow cells on the array drivers' paths or their registers' clocks: {' '.join(added)}",
+              file=sys.stderr)
     return 0
 
 

@@ -38,6 +38,26 @@ def faulty_paths(fault):
     raise ValueError(fault)
 
 
+def faulty_clock(fault):
+    """flow_paths_clock.v with one fault in the clock of the address flip-flops, by name."""
+    text = case("flow_paths_clock.v")
+    if fault == "undriven":
+        # The second delay cell's input is left without a driver
+        return text.replace(" sg13g2_dlygate4sd3_1 fault_delay1 (.A(net20),",
+                            " sg13g2_dlygate4sd3_1 fault_delay1 (.A(floating),").replace(
+            " wire net6;\n", " wire net6;\n wire floating;\n")
+    if fault == "unconnected":
+        return text.replace(".Q(\\address[1] ),\n    .CLK(net21));", ".Q(\\address[1] ),\n    .CLK());")
+    if fault == "tied":
+        # The delay chain starts from a tie cell, so the clock reaches no input port
+        return text.replace(" sg13g2_dlygate4sd3_1 fault_delay0 (.A(address_clock),",
+                            " sg13g2_tiehi tie (.L_HI(tied));\n sg13g2_dlygate4sd3_1 fault_delay0 (.A(tied),").replace(
+            " wire net6;\n", " wire net6;\n wire tied;\n")
+    if fault == "garbled":
+        return text[:text.index(" sg13g2_dlygate4sd3_1 fault_delay1 (.A(net20)")]
+    raise ValueError(fault)
+
+
 def run_report(*arguments):
     result = subprocess.run([sys.executable, str(ROOT / "flow" / "report.py"), *arguments],
                             capture_output=True, text=True, timeout=60)
@@ -114,11 +134,35 @@ def test_no_flow_cells_on_clean_paths(kit_cells):
 
 
 def test_flow_cells_on_one_path_count(kit_cells):
-    # A buffer before wle alone and a delay cell of any name before a[1] count; the clock buffer does not
+    # A buffer before wle alone and a delay cell of any name before a[1] count. The data clock's tree
+    # does not, though one of its nets reaches wde[1], because it clocks no register of these ports.
     assert report.driver_path_cells(case("flow_paths_one.v"), kit_cells) == ["_020_", "rebuffer12"]
     assert report.driver_path_cells(case("flow_paths_one.v"), kit_cells, ports=["sae", "pre_n"]) == []
     assert report.driver_path_cells(case("flow_paths_one.v"), kit_cells, ports=["a"]) == ["_020_"]
     assert report.driver_path_cells(case("flow_paths_clean.v"), kit_cells, ports=["shift"]) == ["hold7"]
+
+
+def test_flow_cells_on_the_clock_paths_count(kit_cells):
+    # Two delay cells between the address gate and the address flip-flops and a tree buffer after the
+    # phase gate count; the clock gates and the RTL's own buffer before the phase gate do not
+    text = case("flow_paths_clock.v")
+    assert report.driver_path_cells(text, kit_cells) == ["clkbuf_0_state_clock", "fault_delay0", "fault_delay1"]
+    assert report.driver_path_cells(text, kit_cells, ports=["a"]) == ["fault_delay0", "fault_delay1"]
+    assert report.driver_path_cells(text, kit_cells, ports=["sae", "pre_n"]) == ["clkbuf_0_state_clock"]
+    assert report.driver_path_cells(text, kit_cells, ports=["shift"]) == ["fault_delay0", "fault_delay1", "hold7"]
+
+
+def test_data_clock_tree_counts_only_for_its_own_port(kit_cells):
+    # The tree on the data clock is allowed because its register drives d alone
+    text = case("flow_paths_clean.v")
+    assert report.driver_path_cells(text, kit_cells, ports=["d"]) == ["clkbuf_0_data_clock", "clkbuf_1_data_clock"]
+
+
+@pytest.mark.parametrize("fault", ["undriven", "unconnected", "tied", "garbled"])
+def test_bad_clock_path_fails(fault, kit_cells):
+    assert faulty_clock(fault) != case("flow_paths_clock.v")
+    with pytest.raises(report.ReportError):
+        report.driver_path_cells(faulty_clock(fault), kit_cells)
 
 
 @pytest.mark.parametrize("fault", ["garbled", "undriven", "unknown_cell"])
@@ -181,13 +225,19 @@ def test_flow_cells_are_counted_in_the_figure():
     status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *inputs)
     assert status == 0
     assert "driver_path_cells = 2" in output.splitlines()
+    inputs[inputs.index("--netlist") + 1] = str(CASES / "flow_paths_clock.v")
+    status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *inputs)
+    assert status == 0
+    assert "driver_path_cells = 3" in output.splitlines()
 
 
 @pytest.mark.parametrize("flag, name", [("--netlist", "garbled.v"), ("--netlist", "absent.v"),
+                                        ("--netlist", "unclocked.v"),
                                         ("--ports-fast", "flow_ports_garbled.log"),
                                         ("--liberty", "flow_liberty_garbled.lib")])
 def test_bad_input_prints_nothing(flag, name, tmp_path):
     (tmp_path / "garbled.v").write_text(faulty_paths("garbled"))
+    (tmp_path / "unclocked.v").write_text(faulty_clock("undriven"))
     inputs = list(FIGURE_INPUTS)
     inputs[inputs.index(flag) + 1] = str(tmp_path / name if name.endswith(".v") else CASES / name)
     status, output = run_report("--route-log", str(CASES / "flow_route_clean.log"), *inputs)

@@ -1,5 +1,5 @@
 // Hand-written routed netlist for the driver path count
-module walspar_ctrl (clk, rst_n, din, repair, pre_n, wle, sae, wde, shift, a);
+module walspar_ctrl (clk, rst_n, din, repair, pre_n, wle, sae, wde, shift, a, d);
  input clk;
  input rst_n;
  input din;
@@ -10,13 +10,17 @@ module walspar_ctrl (clk, rst_n, din, repair, pre_n, wle, sae, wde, shift, a);
  output [1:0] wde;
  output shift;
  output [1:0] a;
+ output d;
 
- wire clknet_0_clk;
- wire clknet_1_clk;
+ wire address_clock;
+ wire data_clock;
+ wire clknet_0_data_clock;
+ wire clknet_1_data_clock;
  wire state_clock;
  wire enable;
  wire phase;
  wire phase_n;
+ wire data;
  wire \address[0] ;
  wire \address[1] ;
  wire net1;
@@ -27,14 +31,19 @@ module walspar_ctrl (clk, rst_n, din, repair, pre_n, wle, sae, wde, shift, a);
  wire net6;
  wire net12;
  wire net13;
- wire clknet_0_state_clock;
 
- sg13g2_buf_4 clkbuf_0_clk (.A(clk),
-    .X(clknet_0_clk));
- sg13g2_buf_4 clkbuf_1_clk (.A(clknet_0_clk),
-    .X(clknet_1_clk));
- sg13g2_inv_1 clkload0 (.A(clknet_1_clk));
- sg13g2_lgcp_1 state_clock_gate (.CLK(clknet_0_clk),
+ sg13g2_lgcp_1 address_clock_gate (.CLK(clk),
+    .GATE(enable),
+    .GCLK(address_clock));
+ sg13g2_lgcp_1 data_clock_gate (.CLK(clk),
+    .GATE(enable),
+    .GCLK(data_clock));
+ sg13g2_buf_4 clkbuf_0_data_clock (.A(data_clock),
+    .X(clknet_0_data_clock));
+ sg13g2_buf_4 clkbuf_1_data_clock (.A(clknet_0_data_clock),
+    .X(clknet_1_data_clock));
+ sg13g2_inv_1 clkload0 (.A(clknet_1_data_clock));
+ sg13g2_lgcp_1 state_clock_gate (.CLK(clk),
     .GATE(enable),
     .GCLK(state_clock));
  sg13g2_buf_1 input1 (.A(rst_n),
@@ -46,17 +55,19 @@ module walspar_ctrl (clk, rst_n, din, repair, pre_n, wle, sae, wde, shift, a);
  sg13g2_dfrbpq_1 \phase$_DFF_PN0_  (.RESET_B(net1),
     .D(net3),
     .Q(phase),
-    .CLK(clknet_0_state_clock));
- sg13g2_buf_4 clkbuf_0_state_clock (.A(state_clock),
-    .X(clknet_0_state_clock));
+    .CLK(state_clock));
+ sg13g2_dfrbpq_1 \data$_DFF_PN0_  (.RESET_B(net1),
+    .D(net3),
+    .Q(data),
+    .CLK(clknet_1_data_clock));
  sg13g2_dfrbpq_1 \address[0]$_DFF_PN0_  (.RESET_B(net1),
     .D(phase),
     .Q(\address[0] ),
-    .CLK(clknet_1_clk));
+    .CLK(address_clock));
  sg13g2_dfrbpq_1 \address[1]$_DFF_PN0_  (.RESET_B(net1),
     .D(\address[0] ),
     .Q(\address[1] ),
-    .CLK(clknet_1_clk));
+    .CLK(address_clock));
  sg13g2_nand2_1 _011_ (.A(phase),
     .B(net1),
     .Y(enable));
@@ -84,10 +95,12 @@ module walspar_ctrl (clk, rst_n, din, repair, pre_n, wle, sae, wde, shift, a);
     .B(net5),
     .X(wde[0]));
  sg13g2_and2_1 \g_wde[1].driver  (.A(phase),
-    .B(clknet_0_state_clock),
+    .B(clknet_0_data_clock),
     .X(wde[1]));
  sg13g2_dlygate4sd3_1 hold7 (.A(\address[1] ),
     .X(net6));
  sg13g2_buf_1 shift_driver (.A(net6),
     .X(shift));
+ sg13g2_buf_1 data_driver (.A(data),
+    .X(d));
 endmodule
