@@ -47,7 +47,9 @@ module walspar_ctrl (
   logic accept;
   logic precharge_off;
   logic wordline_enable;
+  logic sense_ready;
   logic sense_enable;
+  logic sense_enable_n;
   logic [16:0] column_enable;
   logic [15:0] shift_select;
 
@@ -125,7 +127,7 @@ module walspar_ctrl (
   // bitline to VSS.
   assign precharge_off   = phase[2] | write_window[0];
   assign wordline_enable = phase[0] & (~phase[1] | write_access);
-  assign sense_enable    = phase[2] & phase[1] & ~write_access;
+  assign sense_ready     = phase[2] & ~write_access;
   assign writing         = phase[2] & write_access;
 
   // Decode the repair code
@@ -135,13 +137,25 @@ module walspar_ctrl (
   end
   assign column_enable[16] = ~repair[4];
 
+  // Sense enable
+  // phase[1] rises at E1, when phase[2] and write_access have long settled,
+  // so it meets them in one gate of its own. sae carries 17 sense amplifier
+  // tails and their wire, about 0.55 pF (flow/constraint.sdc), for the kit's
+  // largest inverter, with an inv_4 before it on the sequencer's supply:
+  // the two stages of a buf_16, split so that VDD_SENSE pays for the line
+  // and not for a buffer's inside. The decode that synthesis gave before, a
+  // nand2b and a nor2_1, drove a buf_16 0.2 ns slower at slow. An inv_1
+  // first took E1 to sense enable past the 0.8 ns line at typical.
+  sg13g2_and2_1 sense_gate (.A(phase[1]), .B(sense_ready), .X(sense_enable));
+  sg13g2_inv_4 sense_inverter (.A(sense_enable), .Y(sense_enable_n));
+
   // Drive the array
   // The shared lines keep strong drivers for the phase edges. The per-column
   // lines and the data lines carry one or two gates each and get the
   // smallest cells, and the static shift lines never switch. Each column's
   // write enable is gated in its own driver.
   sg13g2_buf_8 pre_n_driver (.A(precharge_off), .X(pre_n));
-  sg13g2_buf_8 sae_driver (.A(sense_enable), .X(sae));
+  sg13g2_inv_16 sae_driver (.A(sense_enable_n), .Y(sae));
   sg13g2_buf_4 wle_driver (.A(wordline_enable), .X(wle));
 
   // Split the write window in three, because the kit's cells allow a

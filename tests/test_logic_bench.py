@@ -34,9 +34,12 @@ def test_design_passes(tmp_path):
 
 
 def test_swapped_drivers_fail(tmp_path):
-    netlist = variant(tmp_path, ".X(sae)", ".X(sae_swapped)")
+    # The output pins that drive sae and wle, whatever cells drive them
+    sae = re.search(r"\.\w+\(sae\)", DESIGN.read_text()).group(0)
+    wle = re.search(r"\.\w+\(wle\)", DESIGN.read_text()).group(0)
+    netlist = variant(tmp_path, sae, sae.replace("(sae)", "(sae_swapped)"))
     netlist.write_text(netlist.read_text()
-                       .replace(".X(wle)", ".X(sae)").replace(".X(sae_swapped)", ".X(wle)"))
+                       .replace(wle, wle.replace("(wle)", "(sae)")).replace("(sae_swapped)", "(wle)"))
     status, figures = run_bench(netlist, tmp_path)
     assert status == 0
     assert figures["failures"] > 0
