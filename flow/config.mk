@@ -23,9 +23,12 @@ export TYP_LIB_FILES = $(WALSPAR_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Keep the drivers that the RTL instantiates
 # Only the inputs get port buffers, because every output already has its
-# own driver.
+# own driver, and of those only ce, we, rst_n and repair keep theirs after
+# global placement (see unbuffer_inputs.tcl): the buffers of din and addr
+# took 0.10 pJ an access at typical and only repeated what the host drives.
 export PRE_FLOORPLAN_TCL = $(WALSPAR_FLOW)/keep_drivers.tcl
 export BUFFER_PORTS_ARGS = -inputs
+export POST_GLOBAL_PLACE_TCL = $(WALSPAR_FLOW)/unbuffer_inputs.tcl
 
 # Floorplan
 export CORE_UTILIZATION = 35
@@ -38,9 +41,12 @@ export FASTROUTE_TCL = $(WALSPAR_FLOW)/fastroute.tcl
 # drives more (16 flip-flops), so its tree gets leaf clusters of 8. The clk
 # port and the other two gates drive 3, 4 and 7 pins unbuffered, because a
 # tree on them switches on nearly every edge and drew 148 uA at typical,
-# more than the registers.
+# more than the registers. The data clock switches on writes alone and its
+# leaves carry four flip-flops each, so the tree is built of the kit's
+# smallest buffers, which took 0.03 pJ an access less than the buf_4 that
+# the tree picked by itself.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-  -distance_between_buffers 100 -clk_nets data_clock
+  -distance_between_buffers 100 -clk_nets data_clock -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_2
 
 # Repair timing once the ports count from the tree
 # The flow unsets SDC_FILE before this step, so the path goes under a name
