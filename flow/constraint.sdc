@@ -12,7 +12,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # Load each output with its line in the array, in pF
 # Gate capacitance of one pin at typical, the larger of its rising and
 # falling edge, from flow/array_loads.sp on the leaf cells' schematics
-# (ngspice -b flow/array_loads.sp after make cells); slow gives up to 12%
+# (ngspice -b flow/array_loads.sp after make cells); slow gives up to 10%
 # less and fast up to 10% more. Wire per slice from the drawn slice as
 # extracted in the column testbench: 1.51 fF PRE_N and 6.58 fF SAE as
 # benches/column.sp names them, 5.78 fF WDE, 2.61 fF D_OWN, 1.69 fF
