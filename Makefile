@@ -18,7 +18,7 @@ GENERATED := spice/column.sp spice/row_decoder.sp spice/walspar.sp \
   benches/top_stimulus.sp benches/ripple_stimulus.sp benches/column_stimulus.sp benches/macro_stimulus.sp \
   benches/standby_stimulus.sp benches/pin_stimulus.sp
 
-.PHONY: all setup cells rtl sequencer netlists check-generated test top macro standby pins sim logic sweep plots signoff clean
+.PHONY: all setup cells rtl sequencer netlists check-generated test top energy macro standby pins sim logic sweep plots signoff clean
 
 all: cells rtl sequencer netlists layout
 
@@ -85,6 +85,10 @@ test: setup all check-generated layout-rules
 # Main job: the top bench at one corner (CORNER=tt by default)
 top: setup all
 	signoff sim signoff/walspar.toml top --corner $(CORNER)
+
+# Energy budget lines of each supply branch at typical
+energy: setup all
+	signoff sim signoff/walspar.toml energy --corner tt
 
 # The full macro, every cell real, writing and reading two rows above the slice
 macro: setup all

@@ -1355,3 +1355,111 @@ same lines as the full column's, and names the slice's nets as in the
 schematic. The top, ripple, macro and standby testbenches reach their
 slices through ``walspar_reduced`` and ``column`` and still name them flat,
 so they run only on the extracted slice.
+
+Constraints of the sequencer's flow
+-----------------------------------
+
+The flow timed the static repair pins and loaded every output with 20 fF.
+Its worst setup path at slow ran from repair[2] to wde[12] (0.139 ns of
+slack, the figure that the README published), it sized 12 of the 17
+write-enable gates up for a load they do not have, and it judged an
+sg13g2_buf_16 sense-enable driver by its input capacitance alone. The
+repair pins are now a false path, and each output is loaded with its line,
+from the leaf cells' gate charge at typical (``flow/array_loads.sp``) and
+the wire of the extracted slice: 554 fF on sae, 98 fF on pre_n, 10.9 fF on
+wle, 8 to 19 fF on the address lines, 13.0 fF on each wde, 7.6 fF on each
+d and 13.1 fF on each shift line. With the false path, the 16 shift lines
+are reached from the repair pins alone, so the slack report leaves exactly
+those 16 endpoints out of its unconstrained check and reports any other.
+Every write-enable gate is now an and2_1.
+
+An sg13g2_buf_16 on sae alone made E1 to sense enable slower (1.425 ns
+at slow against 1.402 ns with the buf_8), because synthesis put an nor2_1
+in front of its 16 fF input. Sense enable now comes from one and2_1 of
+phase[1] and the settled read phase, an inv_4 on the sequencer's supply and
+an inv_16 on VDD_SENSE. The split keeps the buffer's inside off VDD_SENSE,
+which a plain buf_16 pushed to 1.425 pJ against its 1.4 pJ line. Other
+predrivers were tried on edited netlists: an inv_1 missed the 0.8 ns line
+at typical, an and2_2 with a buf_8 gave 0.806 ns, and a nand2_2 with the
+inv_16 left 5 ps. The column testbench on the committed netlist gave E1 to
+sense enable 1.244 ns at slow and 0.765 ns at typical, and its D then
+missed its lines until the wordline path was trimmed (see Wordline line and
+the predecoder's delay chain).
+
+``flow_driver_paths`` also follows the clock of every register that
+launches a, wle, sae, pre_n or wde (the five address flops, the three phase
+flops and write_access) back to the clk port, through the clock gates by
+their clock pin. A delay cell or a flow-named cell on such a path counts,
+and so does a clock pin that reaches no port. A clock tree is allowed only
+on a clock that reaches none of those registers, which is the data clock
+today. The planted fault puts two delay cells between the address clock
+gate and the address flops, and the row counts 2 where it counted 0
+before.
+
+Sequencer and write energy on the routed netlist
+------------------------------------------------
+
+The top testbench at typical, one access every 10 ns, gave these figures on
+the routed sequencer (each with no errors at repair 0, 5 and 31). The
+screening was done by simulating the routed sequencer alone with the top
+testbench's stimulus and one supply per cell group, which matched the top
+testbench within 0.01 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sequencer, pJ
+     - Write branch, pJ
+     - Sense branch, pJ
+     - Supply, uA
+     - Kept
+   * - As landed (CI run of 483d79b)
+     - 2.688
+     - 0.870
+     - 1.384
+     - 522.2
+     -
+   * - Constraints of the macro, buf_16 on sae
+     - 2.709
+     - 0.829
+     - 1.425
+     - 523.6
+     - constraints
+   * - Port buffers off din and addr, smallest data-clock tree buffers
+     - 2.633
+     - 0.835
+     - 1.379
+     - 514.3
+     - yes
+   * - The same with area mapping in synthesis
+     - 2.560
+     - 0.842
+     - 1.378
+     - 507.1
+     - no, one gate more on the wle path (clock to wordline 2.000 ns at slow)
+
+Further attempts, each rejected on the flow's figures before a top run: no
+port buffers at all saved 0.29 pJ, but ce's hold grew to 0.128 ns and
+rst_n's recovery to 0.69 ns, past the datasheet's 0.1 and 0.2 ns. A hold
+margin of 0 removed the 22 delay cells on din, addr and reset, but addr's
+hold grew to 0.27 ns, so those cells are what the published 0.1 ns hold
+costs (0.21 pJ). Only the small dlygate4sd1 cells for hold needed 38 of
+them and 0.05 pJ more. Two data clock gates without a tree still got six
+tree buffers (0.08 pJ more). Phase flops on the bare clock gave 2.17 pJ but
+missed an access after reset and broke din's setup and rst_n's recovery,
+the fault recorded under Sequencer energy against its budget. The clock
+tree that the flow builds is five buffers on the data clock, which switches
+on writes only.
+
+The sequencer's line stays out of reach on this architecture. In
+back-to-back accesses every clock edge steps the phase, so the state clock
+gate (0.31 pJ) and the four state flops (0.69 pJ) take 1.0 pJ an access
+that no gating removes. The other clock gates take 0.26 pJ, the data flops
+0.36 pJ, the hold cells that the published hold needs 0.21 pJ and the
+address flops 0.17 pJ. At typical an sg13g2_dfrbpq_1 costs 19 fJ a clock
+and an open sg13g2_lgcp_1 about 44 fJ. The write branch is about 0.47 pJ
+of the sequencer's own drivers (the and2_1 gates saved 0.035 pJ) and the
+rest is the array's wde and d lines and every dout bit that a read moves.
+Both lines keep their figures as ``out_of_reach`` records in their rows,
+with the three attempts of the earlier note and these.

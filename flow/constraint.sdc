@@ -14,8 +14,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # falling edge, from flow/array_loads.sp on the leaf cells' schematics
 # (ngspice -b flow/array_loads.sp after make cells); slow gives up to 10%
 # less and fast up to 10% more. Wire per slice from the drawn slice as
-# extracted in the column testbench: 1.51 fF PRE_N and 6.58 fF SAE as
-# benches/column.sp names them, 5.78 fF WDE, 2.61 fF D_OWN, 1.69 fF
+# extracted in the column testbench: 1.51 fF PRE_N and 6.58 fF SAE
+# (6.67 fF since the latch's pull-ups were drawn, 1.5 fF more on the whole
+# line, which is left out), 5.78 fF WDE, 2.61 fF D_OWN, 1.69 fF
 # D_PREVIOUS, 3.60 fF SHIFT and 3.22 fF SHIFT_PREVIOUS (Magic's extraction
 # of build/layout/column_slice.gds under signoff sim ... column), and the
 # macro's 12 fF control routes of PRE_N and SAE (spice/walspar.sp). The
@@ -25,7 +26,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 #   pre_n   17 precharge and equaliser gates, 17 x 3.53 fF, 17 slices of
 #           wire, 17 x 1.51 fF, and the route, 12 fF: 98 fF
 #   wle     the 2-to-4 predecoder's WLE (its delay chain and four NAND
-#           stacks): 11.3 fF
+#           stacks): 10.9 fF
 #   a[1:0]  the 2-to-4 predecoder's A0 and A1: 9.0 and 8.1 fF
 #   a[4:2]  the 3-to-8 predecoder's A0, A1 and A2: 18.8, 17.3 and 17.1 fF
 #   wde     one write driver, 7.2 fF, and its slice's wire, 5.78 fF: 13.0 fF
@@ -35,7 +36,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 #           6.2 fF, and their wire, 6.82 fF: 13.1 fF
 set_load 0.554 [get_ports sae]
 set_load 0.098 [get_ports pre_n]
-set_load 0.0113 [get_ports wle]
+set_load 0.0109 [get_ports wle]
 set_load 0.0090 [get_ports {a[0]}]
 set_load 0.0081 [get_ports {a[1]}]
 set_load 0.0188 [get_ports {a[2]}]
