@@ -110,6 +110,7 @@ pins: setup all
 	signoff sim signoff/walspar.toml pins --corner tt,slow,fast,sf,fs -j 2 --out build/pins
 	$(PYTHON) scripts/datasheet_tables.py collect build/pins/spec --benches pins --run "$(PINS_RUN)" \
 	  -o doc/pin_capacitance.csv
+	$(PYTHON) scripts/datasheet_tables.py render --pins doc/pin_capacitance.csv -o doc/pin_capacitance.rst
 
 # One bench at one corner while designing: make sim BENCH=snm CORNER=slow
 sim: setup all

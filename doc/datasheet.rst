@@ -72,6 +72,13 @@ Ports
      -
      - Ground
 
+Each input loads its driver with the capacitance below, from ``make pins``
+(a charge run of the routed sequencer's pins with its outputs loaded as in
+the column testbench). clk is the heaviest input, so a clock driver that
+you share with other loads should be sized for it.
+
+.. include:: pin_capacitance.rst
+
 Access timing
 -------------
 
@@ -117,7 +124,8 @@ The window's start is the slowest E0 to the last dout bit settled at any
 corner, and its end the fastest E0 of the next read to the first dout bit
 leaving the old word. The top testbench measures both on every read at
 every corner, and the rows ``dout_settle`` (at most 5.0 ns) and
-``dout_hold`` (at least 2.0 ns) hold them to the window. The figures of
+``dout_hold`` (at least 2.0 ns) hold them to the window. The hold is
+shortest at ff, 1.32 V, -40 C, where ``dout_hold_fast_cold`` holds it too. The figures of
 each corner are in the output window table of Measured figures. The top
 and ripple testbenches read dout at the window's start, and every read
 moves each dout bit, so a word that is still the last one counts as an
@@ -165,7 +173,14 @@ and n+1 and takes one on edge n+2 at the earliest. The logic testbench's
 reset test checks that requests on the first two edges are dropped and one
 on the third is taken.
 
-The top, ripple and column testbenches drive the inputs at these limits.
+The top, ripple and column testbenches apply these limits at the macro's
+pins. Every pin is driven by a 100 ps edge through 500 ohm, and each timed
+input and rst_n is padded up to the clk pin's capacitance, so its edge
+reaches the pin as late as the clock edge does. The testbenches print the
+setup, hold and recovery reached at the pins, and the rows
+``input_setup_at_pins``, ``input_hold_at_pins`` and
+``reset_recovery_at_pins`` fail when any of them strays from the limits
+above by more than 20 ps, at every corner and at ff, 1.32 V, -40 C.
 ce is high only from its setup time before E0 to its hold time after it,
 and every other input changes at most once an access, either its hold
 time after one E0 or its setup time before the next, the two limits taking

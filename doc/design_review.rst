@@ -359,3 +359,129 @@ the fix and the test or run that covers it.
        with their figures (design notes: Budget lines on the routed
        sequencer).
      - The ``budget_*`` rows in every CI run.
+
+Fourth review
+-------------
+
+The landed design was read again as a designer reads it. The simulated
+sequencer was compared cell by cell with the flow's final netlist and
+parasitics, the column testbench was rerun with the latch, decoder and
+clock pins saved, and the flow's timing reports were read path by path.
+The table keeps each finding (R4-1 to R4-8 and B2), the fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R4-1
+     - medium
+     - The output latch pulled its nodes up only through 0.15 um keepers,
+       so at slow a read of 0 reached Q 0.27 ns after a read of 1, the
+       whole difference between the two reads' clock to dout (4.367
+       against 4.091 ns). The latch line was measured at HOLD.
+     - 1.4 um PMOS pull-ups on both latch nodes, gated by OUT_BL and
+       OUT_BLB and off while the amplifier is reset, and Q taken from the
+       latch node itself, in the schematic and the drawn slice. The latch
+       line is measured at Q (design notes: Output latch driven on one
+       edge).
+     - ``budget_latch_*``, ``budget_output_*`` and ``clk_to_dout`` on the
+       redrawn slice; the slice's DRC and LVS; the offset rows and
+       ``model_agreement``.
+   * - R4-2
+     - medium
+     - The flow timed the static repair pins and loaded every output with
+       20 fF, so its published slack came from a path that never switches,
+       12 write-enable gates were upsized and a stronger sense-enable
+       driver was rejected against a false load.
+     - A false path from the repair pins, each output loaded with its line
+       (554 fF on sae), every write-enable gate an and2_1, and sense enable
+       driven by an inv_16 on VDD_SENSE (design notes: Constraints of the
+       sequencer's flow).
+     - The flow's slack rows; ``budget_sense_enable_*``;
+       ``budget_energy_write``.
+   * - R4-3
+     - medium
+     - The testbenches' identical input drivers saw 27.6 fF on clk and
+       10.9 fF on ce, so at slow ce was set up 0.965 ns before clk against
+       the published 0.9 ns, held 0.035 ns against 0.1 ns, and the
+       published limits were never applied on transistors.
+     - Every pin is driven by a 100 ps edge through 500 ohm, and each timed
+       input and rst_n is padded to the clk pin's simulated capacitance
+       (``make pins``). The testbenches print the setup, hold and recovery
+       achieved at the pins (design notes: Input timing at the macro's
+       pins).
+     - ``input_setup_at_pins``, ``input_hold_at_pins`` and
+       ``reset_recovery_at_pins`` at every corner and at ff, 1.32 V,
+       -40 C, each within 20 ps of the datasheet.
+   * - R4-4
+     - medium
+     - The wordline and sense-enable lines were missed by 0.02 and
+       0.10 ns at slow and 0.10 and 0.07 ns at typical, and each was
+       treated alone.
+     - The predecoder's delay chain was shortened and the wordline and
+       predecoded-line drivers strengthened, together with the stronger
+       sense-enable driver, so that D keeps its lines. The address race
+       kept its margin, so the 3-to-8 predecoder's inputs are unchanged
+       (design notes: Wordline line and the predecoder's delay chain).
+     - ``budget_wordline_*``, ``budget_sense_enable_*`` and
+       ``budget_sense_time_*``; ``access_order`` and ``address_settle`` at
+       every corner and as ``access_order_fast_cold`` and
+       ``address_settle_fast_cold`` at ff, 1.32 V, -40 C.
+   * - R4-5
+     - low
+     - ``flow_driver_paths`` stopped at clock nets, so two delay cells
+       between the address clock gate and its flops counted 0.
+     - The row follows the clock of every register that launches an array
+       line back to the clk port, and allows a tree only on a clock that
+       reaches none of them.
+     - ``flow_driver_paths`` with the planted fault
+       ``tests/faults/address_clock_delay.patch``;
+       ``tests/test_flow_report.py``.
+   * - R4-6
+     - low
+     - The output hold at ff, 1.32 V, -40 C, each input's capacitance and
+       the order of the write drivers' release against precharge were in no
+       figure.
+     - The top testbench runs at ff, 1.32 V, -40 C as well. The datasheet's
+       port section gives each input's capacitance from ``make pins``.
+       ``order_gap_ns`` also requires every write driver to be off before
+       precharge turns on.
+     - ``dout_hold_fast_cold``; ``access_order`` at every corner; the
+       input capacitance table.
+   * - R4-7
+     - low
+     - The column testbench could not run on the schematic, because its
+       initial conditions named the extracted slice's flat nodes.
+     - The column testbench instantiates the drawn slice at its top level
+       and names its nets as in the schematic, which signoff maps to the
+       extracted names (design notes: Column testbench on the schematic).
+     - The column testbench with ``--schematic`` at slow, its figures beside
+       the extracted ones in the design notes; ``tests/test_stimulus.py``.
+   * - R4-8
+     - medium
+     - ``make top`` ended with make Error 1 on a fresh clone, because two
+       energy rows at typical missed and ``signoff sim`` exits non-zero on
+       any missed row.
+     - The energy budget lines are measured by a testbench of their own,
+       the top testbench's deck run again (``make energy``), so the
+       function testbench that ``make top`` runs carries the function,
+       timing and supply rows only, and its exit status is that of
+       ``signoff sim``.
+     - ``make top`` on a fresh clone with an empty HOME.
+   * - B2
+     - low
+     - The sequencer and write energy lines stayed missed after the
+       repairs.
+     - The changes that the review named were made and recorded as
+       attempts (design notes: Sequencer and write energy on the routed
+       netlist). The 22 hold cells are what the published hold needs, and
+       the state clock gate and flops take 1.0 pJ an access, so both lines
+       carry ``out_of_reach`` records and stay in ``signoff/pending``.
+     - ``budget_energy_sequencer`` and ``budget_energy_write``;
+       ``signoff run signoff/walspar.toml --release``.

@@ -362,6 +362,15 @@ def standby_table(figures):
     return list_table("", header, rows, [30, 12, 12, 12, 12, 12, 10])
 
 
+def pin_table(figures):
+    header = ["Input", *CORNERS, "Unit"]
+    rows = []
+    for group, pins in plan.PIN_GROUPS.items():
+        label = group if len(pins) == 1 else f"{group}, largest bit"
+        rows.append(corner_row(label, "fF", [figures.one("pins", corner, f"{group}_ff") for corner in CORNERS])[:-1])
+    return list_table("", header, rows, [30, 12, 12, 12, 12, 12, 10])
+
+
 SECTIONS = (("cells", "Cell and sense amplifier", cell_table),
             ("read", "Read timing", read_timing_table),
             ("budget", "Budget lines", budget_table),
@@ -370,10 +379,12 @@ SECTIONS = (("cells", "Cell and sense amplifier", cell_table),
             ("yield", "Timing yield", yield_table),
             ("flow", "Sequencer timing", flow_table))
 STANDBY_SECTIONS = (("standby", "Standby current", standby_table),)
+PIN_SECTIONS = (("pins", "Input capacitance", pin_table),)
+SOURCES = {STANDBY_SECTIONS: "doc/standby_figures.csv", PIN_SECTIONS: "doc/pin_capacitance.csv"}
 
 
 def render(run, figures, sections=SECTIONS):
-    source = "doc/standby_figures.csv" if sections is STANDBY_SECTIONS else "doc/run_figures.csv"
+    source = SOURCES.get(sections, "doc/run_figures.csv")
     lines = [GENERATED.format(source=source), f".. Run: {run}", ""]
     for key, title, table in sections:
         lines += [f".. _figures-{key}:", "", f"**{title}** ({run})", ""]
@@ -427,6 +438,7 @@ def main(arguments):
     write.add_argument("figures", type=pathlib.Path)
     write.add_argument("-o", "--output", type=pathlib.Path, required=True)
     write.add_argument("--standby", action="store_true", help="the standby table of a standby run instead")
+    write.add_argument("--pins", action="store_true", help="the input capacitance table of a pins run instead")
     readme = commands.add_parser("readme")
     readme.add_argument("table", type=pathlib.Path, help="spec/table.md of a sign-off run")
     readme.add_argument("--run", required=True)
@@ -443,7 +455,7 @@ def main(arguments):
             print(f"datasheet_tables: wrote the sign-off table of {options.run} into {options.output}")
         else:
             run, figures = read_csv(options.figures)
-            sections = STANDBY_SECTIONS if options.standby else SECTIONS
+            sections = STANDBY_SECTIONS if options.standby else PIN_SECTIONS if options.pins else SECTIONS
             options.output.write_text(render(run, figures, sections) + "\n")
             print(f"datasheet_tables: wrote {options.output} from {run}")
     except TableError as error:

@@ -174,6 +174,35 @@ def test_render_standby_fails_on_a_missing_corner():
         tables.render("run", figures, tables.STANDBY_SECTIONS)
 
 
+def pin_figures():
+    values = {}
+    for number, corner in enumerate(tables.CORNERS):
+        for index, group in enumerate(tables.plan.PIN_GROUPS):
+            values[("pins", corner, "", f"{group}_ff")] = [5.0 + index + number / 10]
+    return tables.Figures(values)
+
+
+def test_render_pins_names_its_source_and_every_input():
+    text = tables.render("make pins on abc1234", pin_figures(), tables.PIN_SECTIONS)
+    assert text.startswith(tables.GENERATED.format(source="doc/pin_capacitance.csv"))
+    assert "make pins on abc1234" in text
+    assert "   * - clk\n     - 5.00\n     - 5.10" in text
+    assert "   * - addr, largest bit" in text
+    assert "Cell and sense amplifier" not in text
+
+
+def test_render_pins_fails_on_a_missing_input():
+    figures = pin_figures()
+    del figures.values[("pins", "fs", "", "din_ff")]
+    with pytest.raises(tables.TableError):
+        tables.render("run", figures, tables.PIN_SECTIONS)
+
+
+def test_committed_pin_table_matches_its_figures():
+    run, figures = tables.read_csv(ROOT / "doc" / "pin_capacitance.csv")
+    assert (ROOT / "doc" / "pin_capacitance.rst").read_text() == tables.render(run, figures, tables.PIN_SECTIONS) + "\n"
+
+
 def test_flow_table_judges_the_worse_liberty_corner_against_the_datasheet():
     figures = full_figures()
     figures.values[("flow", "tt", "", "din_setup_fast_ns")] = [0.95]

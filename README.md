@@ -106,8 +106,9 @@ which some cell has no drawn layout of its own. The column slice is
 extracted in every testbench that holds it, and the leaf cells, the row
 decoder and the routed sequencer's kit cells are simulated from their
 netlists. Rows that the run missed stand in `signoff/pending` with their
-reasons: they are budget lines of the architecture, and no row of the
-specification is among them.
+reasons. They are the sequencer's and the write branch's energy lines of
+the architecture's budget, which carry `out_of_reach` records of three
+attempts each, and no row of the specification is among them.
 The datasheet (`doc/datasheet.rst`) gives the output window, the inputs'
 setup and hold times, every supply branch and the figures of each corner.
 The column slice alone (`signoff/column_slice.toml`) passes the kit's DRC
@@ -162,7 +163,7 @@ Two commands set everything up from a fresh clone and run it:
 
 | Command | What it does |
 |---|---|
-| `make top` | Main job: installs what is missing, netlists the cells, synthesises the sequencer and runs the top testbench (the whole macro writing and reading a checkerboard) at the typical corner through `signoff sim`. `make top CORNER=slow` picks another corner. |
+| `make top` | Main job: installs what is missing, netlists the cells, places and routes the sequencer and runs the top testbench (the whole macro writing and reading a checkerboard) at the typical corner through `signoff sim`, with every row that the testbench carries. It ends with exit status 0 when every row is met, and non-zero when a simulation fails or a row misses. `make top CORNER=slow` picks another corner. |
 | `make test` | Installs what is missing, builds everything, checks that the committed generated netlists match their generators and runs the project's own tests with pytest. |
 
 The project needs the sign-off tool `signoff`, which comes with the machine
@@ -171,12 +172,17 @@ image, together with ngspice, xschem, Yosys and the IHP SG13G2 kit under
 every row of the specification over the corners, and its last line gives the
 verdict. Only `SIGNOFF PASS` means that the macro is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`. CI (`.ci/run`) runs `make test`, then `signoff run` on
+`signoff/pending`. `signoff run signoff/walspar.toml --release` applies the
+release bars, under which a pending row passes only when it carries
+`out_of_reach` records (three recorded attempts and an analysis) and still
+prints its best figure; any other open row fails the release. CI (`.ci/run`) runs `make test`, then `signoff run` on
 every configuration in `signoff/`, prints `signoff/pending` and fails on
 `SIGNOFF FAIL`.
 
-While designing, `make sim BENCH=snm CORNER=slow` runs one testbench at one
-corner, `make logic` runs the sequencer's testbench and `make sweep` writes
+The architecture's energy lines are measured by the energy testbench, the
+top testbench's deck run once more at typical, which `make energy` runs
+and whose two missed lines make it end non-zero. While designing, `make sim
+BENCH=snm CORNER=slow` runs one testbench at one corner, `make logic` runs the sequencer's testbench and `make sweep` writes
 the leakage sweep of both device families to `doc/leakage_sweep.csv`.
 
 `make layout` draws the column slice and writes its GDS and schematic
@@ -198,7 +204,11 @@ tables of measured figures (`doc/characteristics.rst`, from
 `doc/run_figures.csv`) and the sign-off table in this README from the
 folder of that sign-off run (`build/signoff/walspar/spec` by default).
 `make standby` runs the standby testbench at the five corners and writes
-its table (`doc/standby.rst`). `make test` checks that the committed
+its table (`doc/standby.rst`), and `make pins` measures each input's
+capacitance at the five corners for the datasheet's port section
+(`doc/pin_capacitance.csv` and `doc/pin_capacitance.rst`); the testbenches
+pad their timed inputs from its typical figures, so `make netlists` follows
+it. `make test` checks that the committed
 tables are what the script writes from the committed figures.
 
 ## Ports
