@@ -1308,7 +1308,8 @@ ce with 10.9 fF, so at slow ce rose 0.963 to 0.967 ns before clk and fell
 0.1 ns, and rst_n's recovery came to about 0.29 ns against 0.2 ns.
 
 The pin capacitance testbench (``make pins``, ``doc/pin_capacitance.csv``)
-now measures every input: at typical clk 28.9 fF, ce 11.8 fF, rst_n
+now measures every input. On 5d754c7, before the port buffers came off din
+and addr, it gave at typical clk 28.9 fF, ce 11.8 fF, rst_n
 5.6 fF, we 4.9 fF, addr up to 7.1 fF, din up to 7.4 fF and repair up to
 23.5 fF, each within 6% of that across the five corners. The first remedy
 kept kit buffers, an sg13g2_buf_4 on every pin as the sequencer's
@@ -1355,6 +1356,71 @@ same lines as the full column's, and names the slice's nets as in the
 schematic. The top, ripple, macro and standby testbenches reach their
 slices through ``walspar_reduced`` and ``column`` and still name them flat,
 so they run only on the extracted slice.
+
+The column testbench at slow on 79eb3a7, extracted
+(``signoff sim signoff/walspar.toml column --corner slow``) and on the
+schematic (the same with ``--schematic``), which also runs ss, 1.08 V,
+105 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, extracted
+     - slow, schematic
+     - ss 105 C, extracted
+     - ss 105 C, schematic
+   * - Clock to wordline, ns
+     - 1.8301
+     - 1.8283
+     - 1.8588
+     - 1.8554
+   * - E1 to sense enable, ns
+     - 1.3215
+     - 1.3191
+     - 1.3165
+     - 1.3136
+   * - Sense time D, ns
+     - 1.4897
+     - 1.4891
+     - 1.4513
+     - 1.4524
+   * - Sense enable to the latch, ns
+     - 0.5110
+     - 0.3947
+     - 0.5364
+     - 0.3978
+   * - Latch to dout, ns
+     - 0.6003
+     - 0.4652
+     - 0.5863
+     - 0.4800
+   * - Clock to dout, ns
+     - 4.2953
+     - 4.0702
+     - 4.3216
+     - 4.1112
+   * - Bitline differential, mV
+     - 176.7
+     - 229.3
+     - 122.5
+     - 159.6
+   * - Address gap, ns
+     - 0.6175
+     - 0.6142
+     - 0.6372
+     - 0.6366
+   * - Errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+The paths outside the slice agree within 4 ps. The slice's wire and
+coupling cost the read 53 mV of differential at slow and 0.23 ns of clock
+to dout, most of it in the latch and the output stage, which the schematic
+drives without their extracted wire. That tree's latch was the one-edge
+latch at HOLD, since redrawn.
 
 Constraints of the sequencer's flow
 -----------------------------------
