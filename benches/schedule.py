@@ -265,5 +265,20 @@ def pin_edges():
     return edges
 
 
+def pin_changes():
+    """(pin, [(time in ns, level), ...]) of every pin of the pin capacitance bench: its measured edges, rst_n's
+    release and the clock pulses that let the reset synchroniser release."""
+    release, pulses = pin_release()
+    waves = []
+    for pin, rise, fall in pin_edges():
+        changes = [(0.0, 0), (rise, 1), (fall, 0)]
+        if pin == "rst_n":
+            changes.append((release, 1))
+        if pin == "clk":
+            changes = [(0.0, 0)] + [point for up, down in pulses for point in ((up, 1), (down, 0))] + changes[1:]
+        waves.append((pin, changes))
+    return waves
+
+
 def pin_stop_ns():
     return pin_edges()[-1][1] + PIN_SLOT_NS

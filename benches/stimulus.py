@@ -292,14 +292,8 @@ def write(name, title, lines, stop):
 
 def pin_sources():
     """Each input pin straight from an ideal source, which the pin capacitance bench reads the charge of."""
-    release, pulses = plan.pin_release()
     lines = ["* every input pin from an ideal source, each rising and falling in a slot of its own"]
-    for pin, rise, fall in plan.pin_edges():
-        changes = [(0.0, 0), (rise, 1), (fall, 0)]
-        if pin == "rst_n":
-            changes.append((release, 1))
-        if pin == "clk":
-            changes = [(0.0, 0)] + [point for up, down in pulses for point in ((up, 1), (down, 0))] + changes[1:]
+    for pin, changes in plan.pin_changes():
         lines.append(f"vp_{pin} {pin} 0 {pwl(changes)}")
     return lines
 

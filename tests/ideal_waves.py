@@ -189,14 +189,10 @@ def pins(capacitance_ff, fall_ff=None):
     step = 0.01
     stop = plan.pin_stop_ns()
     grid = [index * step for index in range(int(round(stop / step)) + 1)]
-    release, pulses = plan.pin_release()
     vectors = {"vdd_nominal": [SUPPLY] * len(grid)}
-    for pin, rise, fall in plan.pin_edges():
-        changes = [(0.0, 0), (rise, 1), (fall, 0)]
-        if pin == "rst_n":
-            changes.append((release, 1))
-        if pin == "clk":
-            changes = [(0.0, 0)] + [point for up, down in pulses for point in ((up, 1), (down, 0))] + changes[1:]
+    falls = {pin: fall for pin, _, fall in plan.pin_edges()}
+    for pin, changes in plan.pin_changes():
+        fall = falls[pin]
         volts = level_of(changes).sample(grid)
         rise_c = capacitance_ff[pin] * 1e-15
         fall_c = (fall_ff or {}).get(pin, capacitance_ff[pin]) * 1e-15
