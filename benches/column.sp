@@ -25,7 +25,9 @@ vnominal vdd_nominal 0 {vdd}
 
 .control
 set num_threads=1
-tran 50p 50n 0 0.5n uic
+* A 0.1 ns step limit: with 0.5 ns the run at sf stopped on "timestep too
+* small" at 18.74 ns, in the routed sequencer's idle nets.
+tran 50p 50n 0 0.1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all

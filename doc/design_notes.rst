@@ -1529,3 +1529,24 @@ of the sequencer's own drivers (the and2_1 gates saved 0.035 pJ) and the
 rest is the array's wde and d lines and every dout bit that a read moves.
 Both lines keep their figures as ``out_of_reach`` records in their rows,
 with the three attempts of the earlier note and these.
+
+Column testbench at sf and the model's column deck
+--------------------------------------------------
+
+The first CI run of the integrated design (8967612) failed two ways. The
+column testbench at sf stopped at 18.74 ns on "timestep too small" in the
+routed sequencer's static repair-decode net, the same at 25 C and 105 C. A
+1 Tohm shunt on every node and tighter abstol and vntol stopped at the same
+time point, while a 0.1 ns step limit in place of 0.5 ns ran, and gave at
+sf clock to dout 3.400 ns, D 1.577 ns and 162.4 mV with no errors
+(``signoff sim signoff/walspar.toml column --corner sf``). The column
+testbench now limits its step to 0.1 ns, and the same testbench at tt,
+slow, fast and fs ran with the figures of the CI run to within 2 ps.
+
+The model's sense-time run reuses the column testbench's deck. Since the
+column testbench names its slice's nets as in the schematic, which signoff
+maps to the extracted names only in its own decks, the model's deck stopped
+on an ``.ic`` syntax error at every corner, and the planted access-length
+fault could catch nothing. The model now inlines the column stimulus and
+maps the names itself when the netlist's slice is extracted; its agreement
+at tt is 0.049% (``signoff sim signoff/walspar.toml model --corner tt``).

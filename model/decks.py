@@ -1,6 +1,10 @@
 """Decks of the timing-yield model"""
 import pathlib
 import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import schedule as plan  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -111,13 +115,39 @@ def capacitance_deck(header, netlist, stdcells, column_netlist, frequency_hz=1e6
     return "\n".join(lines) + "\n"
 
 
+def slice_is_extracted(netlist_text):
+    """Whether the netlist's column_slice is flat, as extracted, rather than the schematic's cell instances."""
+    match = re.search(r"^\.subckt\s+column_slice\b(.*?)^\.ends", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise ValueError("the netlist holds no column_slice")
+    return not re.search(r"^xcell0\s", match.group(1), re.I | re.M)
+
+
+def flat_names(line):
+    """An .ic or .save line with the column testbench's slice nets under their extracted names."""
+    if not re.match(r"\.(ic|save)\b", line):
+        return line
+    return re.sub(r"v\(([^)]+)\)", lambda match: f"v({plan.extracted_name(match.group(1))})", line)
+
+
 def column_bench_deck(header, netlist, stdcells):
-    """The column testbench's circuit, for the sense time D at this corner."""
+    """The column testbench's circuit, for the sense time D at this corner.
+
+    signoff maps the slice's schematic names to the extracted ones only in
+    its own decks, so this deck inlines the stimulus and maps them itself
+    when the netlist's slice is extracted.
+    """
     body = (ROOT / "benches" / "column.sp").read_text().split("\n", 1)[1]
+    extracted = slice_is_extracted(pathlib.Path(netlist).read_text())
     kept = []
     for line in body.splitlines():
         # The extracted slice comes with the listed cells
         if re.match(r"\.include\s+\$ROOT/spice/column_slice\.sp", line):
+            continue
+        stimulus = re.match(r"\.include\s+\$ROOT/(benches/column_stimulus\.sp)", line)
+        if stimulus:
+            lines = (ROOT / stimulus.group(1)).read_text().splitlines()
+            kept += [flat_names(text) if extracted else text for text in lines]
             continue
         kept.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(["* Walspar column read for the sense time", header, f".include {netlist}",

@@ -108,3 +108,21 @@ def test_read_deck_gives_every_sample_its_own_cell_and_loads():
     assert deck.count(" bitcell_load\n") == 3 * decks.LOAD_COLUMNS
     assert deck.count(" wordline_driver\n") == 3
     assert "cbl2 bl2 0 40.000f" in deck
+
+
+# Slice names in the model's column deck
+
+def test_flat_slice_is_told_from_the_schematic_one():
+    schematic = ".subckt column_slice BL BLB\nxcell0 BL BLB WL0 VDD VSS bitcell\n.ends column_slice\n"
+    extracted = ".subckt column_slice BL BLB\nX0 xcell0_q WL0 BL VSS sg13_hv_nmos\n.ends column_slice\n"
+    assert not decks.slice_is_extracted(schematic)
+    assert decks.slice_is_extracted(extracted)
+    with pytest.raises(ValueError):
+        decks.slice_is_extracted(".subckt other A\n.ends other\n")
+
+
+def test_initial_states_take_the_extracted_names():
+    line = ".ic v(xspare.xcell3.q)={vdd*1} v(xspare.xcell3.qb)={vdd*0} v(q16)=0"
+    assert decks.flat_names(line) == ".ic v(xspare.xcell3_q)={vdd*1} v(xspare.xcell3_qb)={vdd*0} v(q16)=0"
+    assert decks.flat_names("xspare bl blb wl0") == "xspare bl blb wl0"
+    assert decks.flat_names(".save v(xspare_upper.xcell9.q)") == ".save v(xspare_upper.xcell9.q)"
