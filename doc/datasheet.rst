@@ -388,25 +388,25 @@ Curves
 
 .. figure:: read_waveform.png
 
-   One read of the column testbench at slow, the second read of the run,
-   which reads row 5 holding 0 through slice 15's multiplexer after row 2
-   has put a 1 on dout15. The dotted line is sense enable at half the
-   supply, where the bitlines are 176.8 mV apart, and dout15 crosses half
-   the supply 4.367 ns after the clock edge that starts the read. This read
-   sets the testbench's clock to dout. The testbench's smallest
-   differential, 175.7 mV, comes from the fourth read, of the same row. The
-   column slice is the extracted layout (capacitance only), the sequencer
-   is the flow's routed netlist, and the rest of the testbench comes from
-   schematic netlists. The run is the column testbench at slow in the
-   CI run of 483d79b (run folder ``build/signoff/walspar/spec/column/slow``),
-   plotted by ``python3 scripts/plot_read.py --run`` with that folder.
+   One read of the column testbench at slow, the first read of the run,
+   which reads row 2 holding 1 through slice 15's multiplexer after the
+   output latch has started at 0. The dotted line is sense enable at half
+   the supply, where the bitlines are 183.3 mV apart, and dout15 crosses
+   half the supply 3.761 ns after the clock edge that starts the read. This
+   read sets the testbench's clock to dout and its smallest differential.
+   The reads of 0 take 3.719 ns. The column slice is the extracted layout
+   (capacitance only), the sequencer is the flow's routed netlist, and the
+   rest of the testbench comes from schematic netlists. The run is the
+   column testbench at slow in the release sign-off run of a82f365 (run
+   folder ``build/signoff/walspar/spec/column/slow``), plotted by
+   ``python3 scripts/plot_read.py --run`` with that folder.
 
 .. figure:: clk_to_dout_corners.png
 
    Clock to dout through the spare path at the five corners, with the 6 ns
    limit that holds at slow and the 4 ns stretch target that holds at tt.
-   Slow is the slowest corner at 4.367 ns, and tt reads in 3.438 ns. Fast,
-   sf and fs give 3.019, 3.803 and 3.903 ns. The figures come from the same
+   Slow is the slowest corner at 3.761 ns, and tt reads in 3.115 ns. Fast,
+   sf and fs give 2.815, 3.400 and 3.478 ns. The figures come from the same
    run as the read waveform, one run folder a corner, on the extracted
    column slice, plotted by ``python3 scripts/plot_corners.py`` with the
    five run folders as its arguments.
@@ -417,8 +417,8 @@ Curves
    equaliser, the sense amplifier, the write driver and the shift
    multiplexer, 81.48 um tall on the 6.04 um column pitch. Seventeen
    slices abut into the array. The picture was made by ``make layout-plot``
-   on 1aaa5fe, the slice drawn so that SAE and PRE_N couple equally to
-   both bitlines.
+   on a82f365, with the sense amplifier's latch driven on both edges and Q
+   taken from its latch node.
 
 To regenerate a curve, run its commands in the order given. The two sweeps
 need ``make cells`` first, and the butterfly, read waveform and corner plots

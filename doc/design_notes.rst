@@ -1550,3 +1550,17 @@ on an ``.ic`` syntax error at every corner, and the planted access-length
 fault could catch nothing. The model now inlines the column stimulus and
 maps the names itself when the netlist's slice is extracted; its agreement
 at tt is 0.049% (``signoff sim signoff/walspar.toml model --corner tt``).
+
+Write drivers against precharge after a write
+---------------------------------------------
+
+``order_gap_ns`` now also requires every write driver to be off before
+precharge turns on. The precharge release follows write_window[0] through
+one OR gate and the pre_n driver, and each wde follows its window buffer
+through one and2_1, so the order is a race of one gate against one gate.
+In the release sign-off run of a82f365 the smallest gap of the row is this
+one: 10.2 ps at fast, 19.8 ps at ff, 1.32 V, -40 C, 39.1 ps at typical and
+87.4 ps at slow. The row holds at every corner, but the margin at fast is
+thin. A release of precharge taken from the last window buffer after the
+wde gates, or a precharge gate that sees the wde lines themselves, would
+widen it; neither was tried in this run.

@@ -43,61 +43,70 @@ figures, from that run's folder.
 
 <!-- sign-off table: begin -->
 
-Written by `scripts/datasheet_tables.py` from the sign-off table of the CI run of 483d79b on 2026-12-25.
+Written by `scripts/datasheet_tables.py` from the sign-off table of the release sign-off run of a82f365 on 2026-12-25.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to data out through the spare path, extracted column slice | at most 6 | 4.367 | ns | slow | 4.367 | 4.367 | met on the schematic |
-| bitline differential at sense enable, extracted column slice | at least 100 | 175.75 | mV | slow | 175.75 | 175.75 | met on the schematic |
+| clock edge to data out through the spare path, extracted column slice | at most 6 | 3.7611 | ns | slow | 3.7611 | 3.7611 | met on the schematic |
+| bitline differential at sense enable, extracted column slice | at least 100 | 183.32 | mV | slow | 183.32 | 183.32 | met on the schematic |
 | read static noise margin, mean minus 3 sigma of fixed-seed mismatch samples, schematic | at least 80 | 249.38 | mV | fs, 3sigma of 30 samples | 249.38 | 341.37 | met on the schematic |
 | bitcell leakage per bit, schematic | at most 600 | 20.416 | pA | fast | 20.416 | 20.416 | met on the schematic |
 | bitcell leakage below the minimum-length reference cell, schematic | at least 35 | 99.826 | % | tt | 99.826 | 99.826 | met on the schematic |
 | checkerboard bit errors under 100 mV peak-to-peak, 50 MHz supply ripple through 2 ohms, transistors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | timing yield of the long-gate array with one spare column, model | at least 99 | 100 | % | slow | 100 | 100 | met on the schematic |
-| supply current, alternating read and write at 100 MHz, every column switching, transistors | at most 600 | 522.24 | uA | tt | 522.24 | 522.24 | met on the schematic |
-| model against transistors on mean read delay, magnitude of the difference | at most 10 | 1.4199 | % | tt | 1.4199 | 1.4199 | met on the schematic |
+| supply current, alternating read and write at 100 MHz, every column switching, transistors | at most 600 | 517.09 | uA | tt | 517.09 | 517.09 | met on the schematic |
+| model against transistors on mean read delay, magnitude of the difference | at most 10 | 0.048901 | % | tt | 0.048901 | 0.048901 | met on the schematic |
 | whole macro writes and reads a checkerboard, transistors | at most 0 | 0 | bits | tt repair=0 | 0 | 0 | met on the schematic |
 | whole macro writes and reads a checkerboard with one column retired, transistors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | self-checking bench of the sequencer and repair decoder around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | routing violations of the sequencer after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | 0.1386 | ns | tt | 0.1386 | 0.1386 | met |
-| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.3667 | ns | tt | 0.3667 | 0.3667 | met |
-| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | 0.689 | ns | tt | 0.689 | 0.689 | met |
-| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.1168 | ns | tt | 0.1168 | 0.1168 | met |
-| clock edge to data out at the typical corner, extracted column slice | at most 4 | 3.4378 | ns | tt | 3.4378 | 3.4378 | met on the schematic (stretch) |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | 0.3107 | ns | tt | 0.3107 | 0.3107 | met |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.3525 | ns | tt | 0.3525 | 0.3525 | met |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | 0.9983 | ns | tt | 0.9983 | 0.9983 | met |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.1097 | ns | tt | 0.1097 | 0.1097 | met |
+| clock edge to data out at the typical corner, extracted column slice | at most 4 | 3.1153 | ns | tt | 3.1153 | 3.1153 | met on the schematic (stretch) |
 | bitcell leakage below the minimum-length reference cell, schematic | at least 45 | 99.826 | % | tt | 99.826 | 99.826 | met on the schematic (stretch) |
-| smallest gap by which precharge is off before a wordline rises and every wordline is low before precharge or the write drivers change, transistors | at least 0 | 0.29972 | ns | fast | 0.29972 | 0.61959 | met on the schematic |
-| wordline rise after the predecoded address has settled, transistors | at least 0 | 0.28116 | ns | fast | 0.28116 | 0.61835 | met on the schematic |
-| bitline differential at sense enable at the hot corners, column slice as in the column testbench | at least 100 | 150.33 | mV | sf | 150.33 | 455.04 | met on the schematic |
-| bitline differential at sense enable at ss, 1.08 V, 105 C, column slice as in the column testbench | at least 100 | 120.22 | mV | slow temp=105 | 120.22 | 120.22 | met on the schematic |
+| smallest gap by which precharge is off before a wordline rises, every wordline is low before precharge or the write drivers change, and every write driver is off before precharge turns on, transistors | at least 0 | 0.010198 | ns | fast | 0.010198 | 0.087398 | met on the schematic |
+| wordline rise after the predecoded address has settled, transistors | at least 0 | 0.17809 | ns | fast | 0.17809 | 0.46053 | met on the schematic |
+| bitline differential at sense enable at the hot corners, column slice as in the column testbench | at least 100 | 162.38 | mV | sf | 162.38 | 478.47 | met on the schematic |
+| bitline differential at sense enable at ss, 1.08 V, 105 C, column slice as in the column testbench | at least 100 | 131.37 | mV | slow temp=105 | 131.37 | 131.37 | met on the schematic |
 | reads of the spare column whose dout is wrong at the start of the output window or never moves, column slice as in the column testbench | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
 | reads of the spare column that are wrong at ss, 1.08 V, 105 C, column slice as in the column testbench | at most 0 | 0 | reads | slow temp=105 | 0 | 0 | met on the schematic |
-| clock edge E0 of a read to the last dout bit settled at its new level, the start of the datasheet's output window, transistors | at most 5 | 4.431 | ns | slow | 3.0581 | 4.431 | met on the schematic |
-| clock edge E0 of a read to the first dout bit leaving the previous read's level, the output hold of the datasheet's window, transistors | at least 2 | 2.8847 | ns | fast | 2.8847 | 4.0325 | met on the schematic |
-| clock edge to wordline at VDD/2, transistors with the column slice extracted | at most 1.9 | 1.9204 | ns | slow | 1.9204 | 1.9204 | missed on the schematic |
-| clock edge to wordline at VDD/2, transistors with the column slice extracted | at most 1.1 | 1.2014 | ns | tt | 1.2014 | 1.2014 | missed on the schematic |
-| clock edge E1 to sense enable at VDD/2 | at most 1.3 | 1.3983 | ns | slow | 1.3983 | 1.3983 | missed on the schematic |
-| clock edge E1 to sense enable at VDD/2 | at most 0.8 | 0.86869 | ns | tt | 0.86869 | 0.86869 | missed on the schematic |
-| sense time D, wordline at VDD/2 to sense enable at VDD/2 | at least 1.35 | 1.4684 | ns | slow | 1.4684 | 1.4684 | met on the schematic |
-| sense time D at ss, 1.08 V, 105 C | at least 1.35 | 1.4252 | ns | slow temp=105 | 1.4252 | 1.4252 | met on the schematic |
-| sense time D, wordline at VDD/2 to sense enable at VDD/2 | at least 1.6 | 1.6672 | ns | tt | 1.6672 | 1.6672 | met on the schematic |
-| sense enable at VDD/2 to the output latch node at VDD/2 | at most 0.4 | 0.49008 | ns | slow | 0.49008 | 0.49008 | missed on the schematic |
-| sense enable at VDD/2 to the output latch node at VDD/2 | at most 0.25 | 0.28948 | ns | tt | 0.28948 | 0.28948 | missed on the schematic |
-| output latch through its Q buffer and the shift multiplexer to dout at VDD/2, 10 fF and a kit gate as load | at most 0.6 | 0.59427 | ns | slow | 0.59427 | 0.59427 | met on the schematic |
-| output latch through its Q buffer and the shift multiplexer to dout at VDD/2, 10 fF and a kit gate as load | at most 0.35 | 0.3567 | ns | tt | 0.3567 | 0.3567 | missed on the schematic |
-| clock edge to dout through the spare path | at most 4.5 | 4.367 | ns | slow | 4.367 | 4.367 | met on the schematic |
-| clock edge to dout through the spare path | at most 3.5 | 3.4378 | ns | tt | 3.4378 | 3.4378 | met on the schematic |
-| sequencer and its clock (VDD_LOGIC) an access, alternating read and write at 100 MHz | at most 2 | 2.6885 | pJ | tt | 2.6885 | 2.6885 | missed on the schematic |
-| decoding and the wordline (VDD_DECODE) an access | at most 0.6 | 0.32984 | pJ | tt | 0.32984 | 0.32984 | met on the schematic |
-| bitlines and precharge (VDD_ARRAY) an access | at most 1.5 | 0.99438 | pJ | tt | 0.99438 | 0.99438 | met on the schematic |
-| sense amplifiers and sense enable (VDD_SENSE) an access | at most 1.4 | 1.3842 | pJ | tt | 1.3842 | 1.3842 | met on the schematic |
-| write drivers, multiplexers and outputs (VDD_WRITE) an access | at most 0.7 | 0.86991 | pJ | tt | 0.86991 | 0.86991 | missed on the schematic |
+| clock edge E0 of a read to the last dout bit settled at its new level, the start of the datasheet's output window, transistors | at most 5 | 3.8415 | ns | slow | 2.8548 | 3.8415 | met on the schematic |
+| clock edge E0 of a read to the first dout bit leaving the previous read's level, the output hold of the datasheet's window, transistors | at least 2 | 2.7757 | ns | fast | 2.7757 | 3.7019 | met on the schematic |
+| clock edge E0 of a read to the first dout bit leaving the previous read's level at ff, 1.32 V, -40 C, transistors | at least 2 | 2.6952 | ns | fast temp=-40 | 2.6952 | 2.6952 | met on the schematic |
+| smallest gap by which precharge, wordline and write drivers keep their order at ff, 1.32 V, -40 C, transistors | at least 0 | 0.019808 | ns | fast temp=-40 | 0.019808 | 0.019808 | met on the schematic |
+| wordline rise after the predecoded address has settled at ff, 1.32 V, -40 C, transistors | at least 0 | 0.16757 | ns | fast temp=-40 | 0.16757 | 0.16757 | met on the schematic |
+| smallest setup of ce, we, addr and din to the next rising clk edge over every change, at the macro's pins in the top testbench; the datasheet's 0.9 ns within 20 ps | at least 0.88, at most 0.92 | 0.89855 | ns | slow | 0.89855 | 0.90038 | met on the schematic |
+| smallest hold of ce, we, addr and din from the last rising clk edge over every change, at the macro's pins in the top testbench; the datasheet's 0.1 ns within 20 ps | at least 0.08, at most 0.12 | 0.09917 | ns | fast | 0.09917 | 0.10029 | met on the schematic |
+| rst_n's rise to the next rising clk edge at the macro's pins in the top testbench; the datasheet's recovery of 0.2 ns within 20 ps | at least 0.18, at most 0.22 | 0.19862 | ns | slow | 0.19862 | 0.20044 | met on the schematic |
+| smallest setup at the macro's pins in the top testbench at ff, 1.32 V, -40 C; the datasheet's 0.9 ns within 20 ps | at least 0.88, at most 0.92 | 0.90019 | ns | fast temp=-40 | 0.90019 | 0.90019 | met on the schematic |
+| smallest hold at the macro's pins in the top testbench at ff, 1.32 V, -40 C; the datasheet's 0.1 ns within 20 ps | at least 0.08, at most 0.12 | 0.099179 | ns | fast temp=-40 | 0.099179 | 0.099179 | met on the schematic |
+| rst_n's recovery at the macro's pins in the top testbench at ff, 1.32 V, -40 C; the datasheet's 0.2 ns within 20 ps | at least 0.18, at most 0.22 | 0.20027 | ns | fast temp=-40 | 0.20027 | 0.20027 | met on the schematic |
+| clock edge to wordline at VDD/2, transistors with the column slice extracted | at most 1.9 | 1.6904 | ns | slow | 1.6904 | 1.6904 | met on the schematic |
+| clock edge to wordline at VDD/2, transistors with the column slice extracted | at most 1.1 | 1.0559 | ns | tt | 1.0559 | 1.0559 | met on the schematic |
+| clock edge E1 to sense enable at VDD/2 | at most 1.3 | 1.1496 | ns | slow | 1.1496 | 1.1496 | met on the schematic |
+| clock edge E1 to sense enable at VDD/2 | at most 0.8 | 0.73896 | ns | tt | 0.73896 | 0.73896 | met on the schematic |
+| sense time D, wordline at VDD/2 to sense enable at VDD/2 | at least 1.35 | 1.4592 | ns | slow | 1.4592 | 1.4592 | met on the schematic |
+| sense time D at ss, 1.08 V, 105 C | at least 1.35 | 1.4609 | ns | slow temp=105 | 1.4609 | 1.4609 | met on the schematic |
+| sense time D, wordline at VDD/2 to sense enable at VDD/2 | at least 1.6 | 1.6797 | ns | tt | 1.6797 | 1.6797 | met on the schematic |
+| sense enable at VDD/2 to the output latch's Q at VDD/2 | at most 0.4 | 0.35116 | ns | slow | 0.35116 | 0.35116 | met on the schematic |
+| sense enable at VDD/2 to the output latch's Q at VDD/2 | at most 0.25 | 0.22383 | ns | tt | 0.22383 | 0.22383 | met on the schematic |
+| output latch's Q through the shift multiplexer to dout at VDD/2, 10 fF and a kit gate as load | at most 0.6 | 0.26022 | ns | slow | 0.26022 | 0.26022 | met on the schematic |
+| output latch's Q through the shift multiplexer to dout at VDD/2, 10 fF and a kit gate as load | at most 0.35 | 0.15435 | ns | tt | 0.15435 | 0.15435 | met on the schematic |
+| clock edge to dout through the spare path | at most 4.5 | 3.7611 | ns | slow | 3.7611 | 3.7611 | met on the schematic |
+| clock edge to dout through the spare path | at most 3.5 | 3.1153 | ns | tt | 3.1153 | 3.1153 | met on the schematic |
+| sequencer and its clock (VDD_LOGIC) an access, alternating read and write at 100 MHz | at most 2 | 2.61 | pJ | tt | 2.61 | 2.61 | missed on the schematic |
+| decoding and the wordline (VDD_DECODE) an access | at most 0.6 | 0.36374 | pJ | tt | 0.36374 | 0.36374 | met on the schematic |
+| bitlines and precharge (VDD_ARRAY) an access | at most 1.5 | 1.0071 | pJ | tt | 1.0071 | 1.0071 | met on the schematic |
+| sense amplifiers and sense enable (VDD_SENSE) an access | at most 1.4 | 1.3808 | pJ | tt | 1.3808 | 1.3808 | met on the schematic |
+| write drivers, multiplexers and outputs (VDD_WRITE) an access | at most 0.7 | 0.84343 | pJ | tt | 0.84343 | 0.84343 | missed on the schematic |
 | a mismatched cell is overwritten both ways within the write pulse, schematic | at most 0 | 0 | cells | tt sample 1 | 0 | 0 | met on the schematic |
-| delay cells and repair buffers that the flow adds on the paths from the registers to a, wle, sae, pre_n and wde, routed netlist | at most 0 | 0 | cells | tt | 0 | 0 | met |
-| sense amplifier offset, the higher of a read of 0 and of 1, mean plus 3 sigma of fixed-seed mismatch samples, extracted slice with 24 load rows | at most 50 | 44.231 | mV | fast, 3sigma of 30 samples | -35.505 | 44.231 | met on the schematic |
-| sense amplifier offset, the lower of a read of 0 and of 1, mean minus 3 sigma of fixed-seed mismatch samples, extracted slice with 24 load rows | at least -50 | -34.896 | mV | tt, 3sigma of 30 samples | -34.896 | 42.28 | met on the schematic |
-| sense amplifier offset without mismatch, the mean of a read of 0 and of 1, extracted slice with 24 load rows | at least -50, at most 50 | -1.0103 | mV | slow | -1.0103 | 0.80038 | met on the schematic |
+| delay cells and repair buffers that the flow adds on the paths from the registers to a, wle, sae, pre_n and wde, and on the clock paths of those registers, routed netlist | at most 0 | 0 | cells | tt | 0 | 0 | met |
+| sense amplifier offset, the higher of a read of 0 and of 1, mean plus 3 sigma of fixed-seed mismatch samples, extracted slice with 24 load rows | at most 50 | 37.988 | mV | fast, 3sigma of 30 samples | -46.4 | 37.988 | met on the schematic |
+| sense amplifier offset, the lower of a read of 0 and of 1, mean minus 3 sigma of fixed-seed mismatch samples, extracted slice with 24 load rows | at least -50 | -47.662 | mV | fast, 3sigma of 30 samples | -47.662 | 37.986 | met on the schematic |
+| sense amplifier offset without mismatch, the mean of a read of 0 and of 1, extracted slice with 24 load rows | at least -50, at most 50 | -1.8991 | mV | slow | -1.8991 | -1.0249 | met on the schematic |
 
 <!-- sign-off table: end -->
 
@@ -151,7 +160,7 @@ chosen device by device:
 | Device | W/L (um) | Reason |
 |---|---|---|
 | Pull-up | 0.3/0.8 | Off current at fast falls from 38 pA at 0.45 um to 8 pA at 0.8 um, and little more beyond. A weak load also eases writes |
-| Access | 0.6/0.9 | The timing-yield model (`make size`) keeps 99% with one spare at slow, sf and ss at 105 C up to 1.0 um, the longest length drawn (99.9994% at ss and 105 C). At 1.0 um an earlier column testbench read 99.4 mV at sense enable at ss, 1.08 V, 105 C, and at 0.9 um the present one reads 120.6 mV. Cell leakage at fast 20.4 pA against 22.0 pA at 0.6 um |
+| Access | 0.6/0.9 | The timing-yield model (`make size`) keeps 99% with one spare at slow, sf and ss at 105 C up to 1.0 um, the longest length drawn (99.9994% at ss and 105 C). At 1.0 um an earlier column testbench read 99.4 mV at sense enable at ss, 1.08 V, 105 C, and at 0.9 um the corner crossings run read 120.6 mV. Cell leakage at fast 20.4 pA against 22.0 pA at 0.6 um |
 | Pull-down | 0.9/0.55 | Off current 5 pA for each 0.3 um of width at fast. The width keeps the cell ratio at 1.64 for read stability |
 
 The reference cell keeps the conventional sg13_lv sizes (access 0.20/0.13,
