@@ -332,12 +332,12 @@ estimated wire capacitance. The row decoder is schematic, and the sequencer
 is the flow's routed netlist with its extracted wire capacitance. The
 testbench starts from the stored checkerboard with the supplies rising from
 0 in 0.2 ns, releases reset on the first clock edges and stops the clock
-after 12 ns. Every input is driven by a kit buffer through 100 ohm, and
-every dout bit carries 10 fF and a kit buffer. The currents are averaged
-from 50 to 100 ms, and the last row gives how far the two halves of that
-window differ. ``make standby`` runs ``signoff sim signoff/walspar.toml
-standby --corner tt,slow,fast,sf,fs -j 3`` and writes the table from that
-run.
+after 12 ns. Every input is driven through 500 ohm, each timed input and
+rst_n padded as in Input timing, and every dout bit carries 10 fF and a
+kit buffer. The currents are averaged from 50 to 100 ms, and the last row
+gives how far the two halves of that window differ. ``make standby`` runs
+``signoff sim signoff/walspar.toml standby --corner tt,slow,fast,sf,fs -j 3``
+and writes the table from that run.
 
 Curves
 ------
