@@ -1564,3 +1564,25 @@ one: 10.2 ps at fast, 19.8 ps at ff, 1.32 V, -40 C, 39.1 ps at typical and
 thin. A release of precharge taken from the last window buffer after the
 wde gates, or a precharge gate that sees the wde lines themselves, would
 widen it; neither was tried in this run.
+
+Run time of the sign-off
+------------------------
+
+A clean-clone CI run of a12cb72 on 8 cores, with an empty HOME, took 52
+minutes against the 45 of the budget (the spec check 2288 s, the planted
+faults 655 s). Two causes were found in the run folders. The model bench
+ran its column testbench and its two mismatch reads one after another
+(196, 262 and 237 s at slow), and the planted access-length fault reruns
+that bench at slow alone, so the fault check waited on it for 11 minutes
+while the other faults had ended in 2. signoff starts its runs in the order
+of the rows that need them, and the two longest runs of the project's own
+rows, the top testbench at ff, 1.32 V, -40 C and the energy testbench
+(810 and 747 s), were queued behind the column runs and started after 1474
+and 1492 s, so the last 11 minutes ran on two cores.
+
+The model bench now runs the column testbench and both mismatch reads side
+by side once the capacitances are known, one ngspice thread each; at
+typical it took 4.1 minutes in place of 11, with every figure the same to
+the printed digit (``signoff sim signoff/walspar.toml model --corner tt``
+against the CI run's). The project's rows that need those two long runs now
+come first in its own part of the sign-off configuration.

@@ -11,6 +11,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -139,21 +140,25 @@ def array_figures(currents, rises, delays, bitline_fF, sense_ns):
 def measure(folder, header, netlist, supply, samples=SAMPLES, cell_netlist=None):
     """Every figure of the model at one corner; cell_netlist may replace the cell under test."""
     folder = pathlib.Path(folder)
-    sense_ns = sense_time(folder / "column", header, netlist)
     capacitance = capacitances(folder / "capacitance", header, netlist)
     bitline = capacitance["column_ff"]
     reference_bitline = bitline - ROWS * (capacitance["cell_ff"] - capacitance["reference_ff"])
-
-    # Long-gate cells
+    # Long-gate cells, and minimum-length reference cells on the same wordline
     load = bitline - capacitance["cell_ff"] - capacitance["precharge_ff"]
-    currents, rises, delays = read_samples(folder / "cells", header, cell_netlist or netlist, "bitcell",
-                                           samples, load, supply)
-    cells = array_figures(currents, rises, delays, bitline, sense_ns)
+    reference_load = reference_bitline - capacitance["reference_ff"] - capacitance["precharge_ff"]
 
-    # Minimum-length reference cells on the same wordline
-    load = reference_bitline - capacitance["reference_ff"] - capacitance["precharge_ff"]
-    reference_currents, reference_rises, reference_delays = read_samples(
-        folder / "reference", header, netlist, "bitcell_reference", samples, load, supply)
+    # The column testbench and the two mismatch reads need only the
+    # capacitances, so they run side by side, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        column_run = pool.submit(sense_time, folder / "column", header, netlist)
+        cell_run = pool.submit(read_samples, folder / "cells", header, cell_netlist or netlist, "bitcell",
+                               samples, load, supply)
+        reference_run = pool.submit(read_samples, folder / "reference", header, netlist, "bitcell_reference",
+                                    samples, reference_load, supply)
+    sense_ns = column_run.result()
+    currents, rises, delays = cell_run.result()
+    reference_currents, reference_rises, reference_delays = reference_run.result()
+    cells = array_figures(currents, rises, delays, bitline, sense_ns)
     reference = array_figures(reference_currents, reference_rises, reference_delays, reference_bitline, sense_ns)
 
     return {"sense_time_ns": sense_ns,
