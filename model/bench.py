@@ -147,8 +147,8 @@ def measure(folder, header, netlist, supply, samples=SAMPLES, cell_netlist=None)
     load = bitline - capacitance["cell_ff"] - capacitance["precharge_ff"]
     reference_load = reference_bitline - capacitance["reference_ff"] - capacitance["precharge_ff"]
 
-    # The column testbench and the two mismatch reads need only the
-    # capacitances, so they run side by side, one ngspice thread each.
+    # None of the column testbench and the two mismatch reads needs another's
+    # result, so they run side by side, one ngspice thread each.
     with ThreadPoolExecutor(max_workers=3) as pool:
         column_run = pool.submit(sense_time, folder / "column", header, netlist)
         cell_run = pool.submit(read_samples, folder / "cells", header, cell_netlist or netlist, "bitcell",
