@@ -1585,4 +1585,6 @@ by side once the capacitances are known, one ngspice thread each; at
 typical it took 4.1 minutes in place of 11, with every figure the same to
 the printed digit (``signoff sim signoff/walspar.toml model --corner tt``
 against the CI run's). The project's rows that need those two long runs now
-come first in its own part of the sign-off configuration.
+come first in its own part of the sign-off configuration. The clean-clone
+CI run of f4626fc took 39 minutes (the spec check 1850 s, the planted
+faults 293 s), with the same figures as before.

@@ -128,17 +128,18 @@ crossings`) and the full macro at typical (`make macro`) are in
 
 ### Run time
 
-The CI run of a82f365 (`.ci/run` in a clean clone) took 39 minutes wall on
-8 cores, of which the rows of `signoff/walspar.toml` took 29 minutes and its
-five planted faults 8 minutes; for its first 12 minutes a release sign-off
-run of the same commit shared the cores. It ended with `SIGNOFF PASS` for
-the column slice and `SIGNOFF OPEN` for the macro, whose only open items are
-the two energy lines in `signoff/pending`. The release run
-(`signoff run signoff/walspar.toml --release`) ended the same way with exit
-status 0, because both lines carry their `out_of_reach` records. Each
-testbench run is one ngspice thread. The array testbenches start from the
-cells' initial states with no operating-point search (design notes:
-Operating-point search in the array testbenches).
+The CI run of f4626fc (`.ci/run` in a clean clone, with an empty HOME)
+took 39 minutes wall on 8 cores, of which the rows of
+`signoff/walspar.toml` took 31 minutes and its five planted faults 5
+minutes. It ended with `SIGNOFF PASS` for the column slice and
+`SIGNOFF OPEN` for the macro, whose only open items are the two energy
+lines in `signoff/pending`. The release run of a82f365
+(`signoff run signoff/walspar.toml --release`) ended the same way with
+exit status 0, because both lines carry their `out_of_reach` records. Each
+ngspice run is one thread; the model bench runs its three transients side
+by side. The array testbenches start from the cells' initial states with no
+operating-point search (design notes: Operating-point search in the array
+testbenches).
 
 ## Layout
 
