@@ -1587,4 +1587,12 @@ the printed digit (``signoff sim signoff/walspar.toml model --corner tt``
 against the CI run's). The project's rows that need those two long runs now
 come first in its own part of the sign-off configuration. The clean-clone
 CI run of f4626fc took 39 minutes (the spec check 1850 s, the planted
-faults 293 s), with the same figures as before.
+faults 293 s), with the same figures as before. Two later clean-clone runs
+of 6e61929, the same work, took 50 and 55 minutes with 340 and 369 minutes
+of processor time against 266, while ``make test`` took 99 and 106 s
+against 83: the machine took up to 38% more processor time for the same
+work in those hours, and at that speed the run is over its 45-minute
+budget. The top testbench at
+typical took 1172 s in the last of them. The next cut in run time is in
+the top testbench itself, whose ten runs (nine corners and conditions and
+the energy testbench) take half of the processor time.

@@ -135,11 +135,15 @@ minutes. It ended with `SIGNOFF PASS` for the column slice and
 `SIGNOFF OPEN` for the macro, whose only open items are the two energy
 lines in `signoff/pending`. The release run of a82f365
 (`signoff run signoff/walspar.toml --release`) ended the same way with
-exit status 0, because both lines carry their `out_of_reach` records. Each
-ngspice run is one thread; the model bench runs its three transients side
-by side. The array testbenches start from the cells' initial states with no
-operating-point search (design notes: Operating-point search in the array
-testbenches).
+exit status 0, because both lines carry their `out_of_reach` records. Two
+later clean-clone CI runs of 6e61929, whose commits after f4626fc change a
+comment and these documents only, ended the same way but took 50 and 55
+minutes, over the 45-minute budget: the same runs took 340 and 369 minutes
+of processor time against 266, and `make test` 99 and 106 s against 83, so
+the machine ran slower in those hours. Each ngspice run is one thread;
+the model bench runs its three transients side by side. The array
+testbenches start from the cells' initial states with no operating-point
+search (design notes: Operating-point search in the array testbenches).
 
 ## Layout
 
